@@ -1,0 +1,174 @@
+"""Channel bench: power-up calibration, calibrated pulse train, idle electrode, untrimmed pulse in bypass.
+
+Run by signoff as a command bench; it writes its deck into $SIGNOFF_DIR around tb/channel.sp."""
+
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import measure
+from measure import MeasureError
+
+ROOT = Path(__file__).resolve().parents[1]
+KIT_CELLS = Path(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
+CLOCK = 1e-6
+PHASE_CLOCKS = 20
+PULSE_CLOCKS = 48
+ELECTRODE_F = 100e-9
+FULL_SCALE_PC = 100e-6 * PHASE_CLOCKS * CLOCK * 1e12
+
+# SCHEDULE
+# Inputs change on whole microseconds, half a clock away from the rising edges at k + 0.5 us.
+RELEASE_US = 3
+TRAIN_US = 264
+TRAIN_CODES = (63, 32, 16, 8, 1)
+IDLE_CLOCKS = 50
+
+
+def schedule(codes):
+    """Input events (time in us, pin, level) and the start of each pulse and of the idle window."""
+    events = [(RELEASE_US, "rst_n", 1)]
+    pulses, now = [], TRAIN_US
+    for code in codes:
+        pulses.append((code, now, "calibrated"))
+        now += PULSE_CLOCKS + 2
+    idle = now
+    events += [(idle, "en", 1), (idle + IDLE_CLOCKS, "en", 0)]
+    now = idle + IDLE_CLOCKS + 2
+    events += [(now, "bypass", 1), (now, "recal", 1), (now + 1, "recal", 0)]
+    now += 6
+    pulses.append((63, now, "untrimmed"))
+    for code, start, _ in pulses:
+        events += [(start, "en", 1), (start + 1, "mag", code), (start + 1, "sign", 0),
+                   (start + 1 + PHASE_CLOCKS, "sign", 1), (start + 1 + 2 * PHASE_CLOCKS, "mag", 0),
+                   (start + PULSE_CLOCKS, "en", 0)]
+    return events, pulses, idle, now + PULSE_CLOCKS + 4
+
+
+def pwl(events, pin, vddl, initial=0):
+    """A PWL source for one logic pin with 2 ns edges."""
+    points, level = [(0.0, initial)], initial
+    for time_us, name, value in sorted(events, key=lambda event: event[0]):
+        if name == pin and value != level:
+            points += [(time_us * 1e-6, level), (time_us * 1e-6 + 2e-9, value)]
+            level = value
+    return " ".join(f"{time:.9g} {value * vddl:.6g}" for time, value in points)
+
+
+def stimulus(events, vddl):
+    lines = []
+    for pin in ("rst_n", "recal", "bypass", "en", "sign"):
+        lines.append(f"V{pin} {pin} 0 pwl({pwl(events, pin, vddl)})")
+    for bit in range(6):
+        bit_events = [(time, "bit", (value >> bit) & 1) for time, name, value in events if name == "mag"]
+        lines.append(f"Vm{bit} m{bit} 0 pwl({pwl(bit_events, 'bit', vddl)})")
+    for bit in range(5):
+        lines.append(f"Vti{bit} ti{bit} 0 0")
+    return lines
+
+
+SAVED = ["v(clk)", "v(rst_n)", "v(ready)", "v(se)", "v(etop)", "v(vmid)", "v(elec)",
+         "v(tr0)", "v(tr1)", "v(tr2)", "v(tr3)", "v(tr4)"]
+
+
+def deck(folder, vddl, codes):
+    events, pulses, idle, stop_us = schedule(codes)
+    body = (ROOT / "tb" / "channel.sp").read_text()
+    if "$ROOT/build/rtl/ctrl.vvp" not in body:
+        raise MeasureError("tb/channel.sp no longer names the logic's build")
+    (folder / "channel_body.sp").write_text(body.replace("$ROOT/build/rtl/ctrl.vvp", "ctrl.vvp"))
+    lines = [
+        "stimcal channel bench",
+        f'.include "{os.environ["SIGNOFF_HEADER"]}"',
+        f'.include "{os.environ["SIGNOFF_NETLIST"]}"',
+        f'.include "{ROOT / "spice" / "stimcal.spice"}"',
+        f'.include "{KIT_CELLS}"',
+        ".include channel_body.sp",
+        *stimulus(events, vddl),
+        ".option method=gear reltol=1e-4",
+        ".save " + " ".join(SAVED),
+        ".control",
+        f"tran 10n {stop_us}u 0 100n",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "wrdata channel.data " + " ".join(SAVED),
+        ".endc",
+        ".end",
+    ]
+    (folder / "channel.cir").write_text("\n".join(lines) + "\n")
+    return pulses, idle
+
+
+def build_rtl(folder):
+    subprocess.run(["iverilog", "-g2012", "-o", str(folder / "ctrl.vvp"),
+                    str(ROOT / "rtl" / "stimcal_ctrl.sv"), str(ROOT / "rtl" / "stimcal_ctrl_cosim.sv")],
+                   check=True)
+
+
+def simulate(folder):
+    done = subprocess.run(["ngspice", "-b", "channel.cir"], cwd=folder, capture_output=True, text=True)
+    (folder / "channel.log").write_text(done.stdout + done.stderr)
+    errors = [line for line in (done.stdout + done.stderr).splitlines() if line.lstrip().lower().startswith("error")]
+    if done.returncode != 0 or errors:
+        raise MeasureError(f"ngspice failed (exit {done.returncode}, {errors[:1]}); see {folder / 'channel.log'}")
+
+
+def pulse_figures(data, vddl, start_us):
+    """Net charge and the two phase currents of one biphasic pulse."""
+    time = data["time"]
+    closed = measure.first_crossing(time, data["v(se)"], vddl / 2, True, after=start_us * 1e-6, before=(start_us + 3) * 1e-6)
+    opened = measure.first_crossing(time, data["v(se)"], vddl / 2, False, after=closed)
+    args = (time, data["v(etop)"], data["v(vmid)"], ELECTRODE_F)
+    charge = measure.net_charge_pc(*args, closed - CLOCK, opened + CLOCK / 2)
+    cathodic = measure.mean_current_ua(*args, closed + 10 * CLOCK, closed + (PHASE_CLOCKS - 0.2) * CLOCK)
+    anodic = measure.mean_current_ua(*args, closed + (PHASE_CLOCKS + 10) * CLOCK, closed + (2 * PHASE_CLOCKS - 0.2) * CLOCK)
+    return charge, cathodic, anodic
+
+
+def figures(data, vddl, pulses, idle):
+    time = data["time"]
+    release = RELEASE_US * 1e-6
+    ready_at = measure.first_crossing(time, data["v(ready)"], vddl / 2, True, after=release)
+    result = {"ready_cycles": measure.count_edges(time, data["v(clk)"], vddl / 2, release, ready_at)}
+    bits = [data[f"v(tr{bit})"] for bit in range(5)]
+    result["trim_code"] = measure.decode_bits(time, bits, vddl / 2, ready_at + CLOCK / 2)
+
+    train = []
+    for code, start, kind in pulses:
+        charge, cathodic, anodic = pulse_figures(data, vddl, start)
+        mismatch = abs(charge) / FULL_SCALE_PC * 100
+        if kind == "untrimmed":
+            result["untrimmed_charge_mismatch_pct"] = mismatch
+            continue
+        train.append(mismatch)
+        if code == 63:
+            result["charge_mismatch_pct"] = mismatch
+            result["cathodic_ua"] = -cathodic
+            result["anodic_ua"] = anodic
+            result["amplitude_error_pct"] = max(abs(-cathodic - 100), abs(anodic - 100))
+    if len(train) > 1:
+        result["train_balance_pct"] = max(train)
+    result["idle_charge_pc"] = abs(measure.net_charge_pc(time, data["v(etop)"], data["v(vmid)"], ELECTRODE_F,
+                                                         idle * 1e-6, (idle + IDLE_CLOCKS) * 1e-6))
+    return result
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    vddl = float(os.environ["SIGNOFF_VDDL"])
+    # The train at lower codes is the typical corner's record alone.
+    codes = TRAIN_CODES if os.environ.get("SIGNOFF_CORNER") == "tt" else TRAIN_CODES[:1]
+    build_rtl(folder)
+    pulses, idle = deck(folder, vddl, codes)
+    simulate(folder)
+    data = measure.load_wrdata(folder / "channel.data", SAVED)
+    print("\n".join(measure.figure_lines(figures(data, vddl, pulses, idle))))
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (MeasureError, subprocess.CalledProcessError, KeyError) as error:
+        print(f"channel bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

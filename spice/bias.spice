@@ -1,0 +1,35 @@
+.subckt bias AVDD VSS IBIAS PG PC NDAC ISRC ISNK ITAIL ICASN ICASP
+
+* PMOS REFERENCE
+XMPR ref_mid IBIAS AVDD AVDD sg13_hv_pmos w=127u l=6u ng=127 $ 63.5 DAC units of 12 um2 as 127 fingers, gm/Id 6.5 per volt
+XMPRC IBIAS PC ref_mid AVDD sg13_hv_pmos w=127u l=1u ng=127 $ same current density as the bank cascodes, so equal Vsd on the mirror devices
+XRG IBIAS PG VSS rppd w=1u l=10u $ 2.6 kohm, ties the bank gate line to the diode node; it carries no DC current
+
+* CASCODE GATE
+XMPG PC PC AVDD AVDD sg13_hv_pmos w=1u l=8u $ weak diode at 1 uA, leaves 0.44 to 0.53 V on the mirror devices over the corners
+
+* PMOS COPIES
+* Copies count whole 1 um fingers (half DAC units) of the reference, so their ratios hold at every corner.
+* The 5 uA copies round 25.4 fingers down to 25 and land 1.6% low.
+XMPN ndac_mid PG AVDD AVDD sg13_hv_pmos w=127u l=6u ng=127 $ replica of the reference, 25 uA for the NMOS bank diode
+XMPNC NDAC PC ndac_mid AVDD sg13_hv_pmos w=127u l=1u ng=127 $ replica of the reference cascode
+XMPS isrc_mid PG AVDD AVDD sg13_hv_pmos w=102u l=6u ng=102 $ 102 fingers, 20.1 uA
+XMPSC ISRC PC isrc_mid AVDD sg13_hv_pmos w=102u l=1u ng=102 $ low Vsd for 0.6 V headroom to AVDD
+XMPA icasn_mid PG AVDD AVDD sg13_hv_pmos w=25u l=6u ng=25 $ 25 fingers, 4.9 uA
+XMPAC ICASN PC icasn_mid AVDD sg13_hv_pmos w=25u l=1u ng=25 $ cascode at the reference density
+XMPF feed_mid PG AVDD AVDD sg13_hv_pmos w=5u l=6u ng=5 $ 5 fingers, 1 uA into the NMOS diode
+XMPFC NB PC feed_mid AVDD sg13_hv_pmos w=5u l=1u ng=5 $ cascode at the reference density
+
+* NMOS COPIES
+XMNBU NB NB nb_low VSS sg13_hv_nmos w=5u l=10u ng=5 $ 5 fingers at 0.2 uA each, 2 x 10 um stack for output resistance
+XMNBL nb_low NB VSS VSS sg13_hv_nmos w=5u l=10u ng=5 $ lower half of the stack
+XMNSU ISNK NB isnk_low VSS sg13_hv_nmos w=102u l=10u ng=102 $ 102 fingers, 20.1 uA, equal to ISRC
+XMNSL isnk_low NB VSS VSS sg13_hv_nmos w=102u l=10u ng=102 $ lower half of the stack
+XMNTU ITAIL NB itail_low VSS sg13_hv_nmos w=51u l=10u ng=51 $ 51 fingers, 10 uA; a stack rather than a cascode, so it holds down to 0.3 V
+XMNTL itail_low NB VSS VSS sg13_hv_nmos w=51u l=10u ng=51 $ lower half of the stack
+XMNPU ICASP NB icasp_low VSS sg13_hv_nmos w=25u l=10u ng=25 $ 25 fingers, 4.9 uA
+XMNPL icasp_low NB VSS VSS sg13_hv_nmos w=25u l=10u ng=25 $ lower half of the stack
+XMNGU PC NB pc_low VSS sg13_hv_nmos w=5u l=10u ng=5 $ 1 uA sink for the cascode gate diode
+XMNGL pc_low NB VSS VSS sg13_hv_nmos w=5u l=10u ng=5 $ lower half of the stack
+
+.ends bias

@@ -1,0 +1,57 @@
+.subckt cccs AVDD VSS X VMID OUT AMP Y ISRC ISNK ITAIL ICASN ICASP T0 T1 T2 T3 T4 TB0 TB1 TB2 TB3 TB4 RND RNDB
+
+* TRANSLINEAR INPUT CELL
+XMN3 ISRC ISRC Y VSS sg13_hv_nmos w=24u l=2u ng=4 $ equal to MN1 so I_Q equals ISRC
+XMP3 ISNK ISNK Y AVDD sg13_hv_pmos w=60u l=2u ng=6 $ equal to MP1 so I_Q equals ISNK
+XMN1 PIN ISRC X VSS sg13_hv_nmos w=24u l=2u ng=4 $ Vov 0.25 V at 34 uA, saturated with the 0.5 V left at slow_cold
+XMP1 NIN ISNK X AVDD sg13_hv_pmos w=60u l=2u ng=6 $ W/L 2.5x MN1 for the weaker PMOS, bulk on AVDD as MP3
+
+* SINK MIRROR 25 : 100
+XMNMI NA NIN VSS VSS sg13_hv_nmos w=6.8u l=10u m=25 $ unit 68 um2, Vov 0.22 V at 1.36 uA, ratio sigma 0.23% in the kit's mismatch
+XMNMO NB NIN VSS VSS sg13_hv_nmos w=6.8u l=10u m=100 $ same unit as the input, 100 units
+XMNCI NIN ICASN NA VSS sg13_hv_nmos w=180u l=2u ng=6 $ quarter of the output cascode, equal Vds on both mirror devices
+XMNCO OUT ICASN NB VSS sg13_hv_nmos w=720u l=2u ng=24 $ Vov 0.07 V at 136 uA for 0.4 V compliance, L 2 um for output resistance
+
+* SOURCE MIRROR 25 : 96 PLUS TRIM
+XMPMI PA PIN AVDD AVDD sg13_hv_pmos w=7u l=5u m=25 $ unit 35 um2, Vov 0.22 V at 1.37 uA, ratio sigma 0.21% in the kit's mismatch
+XMPMO PB PIN AVDD AVDD sg13_hv_pmos w=7u l=5u m=96 $ same unit as the input, 96 units
+XMPCI PIN ICASP PA AVDD sg13_hv_pmos w=240u l=2u ng=8 $ quarter of the output cascode, equal Vds on both mirror devices
+XMPCO OUT ICASP PB AVDD sg13_hv_pmos w=960u l=2u ng=32 $ Vov 0.09 V at 132 uA for 0.4 V compliance, L 2 um for output resistance
+
+* TRIM LEGS
+XMPT0 PB G0 AVDD AVDD sg13_hv_pmos w=1.75u l=5u $ 0.25 unit
+XMPT1 PB G1 AVDD AVDD sg13_hv_pmos w=3.5u l=5u $ 0.5 unit
+XMPT2 PB G2 AVDD AVDD sg13_hv_pmos w=7u l=5u $ 1 unit
+XMPT3 PB G3 AVDD AVDD sg13_hv_pmos w=7u l=5u m=2 $ 2 units
+XMPT4 PB G4 AVDD AVDD sg13_hv_pmos w=7u l=5u m=4 $ 4 units
+XMPTR PB GR AVDD AVDD sg13_hv_pmos w=0.875u l=5u $ 0.125 unit, rounding leg
+
+* TRIM GATE SWITCHES
+* The pass devices are PMOS because the mirror gate sits only about 1 V below AVDD, too high for an NMOS pass gate.
+XMS0 G0 TB0 PIN AVDD sg13_hv_pmos w=1u l=0.5u $ gate node only, no DC current
+XMU0 G0 T0 AVDD AVDD sg13_hv_pmos w=1u l=0.5u $ holds the leg off at AVDD
+XMS1 G1 TB1 PIN AVDD sg13_hv_pmos w=1u l=0.5u $ gate node only, no DC current
+XMU1 G1 T1 AVDD AVDD sg13_hv_pmos w=1u l=0.5u $ holds the leg off at AVDD
+XMS2 G2 TB2 PIN AVDD sg13_hv_pmos w=1u l=0.5u $ gate node only, no DC current
+XMU2 G2 T2 AVDD AVDD sg13_hv_pmos w=1u l=0.5u $ holds the leg off at AVDD
+XMS3 G3 TB3 PIN AVDD sg13_hv_pmos w=1u l=0.5u $ gate node only, no DC current
+XMU3 G3 T3 AVDD AVDD sg13_hv_pmos w=1u l=0.5u $ holds the leg off at AVDD
+XMS4 G4 TB4 PIN AVDD sg13_hv_pmos w=1u l=0.5u $ gate node only, no DC current
+XMU4 G4 T4 AVDD AVDD sg13_hv_pmos w=1u l=0.5u $ holds the leg off at AVDD
+XMSR GR RNDB PIN AVDD sg13_hv_pmos w=1u l=0.5u $ gate node only, no DC current
+XMUR GR RND AVDD AVDD sg13_hv_pmos w=1u l=0.5u $ holds the leg off at AVDD
+
+* CASCODE BIAS
+XMBN2 ICASN ICASN NBN VSS sg13_hv_nmos w=26u l=2u $ output cascode density at 5 uA
+XMBN1 NBN ICASN VSS VSS sg13_hv_nmos w=1.2u l=3u $ triode, 0.35 V for the mirror Vds, traded for output resistance
+XMBP2 ICASP ICASP NBP AVDD sg13_hv_pmos w=34u l=2u $ output cascode density at 5 uA
+XMBP1 NBP ICASP AVDD AVDD sg13_hv_pmos w=3u l=2u $ triode, 0.25 V for the mirror Vsd
+
+* LOOP AMPLIFIER
+XMOA OA VMID ITAIL VSS sg13_hv_nmos w=40u l=4u ng=4 $ wide for gm at 5 uA, long for output resistance
+XMOB AMP X ITAIL VSS sg13_hv_nmos w=40u l=4u ng=4 $ inverting input on X, so Y falls when X rises
+XMLA OA OA AVDD AVDD sg13_hv_pmos w=6u l=8u $ long for output resistance
+XMLB AMP OA AVDD AVDD sg13_hv_pmos w=6u l=8u $ long for output resistance
+XCC Y VSS cap_cmim w=45u l=45u $ 3 pF, unity gain 3 MHz for 67 deg margin
+
+.ends cccs

@@ -1,0 +1,32 @@
+* Channel bench body, shared by the channel and quiescent benches
+
+* SUPPLIES AND BENCH SOURCES
+Vavdd avdd 0 {vdd}
+Vdvdd dvdd 0 {vddl}
+Vvmid vmid_src 0 {vdd/2}
+Rvmid vmid_src vmid 5
+Ibias ibias 0 25u
+Ribias ibias 0 1G
+Cibias ibias 0 2p
+Vclk clk_src 0 pulse(0 {vddl} 0.5u 2n 2n 498n 1u)
+Rclk clk_src clk 50
+Cclk clk 0 20f
+
+* ELECTRODE
+Relec elec etop 10k
+Celec etop vmid 100n
+
+* CALIBRATION LOGIC
+Ain [clk rst_n recal bypass ti4 ti3 ti2 ti1 ti0 en sign m5 m4 m3 m2 m1 m0 cmp]
++ [d_clk d_rst_n d_recal d_bypass d_ti4 d_ti3 d_ti2 d_ti1 d_ti0 d_en d_sign d_m5 d_m4 d_m3 d_m2 d_m1 d_m0 d_cmp] to_logic
+Actrl [d_clk d_rst_n d_recal d_bypass d_ti4 d_ti3 d_ti2 d_ti1 d_ti0 d_en d_sign d_m5 d_m4 d_m3 d_m2 d_m1 d_m0 d_cmp]
++ [q_ready q_tr4 q_tr3 q_tr2 q_tr1 q_tr0 q_rnd q_p5 q_p4 q_p3 q_p2 q_p1 q_p0 q_n5 q_n4 q_n3 q_n2 q_n1 q_n0 q_se q_sr q_si q_sd q_irst q_cclk] ctrl
+Aout [q_ready q_tr4 q_tr3 q_tr2 q_tr1 q_tr0 q_rnd q_p5 q_p4 q_p3 q_p2 q_p1 q_p0 q_n5 q_n4 q_n3 q_n2 q_n1 q_n0 q_se q_sr q_si q_sd q_irst q_cclk]
++ [ready tr4 tr3 tr2 tr1 tr0 rnd p5 p4 p3 p2 p1 p0 n5 n4 n3 n2 n1 n0 se sr si sd irst cclk] to_analog
+Cready ready 0 10f
+.model ctrl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/ctrl.vvp"]
+.model to_logic adc_bridge(in_low={0.35*vddl} in_high={0.65*vddl} rise_delay=1n fall_delay=1n)
+.model to_analog dac_bridge(out_low=0 out_high={vddl} out_undef={vddl/2} t_rise=1n t_fall=1n)
+
+* CHANNEL
+Xchan avdd dvdd 0 ibias vmid elec cmp tr0 tr1 tr2 tr3 tr4 rnd p0 p1 p2 p3 p4 p5 n0 n1 n2 n3 n4 n5 se sr si sd irst cclk stimcal

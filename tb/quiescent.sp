@@ -1,0 +1,42 @@
+stimcal quiescent supply current, channel held in reset with the clock running
+.lib cornerMOShv.lib mos_tt
+.lib cornerMOSlv.lib mos_tt
+.lib cornerCAP.lib cap_typ
+.lib cornerRES.lib res_typ
+.include sg13g2_stdcell.spice
+.include ../spice/bias.spice
+.include ../spice/dac.spice
+.include ../spice/cccs.spice
+.include ../spice/steer.spice
+.include ../spice/integrator.spice
+.include ../spice/comparator.spice
+.include ../spice/level_up.spice
+.include ../spice/stimcal.spice
+.param vdd=3.3 vddl=1.2
+
+.include channel.sp
+
+* LOGIC INPUTS HELD
+Vrst_n rst_n 0 0
+Vrecal recal 0 0
+Vbypass bypass 0 0
+Ven en 0 0
+Vsign sign 0 0
+Vm0 m0 0 0
+Vm1 m1 0 0
+Vm2 m2 0 0
+Vm3 m3 0 0
+Vm4 m4 0 0
+Vm5 m5 0 0
+Vti0 ti0 0 0
+Vti1 ti1 0 0
+Vti2 ti2 0 0
+Vti3 ti3 0 0
+Vti4 ti4 0 0
+
+.option method=gear reltol=1e-4
+.tran 10n 14u 0 50n
+.meas tran avdd_a avg i(Vavdd) from=4u to=14u
+.meas tran dvdd_a avg i(Vdvdd) from=4u to=14u
+.meas tran supply_ua param='-(avdd_a+dvdd_a)*1e6'
+.end
