@@ -20,8 +20,8 @@ FULL_SCALE_PC = 100e-6 * PHASE_CLOCKS * CLOCK * 1e12
 
 # SCHEDULE
 # Inputs change on whole microseconds, half a clock away from the rising edges at k + 0.5 us.
-RELEASE_US = 3
-TRAIN_US = 264
+RELEASE_US = 10
+TRAIN_US = 275
 TRAIN_CODES = (63, 32, 16, 8, 1)
 IDLE_CLOCKS = 50
 
@@ -89,7 +89,7 @@ def deck(folder, vddl, codes):
         ".option method=gear reltol=1e-4",
         ".save " + " ".join(SAVED),
         ".control",
-        f"tran 10n {stop_us}u 0 100n",
+        f"tran 10n {stop_us}u 0 100n uic",
         "set wr_singlescale",
         "set wr_vecnames",
         "wrdata channel.data " + " ".join(SAVED),

@@ -7,7 +7,7 @@ from pathlib import Path
 import measure
 from measure import MeasureError
 
-STEPS = ((10e-6, 30e-6), (50e-6, 70e-6))  # source step, sink step: start and end of each window
+STEPS = ((20e-6, 40e-6), (60e-6, 80e-6))  # source step, sink step: start and end of each window
 ELECTRODE_OHM = 10e3
 
 

@@ -32,4 +32,11 @@ XMNPL icasp_low NB VSS VSS sg13_hv_nmos w=25u l=10u ng=25 $ lower half of the st
 XMNGU PC NB pc_low VSS sg13_hv_nmos w=5u l=10u ng=5 $ 1 uA sink for the cascode gate diode
 XMNGL pc_low NB VSS VSS sg13_hv_nmos w=5u l=10u ng=5 $ lower half of the stack
 
+* START-UP
+* With no current anywhere, PC sits at AVDD and holds every cascode off, so the loop through NB
+* never starts. XMSS pulls PC down until NB rises, and XMSN then turns it off.
+XMSP su VSS AVDD AVDD sg13_hv_pmos w=0.5u l=50u $ weak pull-up, a few hundred nA
+XMSN su NB VSS VSS sg13_hv_nmos w=2u l=1u $ outruns XMSP once NB is up
+XMSS PC su VSS VSS sg13_hv_nmos w=1u l=1u $ start-up pull-down on the cascode gate
+
 .ends bias

@@ -2,9 +2,9 @@
 
 * TRANSLINEAR INPUT CELL
 XMN3 ISRC ISRC Y VSS sg13_hv_nmos w=24u l=2u ng=4 $ equal to MN1 so I_Q equals ISRC
-XMP3 ISNK ISNK Y AVDD sg13_hv_pmos w=60u l=2u ng=6 $ equal to MP1 so I_Q equals ISNK
+XMP3 ISNK ISNK Y Y sg13_hv_pmos w=60u l=2u ng=6 $ equal to MP1 so I_Q equals ISNK; own well on Y to drop the body effect
 XMN1 PIN ISRC X VSS sg13_hv_nmos w=24u l=2u ng=4 $ Vov 0.25 V at 34 uA, saturated with the 0.5 V left at slow_cold
-XMP1 NIN ISNK X AVDD sg13_hv_pmos w=60u l=2u ng=6 $ W/L 2.5x MN1 for the weaker PMOS, bulk on AVDD as MP3
+XMP1 NIN ISNK X X sg13_hv_pmos w=60u l=2u ng=6 $ W/L 2.5x MN1 for the weaker PMOS; own well on X, so ISNK sits 0.5 V higher for the bias sink
 
 * SINK MIRROR 25 : 100
 XMNMI NA NIN VSS VSS sg13_hv_nmos w=6.8u l=10u m=25 $ unit 68 um2, Vov 0.22 V at 1.36 uA, ratio sigma 0.23% in the kit's mismatch

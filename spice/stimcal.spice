@@ -28,38 +28,38 @@ XBIRST birst IRST DVDD VSS sg13g2_buf_1
 XBCCLK bcclk CCLK DVDD VSS sg13g2_buf_1
 
 * LEVEL SHIFTERS
-XLT0 bt0 t0 tb0 AVDD DVDD VSS level_up
-XLT1 bt1 t1 tb1 AVDD DVDD VSS level_up
-XLT2 bt2 t2 tb2 AVDD DVDD VSS level_up
-XLT3 bt3 t3 tb3 AVDD DVDD VSS level_up
-XLT4 bt4 t4 tb4 AVDD DVDD VSS level_up
-XLRND brnd rnd rndb AVDD DVDD VSS level_up
-XLP0 bp0 p0 pb0 AVDD DVDD VSS level_up
-XLP1 bp1 p1 pb1 AVDD DVDD VSS level_up
-XLP2 bp2 p2 pb2 AVDD DVDD VSS level_up
-XLP3 bp3 p3 pb3 AVDD DVDD VSS level_up
-XLP4 bp4 p4 pb4 AVDD DVDD VSS level_up
-XLP5 bp5 p5 pb5 AVDD DVDD VSS level_up
-XLN0 bn0 n0 nb0 AVDD DVDD VSS level_up
-XLN1 bn1 n1 nb1 AVDD DVDD VSS level_up
-XLN2 bn2 n2 nb2 AVDD DVDD VSS level_up
-XLN3 bn3 n3 nb3 AVDD DVDD VSS level_up
-XLN4 bn4 n4 nb4 AVDD DVDD VSS level_up
-XLN5 bn5 n5 nb5 AVDD DVDD VSS level_up
-XLSE bse se seb AVDD DVDD VSS level_up
-XLSR bsr sr srb AVDD DVDD VSS level_up
-XLSI bsi si sib AVDD DVDD VSS level_up
-XLSD bsd sd sdb AVDD DVDD VSS level_up
-XLIRST birst irst irstb AVDD DVDD VSS level_up
-XLCCLK bcclk cclk cclkb AVDD DVDD VSS level_up
+XLT0 bt0 ht0 ht0b AVDD DVDD VSS level_up
+XLT1 bt1 ht1 ht1b AVDD DVDD VSS level_up
+XLT2 bt2 ht2 ht2b AVDD DVDD VSS level_up
+XLT3 bt3 ht3 ht3b AVDD DVDD VSS level_up
+XLT4 bt4 ht4 ht4b AVDD DVDD VSS level_up
+XLRND brnd hrnd hrndb AVDD DVDD VSS level_up
+XLP0 bp0 hp0 hp0b AVDD DVDD VSS level_up
+XLP1 bp1 hp1 hp1b AVDD DVDD VSS level_up
+XLP2 bp2 hp2 hp2b AVDD DVDD VSS level_up
+XLP3 bp3 hp3 hp3b AVDD DVDD VSS level_up
+XLP4 bp4 hp4 hp4b AVDD DVDD VSS level_up
+XLP5 bp5 hp5 hp5b AVDD DVDD VSS level_up
+XLN0 bn0 hn0 hn0b AVDD DVDD VSS level_up
+XLN1 bn1 hn1 hn1b AVDD DVDD VSS level_up
+XLN2 bn2 hn2 hn2b AVDD DVDD VSS level_up
+XLN3 bn3 hn3 hn3b AVDD DVDD VSS level_up
+XLN4 bn4 hn4 hn4b AVDD DVDD VSS level_up
+XLN5 bn5 hn5 hn5b AVDD DVDD VSS level_up
+XLSE bse hse hseb AVDD DVDD VSS level_up
+XLSR bsr hsr hsrb AVDD DVDD VSS level_up
+XLSI bsi hsi hsib AVDD DVDD VSS level_up
+XLSD bsd hsd hsdb AVDD DVDD VSS level_up
+XLIRST birst hirst hirstb AVDD DVDD VSS level_up
+XLCCLK bcclk hcclk hcclkb AVDD DVDD VSS level_up
 
 * ANALOG CHAIN
 Xbias AVDD VSS IBIAS pg pc ndac isrc isnk itail icasn icasp bias
-Xdac AVDD VSS pg pc ndac x VMID p0 p1 p2 p3 p4 p5 pb0 pb1 pb2 pb3 pb4 pb5 n0 n1 n2 n3 n4 n5 nb0 nb1 nb2 nb3 nb4 nb5 dac
-Xcccs AVDD VSS x VMID out y y isrc isnk itail icasn icasp t0 t1 t2 t3 t4 tb0 tb1 tb2 tb3 tb4 rnd rndb cccs
-Xsteer AVDD VSS out ELEC VMID int se sr si sd steer
-Xint int VMID irst AVDD VSS integrator
-Xcmp int VMID cclk CMP AVDD DVDD VSS comparator
+Xdac AVDD VSS pg pc ndac x VMID hp0 hp1 hp2 hp3 hp4 hp5 hp0b hp1b hp2b hp3b hp4b hp5b hn0 hn1 hn2 hn3 hn4 hn5 hn0b hn1b hn2b hn3b hn4b hn5b dac
+Xcccs AVDD VSS x VMID out y y isrc isnk itail icasn icasp ht0 ht1 ht2 ht3 ht4 ht0b ht1b ht2b ht3b ht4b hrnd hrndb cccs
+Xsteer AVDD VSS out ELEC VMID int hse hsr hsi hsd steer
+Xint int VMID hirst AVDD VSS integrator
+Xcmp int VMID hcclk CMP AVDD DVDD VSS comparator
 
 * WIRE LOADS
 * Estimates for the routing of the channel; the ELEC figure includes the pad.

@@ -1,11 +1,15 @@
 * Channel bench body, shared by the channel and quiescent benches
 
 * SUPPLIES AND BENCH SOURCES
-Vavdd avdd 0 {vdd}
-Vdvdd dvdd 0 {vddl}
-Vvmid vmid_src 0 {vdd/2}
+* The run starts from zero with every supply and the bias ramping over 5 us, so ctrl is in reset
+* and drives its safe state before the analog blocks wake. The channel's operating point with OUT
+* and INT left open by an unpowered ctrl does not converge reliably.
+Vavdd avdd 0 pwl(0 0 5u {vdd})
+Vdvdd dvdd 0 pwl(0 0 5u {vddl})
+Vvmid vmid_src 0 pwl(0 0 5u {vdd/2})
 Rvmid vmid_src vmid 5
-Ibias ibias 0 25u
+Cvmid vmid 0 100p
+Ibias ibias 0 pwl(0 0 5u 25u)
 Ribias ibias 0 1G
 Cibias ibias 0 2p
 Vclk clk_src 0 pulse(0 {vddl} 0.5u 2n 2n 498n 1u)
@@ -13,8 +17,11 @@ Rclk clk_src clk 50
 Cclk clk 0 20f
 
 * ELECTRODE
+* The 1 G across the double layer stands for its Faradaic leakage and gives the operating point a
+* path to VMID while every switch on ELEC is open.
 Relec elec etop 10k
 Celec etop vmid 100n
+Rfaradaic etop vmid 1G
 
 * CALIBRATION LOGIC
 Ain [clk rst_n recal bypass ti4 ti3 ti2 ti1 ti0 en sign m5 m4 m3 m2 m1 m0 cmp]

@@ -16,22 +16,30 @@ stimcal output compliance, full scale of either sign at trim 16 as ELEC spans 0.
 .param sourcing=1
 
 * SUPPLIES AND BENCH SOURCES
-Vavdd avdd 0 {vdd}
-Vdvdd dvdd 0 {vddl}
-Vvmid vmid_src 0 {vdd/2}
+* The run starts from zero with the supplies and bias ramping over 5 us, because the channel's
+* operating point does not converge reliably with its latches. ELEC is then swept as a slow ramp,
+* 0.01 V/us from 20 us, so the 2 pF or so on ELEC and OUT adds about 20 nA to the measured current.
+Vavdd avdd 0 pwl(0 0 5u {vdd})
+Vdvdd dvdd 0 pwl(0 0 5u {vddl})
+Vvmid vmid_src 0 pwl(0 0 5u {vdd/2})
 Rvmid vmid_src vmid 5
-Ibias ibias 0 25u
+Cvmid vmid 0 100p
+Ibias ibias 0 pwl(0 0 5u 25u)
 Ribias ibias 0 1G
-Velec elec 0 {vdd/2}
+Cibias ibias 0 2p
+Velec elec 0 pwl(0 0 5u {vdd/2} 15u {vdd/2} 20u 0.35 250u 2.65)
 
 * LOGIC PINS
 * S_E closed, trim 16 with the rounding leg, one bank fully on.
-Vhi hi 0 {vddl}
+Vhi hi 0 pwl(0 0 5u {vddl})
 Vlo lo 0 0
-Vsource src 0 {vddl*sourcing}
-Vsink snk 0 {vddl*(1-sourcing)}
+Vsource src 0 pwl(0 0 5u {vddl*sourcing})
+Vsink snk 0 pwl(0 0 5u {vddl*(1-sourcing)})
 Xchan avdd dvdd 0 ibias vmid elec cmp lo lo lo lo hi hi snk snk snk snk snk snk src src src src src src
 + hi lo lo lo hi lo stimcal
+
+.option method=gear reltol=1e-4
+.save i(Velec) v(elec) v(vmid)
 
 .control
 let result = vector(4)
@@ -39,12 +47,12 @@ let sign = 0
 while sign < 2
   alterparam sourcing = $&sign
   reset
-  dc Velec 0.35 2.65 0.01
-  meas dc high max i(Velec) from=0.5 to=2.5
-  meas dc low min i(Velec) from=0.5 to=2.5
-  meas dc wide_high max i(Velec) from=0.35 to=2.65
-  meas dc wide_low min i(Velec) from=0.35 to=2.65
-  meas dc middle find i(Velec) when v(elec)=v(vmid)
+  tran 20n 250u 0 200n uic
+  meas tran high max i(Velec) from=35u to=235u
+  meas tran low min i(Velec) from=35u to=235u
+  meas tran wide_high max i(Velec) from=20u to=250u
+  meas tran wide_low min i(Velec) from=20u to=250u
+  meas tran middle find i(Velec) when v(elec)=v(vmid) td=21u
   let result[2*sign] = 100*(high-low)/abs(middle)
   let result[2*sign+1] = 100*(wide_high-wide_low)/abs(middle)
   let sign = sign + 1
@@ -57,8 +65,10 @@ let wide = result[1]
 if result[3] > wide
   let wide = result[3]
 end
-echo "sink_variation_pct = $&result[0]"
-echo "source_variation_pct = $&result[2]"
+let sink_variation_pct = result[0]
+let source_variation_pct = result[2]
+echo "sink_variation_pct = $&sink_variation_pct"
+echo "source_variation_pct = $&source_variation_pct"
 echo "variation_pct = $&variation"
 echo "variation_wide_pct = $&wide"
 .endc

@@ -12,25 +12,37 @@ stimcal loop amplifier stability, loop broken between the amplifier output and Y
 .include dac_cccs.sp
 
 * LOOP BREAK
-* The inductor closes the loop for the operating point and opens it for the AC run; the test signal
-* enters at Y through the large capacitor, and the loop gain is the return at AMP.
+* Middlebrook's double injection at the amplifier output: a series voltage between AMP and Y and a
+* shunt current into AMP, each in its own AC run, so that Y keeps its real load at every frequency.
+.param va=1 ia=0
 Xcccs avdd 0 x vmid out amp y isrc isnk itail icasn icasp t0 t1 t2 t3 t4 tb0 tb1 tb2 tb3 tb4 rnd rndb cccs
-Lbreak amp y 1T
-Cinject y inject 1
-Vinject inject 0 dc 0 ac 1
+Vinj y amp dc 0 ac {va}
+Iinj 0 amp dc 0 ac {ia}
+.save v(amp) v(y) i(Vinj)
 
 .control
-ac dec 40 10 1g
-let gain = -v(amp)/v(y)
-let gain_db = db(gain)
-let gain_deg = 180/pi*cph(gain)
-meas ac unity_hz when gain_db=0 fall=1
-meas ac phase_deg find gain_deg when gain_db=0 fall=1
-meas ac low_gain_db find gain_db at=10
-let margin = 180 + phase_deg
-let unity_mhz = unity_hz/1e6
-echo "phase_margin_deg = $&margin"
-echo "unity_gain_mhz = $&unity_mhz"
-echo "loop_gain_db = $&low_gain_db"
+ac dec 40 1k 1g
+let tv = -v(amp)/v(y)
+set voltage_plot = $curplot
+let tv_re = real(tv)
+let tv_im = imag(tv)
+
+alterparam va = 0
+alterparam ia = 1
+reset
+ac dec 40 1k 1g
+let ti = -(i(Vinj) + 1)/i(Vinj)
+let tv = {$voltage_plot}.tv_re + j({$voltage_plot}.tv_im)
+let loop = (tv*ti - 1)/(tv + ti + 2)
+let loop_db = db(loop)
+let loop_deg = 180/pi*cph(loop)
+meas ac unity_hz when loop_db=0 fall=1
+meas ac phase_deg find loop_deg at=unity_hz
+let phase_margin_deg = 180 + phase_deg
+let unity_gain_mhz = unity_hz/1e6
+let loop_gain_db = loop_db[0]
+echo "phase_margin_deg = $&phase_margin_deg"
+echo "unity_gain_mhz = $&unity_gain_mhz"
+echo "loop_gain_db = $&loop_gain_db"
 .endc
 .end

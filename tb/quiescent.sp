@@ -1,4 +1,4 @@
-stimcal quiescent supply current, channel held in reset with the clock running
+stimcal quiescent supply current at code 0, bypass trim, EN high, clock running
 .lib cornerMOShv.lib mos_tt
 .lib cornerMOSlv.lib mos_tt
 .lib cornerCAP.lib cap_typ
@@ -16,11 +16,13 @@ stimcal quiescent supply current, channel held in reset with the clock running
 
 .include channel.sp
 
-* LOGIC INPUTS HELD
-Vrst_n rst_n 0 0
+* LOGIC INPUTS
+* Reset is released at 10 us with BYPASS high, so READY rises without a search and the channel
+* idles at code 0 with the electrode switch closed.
+Vrst_n rst_n 0 pwl(0 0 10u 0 10.005u {vddl})
 Vrecal recal 0 0
-Vbypass bypass 0 0
-Ven en 0 0
+Vbypass bypass 0 {vddl}
+Ven en 0 pwl(0 0 11u 0 11.005u {vddl})
 Vsign sign 0 0
 Vm0 m0 0 0
 Vm1 m1 0 0
@@ -34,9 +36,9 @@ Vti2 ti2 0 0
 Vti3 ti3 0 0
 Vti4 ti4 0 0
 
-.option method=gear reltol=1e-4
-.tran 10n 14u 0 50n
-.meas tran avdd_a avg i(Vavdd) from=4u to=14u
-.meas tran dvdd_a avg i(Vdvdd) from=4u to=14u
+.option method=gear reltol=1e-4 rshunt=1e12
+.tran 10n 26u 0 50n uic
+.meas tran avdd_a avg i(Vavdd) from=16u to=26u
+.meas tran dvdd_a avg i(Vdvdd) from=16u to=26u
 .meas tran supply_ua param='-(avdd_a+dvdd_a)*1e6'
 .end

@@ -15,29 +15,39 @@ stimcal settling, code 0 to +63 and 0 to -63 at trim 16 into the electrode
 .param vdd=3.3 vddl=1.2
 
 * SUPPLIES AND BENCH SOURCES
-Vavdd avdd 0 {vdd}
-Vdvdd dvdd 0 {vddl}
-Vvmid vmid_src 0 {vdd/2}
+* The run starts from zero with the supplies and bias ramping over 5 us. The channel's operating
+* point does not converge reliably with its latches, so no operating point is computed.
+Vavdd avdd 0 pwl(0 0 5u {vdd})
+Vdvdd dvdd 0 pwl(0 0 5u {vddl})
+Vvmid vmid_src 0 pwl(0 0 5u {vdd/2})
 Rvmid vmid_src vmid 5
-Ibias ibias 0 25u
+Cvmid vmid 0 100p
+Ibias ibias 0 pwl(0 0 5u 25u)
 Ribias ibias 0 1G
+Cibias ibias 0 2p
 
 * ELECTRODE
 Relec elec etop 10k
 Celec etop vmid 100n
+Rfaradaic etop vmid 1G
 
 * LOGIC PINS
-* S_E closed, trim 16 with the rounding leg; all six bits of one bank step together with 2 ns edges.
-Vhi hi 0 {vddl}
+* Trim 16 with the rounding leg. S_D holds the electrode at VMID until 8 us and S_R holds OUT there
+* until S_E takes over at 9 us, as ctrl sequences them; all six bits of one bank step together with
+* 2 ns edges.
+Vse se 0 pwl(0 0 9u 0 9.002u {vddl})
+Vsr sr 0 pwl(0 0 5u {vddl} 9u {vddl} 9.002u 0)
+Vsd sd 0 pwl(0 0 5u {vddl} 8u {vddl} 8.002u 0)
+Vhi hi 0 pwl(0 0 5u {vddl})
 Vlo lo 0 0
-Vsource src 0 pwl(0 0 10u 0 10.002u {vddl} 30u {vddl} 30.002u 0)
-Vsink snk 0 pwl(0 0 50u 0 50.002u {vddl})
+Vsource src 0 pwl(0 0 20u 0 20.002u {vddl} 40u {vddl} 40.002u 0)
+Vsink snk 0 pwl(0 0 60u 0 60.002u {vddl})
 Xchan avdd dvdd 0 ibias vmid elec cmp lo lo lo lo hi hi snk snk snk snk snk snk src src src src src src
-+ hi lo lo lo hi lo stimcal
++ se sr lo sd hi lo stimcal
 
 .option method=gear reltol=1e-4
 .save v(elec) v(etop)
-.tran 5n 70u 0 20n
+.tran 5n 80u 0 20n uic
 .control
 run
 set wr_singlescale

@@ -1,4 +1,4 @@
-steer hold bench
+stimcal steer_hold: integrator droop over 32 S_R/S_I hand-overs at code 0
 
 .lib cornerMOShv.lib mos_tt
 .lib cornerMOSlv.lib mos_tt
@@ -7,21 +7,22 @@ steer hold bench
 .include ../spice/level_up.spice
 .include ../spice/steer.spice
 .include ../spice/integrator.spice
-.param vdd=3.3 dvdd=1.2 resets=1
-.temp 27
+.param vddl=1.2 gap=0
 .option method=gear reltol=1e-4
 
 * SUPPLIES AND MID-RAIL
 VAVDD AVDD 0 {vdd}
-VDVDD DVDD 0 {dvdd}
+VDVDD DVDD 0 {vddl}
 VMIDSRC VMIDS 0 {vdd/2}
 RMID VMIDS VMID 10
+CMID VMID 0 10p
 
 * SELECT LINES
-* S_I closes for the second half of every 2 us period and S_R for the first, both edges at the
-* same DVDD instant. RESETS = 0 keeps S_R open throughout for the comparison run.
-VSR DSR 0 PULSE({dvdd*resets} 0 1u 1n 1n 1u 2u)
-VSI DSI 0 PULSE(0 {dvdd} 1u 1n 1n 1u 2u)
+* S_R is closed for the first half of every 2 us period and S_I for the second, both edges at the
+* same DVDD instant. The second run opens a gap of 20 ns at DVDD on each side of S_I, so that
+* its hand-overs share charge with OUT exactly as the first run's do but can never overlap.
+VSR DSR 0 PULSE({vddl} 0 1u 1n 1n 1u 2u)
+VSI DSI 0 PULSE(0 {vddl} {1u+gap} 1n 1n {1u-2*gap} 2u)
 XBSR LSR DSR DVDD 0 sg13g2_buf_1
 XBSI LSI DSI DVDD 0 sg13g2_buf_1
 XBSE LSE 0 DVDD 0 sg13g2_buf_1
@@ -34,9 +35,10 @@ XUSD LSD SD SDB AVDD DVDD 0 level_up
 XURS LRS RST RSTB AVDD DVDD 0 level_up
 
 * CCCS OUTPUT AT CODE 0
-* The current source output is stood in for by its capacitance (2 pF) and a 100 Meg output
-* resistance to VMID, with no current of its own.
-COUT OUT 0 2p
+* The current source output is stood in for by its capacitance and a 100 Meg output
+* resistance to VMID, with no current of its own, so the offset of a real CCCS at code 0
+* does not mask the hand-overs.
+COUT OUT 0 1p
 ROUT OUT VMID 100Meg
 
 * ELECTRODE
@@ -47,24 +49,27 @@ XSTEER AVDD 0 OUT ELEC VMID INT SE SR SI SD steer
 XINT INT VMID RST AVDD 0 integrator
 .ic v(INT)={vdd/2-0.67}
 
-.save v(INT) v(VMID) v(OUT)
-.tran 1n 65u
+.save v(INT) v(VMID)
+.tran 1n 33u
 
 .control
 run
-meas tran int_start FIND v(INT) AT=0.9u
-meas tran int_end FIND v(INT) AT=64.9u
-let droop_mv = 1e3*abs(int_end - int_start)
-echo "droop_mv = $&droop_mv"
+meas tran start_touched FIND v(INT) AT=0.9u
+meas tran end_touched FIND v(INT) AT=32.9u
+let change_touched = end_touched - start_touched
+set touched = "$&change_touched"
 
-* COMPARISON WITHOUT S_R
-alterparam resets = 0
+alterparam gap = 20n
 reset
 run
-meas tran int_start_open FIND v(INT) AT=0.9u
-meas tran int_end_open FIND v(INT) AT=64.9u
-let droop_no_reset_mv = 1e3*abs(int_end_open - int_start_open)
-echo "droop_no_reset_mv = $&droop_no_reset_mv"
+meas tran start_gapped FIND v(INT) AT=0.9u
+meas tran end_gapped FIND v(INT) AT=32.9u
+let change_gapped = end_gapped - start_gapped
+
+let droop_mv = 1e3*abs($touched - change_gapped)
+let sharing_mv = 1e3*abs(change_gapped)
+echo "droop_mv = $&droop_mv"
+echo "sharing_mv = $&sharing_mv"
 .endc
 
 .end
