@@ -1,16 +1,15 @@
-"""Full-scale and transfer benches on the DAC and CCCS, OUT held at mid-rail.
+"""Full-scale and transfer benches: the DAC and CCCS with their level shifters, OUT held at mid-rail.
 
 Both search the trim code as the channel does (five trials, rounding leg off, a bit kept while the
-source is weaker than the sink), then measure with the rounding leg on. Every setting is a point of
-one DC sweep, so the search reads its five trials from a table of all 32."""
+source is weaker than the sink), then measure with the rounding leg on. Each setting is one step of a
+transient staircase, because a DC sweep through the level shifters needs gmin stepping at every
+point."""
 
 import os
 import re
 import subprocess
 import sys
 from pathlib import Path
-
-import numpy as np
 
 import measure
 from measure import MeasureError
@@ -19,6 +18,11 @@ ROOT = Path(__file__).resolve().parents[1]
 FULL_SCALE = 63
 
 
+# Each setting is held for a step and its current averaged from a settled time to the end of the
+# step. A swing from full sink to full source takes 2 us to settle within 0.01%, a single code 0.5 us.
+WIDE = (2.5e-6, 2e-6)
+NARROW = (1e-6, 0.6e-6)
+EDGE = 2e-9
 LINE = re.compile(r"^V(p[0-5]|n[0-5]|t[0-4]|rnd) (l_\S+) 0 .*$", re.M)
 
 
@@ -34,83 +38,73 @@ def levels(code, trim, rounding):
     return values
 
 
-def sweep_body(settings, vddl):
-    """The bench body with every logic line driven from the swept index: at index i the lines take
-    the levels of settings[i]."""
+def staircase(settings, vddl, step):
+    """The bench body with every logic line turned into a PWL that steps through the settings."""
     body = (ROOT / "tb" / "dac_cccs.sp").read_text()
     steps = [levels(*setting) for setting in settings]
 
     def source(match):
         name, node = match[1], match[2]
-        terms = [f"(abs(v(index)-{index})<0.5)" for index, step in enumerate(steps) if step[name]]
-        return f"B{name} {node} 0 v={vddl:.4g}*(" + ("+".join(terms) or "0") + ")"
+        points = [(0.0, steps[0][name])]
+        for index in range(1, len(steps)):
+            if steps[index][name] != steps[index - 1][name]:
+                points += [(index * step, steps[index - 1][name]), (index * step + EDGE, steps[index][name])]
+        return f"V{name} {node} 0 pwl(" + " ".join(f"{time:.9g} {level * vddl:.4g}" for time, level in points) + ")"
 
     body, count = LINE.subn(source, body)
     if count != 18:
         raise MeasureError(f"tb/dac_cccs.sp has {count} logic line sources, not 18")
-    return body + "\nVindex index 0 0\n"
+    return body
 
 
-def deck(settings, vddl, data):
+def deck(settings, vddl, step):
     lines = [
         "stimcal dac and cccs at mid-rail",
         f'.include "{os.environ["SIGNOFF_HEADER"]}"',
         f'.include "{os.environ["SIGNOFF_NETLIST"]}"',
         f'.include "{Path(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")}"',
-        sweep_body(settings, vddl),
+        staircase(settings, vddl, step),
         "Xcccs avdd 0 x vmid out y y isrc isnk itail icasn icasp t0 t1 t2 t3 t4 tb0 tb1 tb2 tb3 tb4 rnd rndb cccs",
         ".option reltol=1e-4",
         ".save i(vout)",
         ".control",
-        f"dc Vindex 0 {len(settings) - 1} 1",
+        f"tran 10n {len(settings) * step:.9g} 0 50n",
         "set wr_singlescale",
         "set wr_vecnames",
-        f"wrdata {data} i(vout)",
+        "wrdata steps.data i(vout)",
         ".endc",
         ".end",
     ]
     return "\n".join(lines) + "\n"
 
 
-def solve(folder, name, settings):
+def solve(folder, name, settings, timing=WIDE):
     """OUT current in uA at each (code, trim, rounding) setting, positive when sourced into OUT."""
     vddl = float(os.environ["SIGNOFF_VDDL"])
-    (folder / f"{name}.cir").write_text(deck(settings, vddl, f"{name}.data"))
+    step, settled = timing
+    (folder / f"{name}.cir").write_text(deck(settings, vddl, step).replace("steps.data", f"{name}.data"))
     done = subprocess.run(["ngspice", "-b", f"{name}.cir"], cwd=folder, capture_output=True, text=True)
     text = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(text)
     errors = [line for line in text.splitlines() if line.lstrip().lower().startswith("error")]
     if done.returncode != 0 or errors:
         raise MeasureError(f"ngspice failed in {name} ({errors[:1]}); see {folder / (name + '.log')}")
-    data = measure.load_wrdata(folder / f"{name}.data", ["i(vout)"], scale="index")
-    if list(np.round(data["index"])) != list(range(len(settings))) or np.any(np.abs(data["index"] - np.round(data["index"])) > 1e-6):
-        raise MeasureError(f"{name}: the sweep did not visit every setting once")
-    return [1e6 * value for value in data["i(vout)"]]
+    data = measure.load_wrdata(folder / f"{name}.data", ["i(vout)"])
+    return [1e6 * value for value in measure.step_means(data["time"], data["i(vout)"], step, len(settings), settled)]
 
 
-TRIALS = [(sign * FULL_SCALE, trim, False) for trim in range(32) for sign in (1, -1)]
-
-
-def search(currents):
-    """The channel's trim search on static currents, rounding leg off. currents maps each setting of
-    TRIALS to its output current."""
+def search(folder):
+    """The channel's trim search on static currents, rounding leg off."""
     def source_weak(trial):
-        return currents[(FULL_SCALE, trial, False)] < -currents[(-FULL_SCALE, trial, False)]
+        source, sink = solve(folder, f"trial{trial}", [(FULL_SCALE, trial, False), (-FULL_SCALE, trial, False)])
+        return source < -sink
     return measure.sar_trim(source_weak)
 
 
-def solve_trials(folder, name, extra):
-    """Currents of every search trial and of the extra settings, from one sweep."""
-    settings = TRIALS + list(extra)
-    return dict(zip(settings, solve(folder, name, settings)))
-
-
 def fullscale(folder):
-    extra = [(-FULL_SCALE, 0, True)] + [(FULL_SCALE, trim, True) for trim in range(32)]
-    currents = solve_trials(folder, "fullscale", extra)
-    trim = search(currents)
-    return {"sink_ua": -currents[(-FULL_SCALE, 0, True)], "source_ua": currents[(FULL_SCALE, trim, True)],
-            "trim_code": trim}
+    trim = search(folder)
+    sink, source = solve(folder, "fullscale", [(-FULL_SCALE, 0, True), (FULL_SCALE, trim, True)])
+    return {"sink_ua": -sink, "source_ua": source, "trim_code": trim}
 
 
 def transfer_error_pct(currents):
@@ -130,9 +124,9 @@ def transfer_error_pct(currents):
 
 
 def transfer(folder):
-    trim = search(solve_trials(folder, "search", []))
+    trim = search(folder)
     codes = list(range(-FULL_SCALE, FULL_SCALE + 1))
-    currents = solve(folder, "transfer", [(code, trim, True) for code in codes])
+    currents = solve(folder, "transfer", [(code, trim, True) for code in codes], NARROW)
     return {"error_pct": transfer_error_pct(dict(zip(codes, currents))), "trim_code": trim}
 
 

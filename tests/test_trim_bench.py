@@ -51,23 +51,10 @@ def test_levels_follow_sign_magnitude():
     assert [sinking[f"n{bit}"] for bit in range(6)] == [0] * 6
 
 
-def test_sweep_drives_each_line_at_its_own_settings():
-    body = trim_bench.sweep_body([(0, 0, False), (63, 16, True), (-1, 16, True)], 1.2)
-    lines = {line.split()[0]: line for line in body.splitlines() if line.startswith("B")}
+def test_staircase_steps_each_line_once_per_change():
+    body = trim_bench.staircase([(0, 0, False), (63, 16, True), (-1, 16, True)], 1.2, 1e-6)
+    lines = {line.split()[0]: line for line in body.splitlines() if line.startswith("V") and "pwl" in line}
     assert len(lines) == 18
-    assert lines["Bn5"].endswith("v=1.2*((abs(v(index)-1)<0.5))")
-    assert lines["Bp0"].endswith("v=1.2*((abs(v(index)-2)<0.5))")
-    assert lines["Bt4"].endswith("v=1.2*((abs(v(index)-1)<0.5)+(abs(v(index)-2)<0.5))")
-    assert lines["Bt0"].endswith("v=1.2*(0)")
-
-
-def test_search_reads_the_trials_it_visits():
-    # The source is weak below trim 11 only, so the search must settle on 10.
-    currents = {}
-    for trim in range(32):
-        currents[(63, trim, False)] = 99.0 + 0.1 * trim - (0 if trim <= 10 else -0.5)
-        currents[(-63, trim, False)] = -100.05
-    assert trim_bench.search(currents) == 10
-    for trim in range(32):
-        currents[(63, trim, False)] = 200.0
-    assert trim_bench.search(currents) == 0
+    assert lines["Vn5"].endswith("pwl(0 0 1e-06 0 1.002e-06 1.2 2e-06 1.2 2.002e-06 0)")
+    assert lines["Vp0"].endswith("pwl(0 0 2e-06 0 2.002e-06 1.2)")
+    assert lines["Vt4"].endswith("pwl(0 0 1e-06 0 1.002e-06 1.2)")

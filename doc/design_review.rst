@@ -1,0 +1,115 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it, working from the
+requirements and the plan alone. A second review of the plan added three cases (11 to 13). Each
+finding below is kept with its failing case, its severity, the fix and the test or run that covers
+it. Status is as of the first whole transistor channel.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 24 22 10
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - 1
+     - S_I closing before S_R opens ties INT, up to 0.67 V from VMID, to VMID through 1 to 2 kohm.
+       A 2 ns overlap moves the settled balance by 0.1 to 0.45%.
+     - blocks the design
+     - Break-before-make interlock in steer on the AVDD side, each switch waiting for the gates of
+       the other two
+     - steer_hold deck, row steer_hold (hand-overs at one DVDD instant against a 20 ns gap)
+     - met at tt on the schematic
+   * - 2
+     - The SAR keeps the largest code whose source is weak, so the residual is 0 to 1 step, and a
+       step moves the balance 0.31 to 0.35% of full scale.
+     - breaks charge_mismatch
+     - Rounding leg of half a step, off while searching and on otherwise
+     - channel bench (charge_mismatch_pct, trim_code); model_mc pending
+     - channel rows in CI
+   * - 3
+     - At code 0 the residual current charges the electrode between pulses and nothing returns it
+       to VMID.
+     - blocks ordinary use
+     - S_E opens 4 clocks after MAG returns to 0 and S_R takes OUT; S_D shorts ELEC to VMID while EN
+       is low
+     - channel bench, 50 us at code 0 with EN high, project row idle_electrode_charge
+     - channel rows in CI
+   * - 4
+     - At slow_cold a 20 us full-scale phase takes OUT to 0.46 and 2.54 V, close to where the
+       output stacks leave saturation.
+     - breaks charge_mismatch margin at slow_cold
+     - Stacks hold to 0.4 V from the rails, S_E under 100 ohm, VMID source 5 ohm
+     - compliance deck prints 0.5 to 2.5 V and 0.35 to 2.65 V; the 100 us run is pending
+     - compliance met at slow_cold; long-phase run pending
+   * - 5
+     - The untrimmed pulse run under reset sees S_E open and a cleared code.
+     - breaks the untrimmed figure
+     - BYPASS and TRIM_IN pins load a trim and raise READY without a search
+     - channel bench runs the untrimmed pulse in bypass at trim 0; logic bench case pending
+     - channel bench in CI
+   * - 6
+     - Charge counted per phase between code edges includes C times the swing of OUT and the pad,
+       and drops the falling tail.
+     - breaks charge_mismatch if measured so
+     - Net charge on the 100 nF from 1 us before the pulse until S_E opens after its tail
+     - tests/test_measure.py: capacitor-only pulse of known charge, both signs, a missing trace
+     - done
+   * - 7
+     - With AVDD up and DVDD at 0 V the shifters keep their power-up state, and S_E with MAG[5]
+       high would drive the electrode.
+     - safety gap
+     - One safe state for reset and for missing DVDD, forced from the AVDD side by a DVDD-good
+       detector
+     - power-sequencing deck
+     - pending (dvdd-good, power-sequencing)
+   * - 8
+     - Calibration equalises full-scale charge, so a PMOS to NMOS bank mismatch leaves low codes
+       out of balance.
+     - breaks function_train if the mismatch exceeds 0.3%
+     - The PMOS bank mirrors the IBIAS reference directly and the NMOS bank reference is one
+       cascoded copy beside it
+     - function_train row (codes 63, 32, 16, 8, 1) on the channel bench at tt
+     - channel rows in CI
+   * - 9
+     - Small sink-mirror units give 2.8% at 3 sigma on the sink full scale, while large units slow
+       the starved input pole.
+     - breaks sink_full_scale or settling_0p1pct
+     - I_Q = 20 uA, units of 68 um2 (sink) and 35 um2 (source), PMOS reference mirrored by the bank
+       directly
+     - fullscale bench, 30 samples at three corners; settling deck at three corners
+     - schematic figures in CI; extracted core pending
+   * - 10
+     - The CPU budget left out fault re-runs and the channel bench's time-out.
+     - degrades margin
+     - minutes = 45 on the channel bench; faults aimed at short benches
+     - CI wall time and channel CPU time recorded with each landing
+     - recorded
+   * - 11
+     - EN falling while MAG is still non-zero keeps S_E and S_D closed together, driving direct
+       current through S_D, or loses the tail of the last phase.
+     - breaks charge balance in ordinary use
+     - When EN falls, ctrl forces the code to 0, keeps S_E closed for the 4-clock tail, opens S_E
+       and only then closes S_D; a new code is applied one clock after EN is seen
+     - rtl/stimcal_ctrl.sv; logic bench case pending
+     - fixed in the logic; bench case pending
+   * - 12
+     - With 63 units against a 63-unit reference, the sinking full scale sits about 1.5% high
+       before trim, and the sink mirror carries 138 uA, so its mismatch is larger than budgeted.
+     - breaks sink_full_scale at 3 sigma
+     - The IBIAS reference is 63.5 units (127 half-unit fingers) against the 63-unit banks; the
+       sink mirror's mismatch is taken at the current it carries
+     - fullscale bench, 30 samples at three corners
+     - schematic figures in CI; extracted core pending
+   * - 13
+     - A channel bench that releases reset in bypass times READY as 3 clocks, so a power-up search
+       that never starts still passes ready_cycles.
+     - hides a calibration fault
+     - The channel bench releases reset with BYPASS low, times READY, runs the calibrated pulses,
+       and only then pulses RECAL with BYPASS high and TRIM_IN at 0 for the untrimmed pulse
+     - scripts/channel.py, row ready_cycles
+     - done

@@ -1,0 +1,73 @@
+# Design failures
+
+Each failure below was met in simulation on the way to the first whole channel. The fix is in the
+sources named.
+
+## Logic pins shorted to the level-shifter outputs
+
+The first quiescent run drew 8.3 mA. ngspice names are case-insensitive, so the level-shifted nets
+`t0`, `p0`, `se` and so on inside spice/stimcal.spice were the same nets as the logic ports `T0`,
+`P0`, `SE`. Every shifter drove its AVDD-level output into the bench's 1.2 V logic line. The
+shifted nets now carry an `h` prefix (`ht0`, `ht0b`).
+
+## Bias sink in triode under the translinear cell
+
+At tt the loop gain of the loop amplifier was 5.6 dB instead of 44 dB in the whole chain, while the
+cccs block bench, fed from ideal bias currents, showed 44 dB. MP1 and MP3 had their bulk on AVDD
+with their sources at VMID, so body effect raised their Vsg to 1.47 V and put ISNK at 0.20 V. The
+bias block's NMOS stack sinking ISNK was in triode, its output resistance fell to the order of 1/gm
+of MP3, and Y could no longer move the gates of the input cell. MP1 and MP3 now sit in their own
+wells tied to X and Y. This lifts ISNK by about 0.5 V and gives 42 to 44 dB and 74 to 75 degrees
+at tt.
+
+## Bias with a zero-current state
+
+The cascode gate PC of the bias is set by a diode fed from NB, and NB is fed through a cascode that
+PC controls. With no current anywhere PC sits at AVDD, every cascode is off, and the bench current
+source pulls IBIAS towards minus kilovolts, which ngspice reports as a time step too small on node
+`ibias`. A start-up branch (XMSP, XMSN, XMSS in spice/bias.spice) pulls PC down until NB rises and
+then turns itself off.
+
+## Operating point with open nodes and latches
+
+The d_cosim outputs are all low at the operating point, so S_R, S_D and the integrator reset are
+open, and OUT, INT and ELEC have no DC path. The StrongARM's SR latch and the shifters are
+bistable. The operating point either failed or depended on the start-up file. The channel,
+quiescent, settling and compliance decks now start from zero with the supplies and IBIAS ramped
+over 5 us (`uic`), so ctrl is in reset and drives its safe state before the analog blocks wake. The
+compliance sweep is a slow ramp of ELEC in the same transient.
+
+## VMID source without decoupling
+
+The steer_hold and quiescent decks stopped with a time step too small on the VMID source branch
+at switch edges. The bench's VMID source now has 100 pF at the pin (10 pF in the steer_hold deck),
+as a real return source with its decoupling has.
+
+## Loop broken without the load of Y
+
+The first loop_stability deck broke the loop with an inductor between AMP and Y and drove Y through
+a large capacitor. That removes the load of Y and its 3 pF from the amplifier output, and gave 90 to
+117 MHz of unity gain with negative margin, which is not the loop. The deck now uses Middlebrook's
+double injection at the amplifier output.
+
+## Integrator droop as planned is charge sharing
+
+With INT preset 0.67 V below VMID, every S_R to S_I hand-over shares INT with the capacitance of OUT,
+which was at VMID. With 1 pF on OUT the integrator moves 72 mV over the 16 connections of the run,
+whatever the break-before-make timing, so a limit of 0.3 mV on the total change cannot hold for
+any real OUT. In calibration the sharing is the same in both phase orders and cancels between the
+alternating pairs. The steer_hold row now compares the hand-overs with both edges at the same
+DVDD instant against the same hand-overs with a 20 ns gap at DVDD, which isolates an overlap of
+S_R and S_I; the sharing is printed beside it.
+
+## Trim search on unsettled currents
+
+With 1 us steps the swing from full sink to full source had settled only to 0.2% when it was
+averaged, and the search settled on trim 15 instead of 16. The search and the full-scale settings
+now hold 2.5 us and average from 2 us; only the transfer staircase, whose steps are one code each,
+keeps 1 us.
+
+## DC sweeps through the level shifters
+
+A DC sweep over the trim and code settings needed gmin stepping at every point, about 6 s a point,
+because each level shifter latch flips between points. The trim benches use a transient staircase.
