@@ -1,10 +1,10 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it, working from the
-requirements and the plan alone. A second review of the plan added three cases (11 to 13). Each
-finding below is kept with its failing case, its severity, the fix and the test or run that covers
-it. Status is as of the first whole transistor channel.
+The design review of the plan found ten faults (1 to 10), each worked as a concrete case by
+reading and hand calculation. A second reading of the plan added three cases (11 to 13). We keep
+each with its failing case, its severity, the fix and the test or run that covers it. The status
+is that of the first whole transistor channel, on the schematic with estimated wire loads.
 
 .. list-table::
    :header-rows: 1

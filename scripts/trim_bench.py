@@ -20,8 +20,10 @@ FULL_SCALE = 63
 
 # Each setting is held for a step and its current averaged from a settled time to the end of the
 # step. A swing from full sink to full source takes 2 us to settle within 0.01%, a single code 0.5 us.
-WIDE = (2.5e-6, 2e-6)
-NARROW = (1e-6, 0.6e-6)
+# The 127-code staircase runs at reltol 1e-3, which halves its time and moved the tt transfer error
+# by 7e-6% of full scale against 1e-4; the search keeps 1e-4 because it compares currents 0.3% apart.
+WIDE = (2.5e-6, 2e-6, 1e-4)
+NARROW = (1e-6, 0.6e-6, 1e-3)
 EDGE = 2e-9
 LINE = re.compile(r"^V(p[0-5]|n[0-5]|t[0-4]|rnd) (l_\S+) 0 .*$", re.M)
 
@@ -57,7 +59,7 @@ def staircase(settings, vddl, step):
     return body
 
 
-def deck(settings, vddl, step):
+def deck(settings, vddl, step, reltol):
     lines = [
         "stimcal dac and cccs at mid-rail",
         f'.include "{os.environ["SIGNOFF_HEADER"]}"',
@@ -65,7 +67,7 @@ def deck(settings, vddl, step):
         f'.include "{Path(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")}"',
         staircase(settings, vddl, step),
         "Xcccs avdd 0 x vmid out y y isrc isnk itail icasn icasp t0 t1 t2 t3 t4 tb0 tb1 tb2 tb3 tb4 rnd rndb cccs",
-        ".option reltol=1e-4",
+        f".option reltol={reltol:g}",
         ".save i(vout)",
         ".control",
         f"tran 10n {len(settings) * step:.9g} 0 50n",
@@ -81,8 +83,8 @@ def deck(settings, vddl, step):
 def solve(folder, name, settings, timing=WIDE):
     """OUT current in uA at each (code, trim, rounding) setting, positive when sourced into OUT."""
     vddl = float(os.environ["SIGNOFF_VDDL"])
-    step, settled = timing
-    (folder / f"{name}.cir").write_text(deck(settings, vddl, step).replace("steps.data", f"{name}.data"))
+    step, settled, reltol = timing
+    (folder / f"{name}.cir").write_text(deck(settings, vddl, step, reltol).replace("steps.data", f"{name}.data"))
     done = subprocess.run(["ngspice", "-b", f"{name}.cir"], cwd=folder, capture_output=True, text=True)
     text = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(text)

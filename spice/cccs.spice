@@ -7,6 +7,9 @@ XMN1 PIN ISRC X VSS sg13_hv_nmos w=24u l=2u ng=4 $ Vov 0.25 V at 34 uA, saturate
 XMP1 NIN ISNK X X sg13_hv_pmos w=60u l=2u ng=6 $ W/L 2.5x MN1 for the weaker PMOS; own well on X, so ISNK sits 0.5 V higher for the bias sink
 
 * SINK MIRROR 25 : 100
+* The kit divides a device's threshold mismatch by sqrt(m W L), so one kit instance with m= draws
+* the spread of m averaged units. Its width and length draws are not divided by m, which overstates
+* the mirror spread by about 0.05%.
 XMNMI NA NIN VSS VSS sg13_hv_nmos w=6.8u l=10u m=25 $ unit 68 um2, Vov 0.22 V at 1.36 uA, ratio sigma 0.23% in the kit's mismatch
 XMNMO NB NIN VSS VSS sg13_hv_nmos w=6.8u l=10u m=100 $ same unit as the input, 100 units
 XMNCI NIN ICASN NA VSS sg13_hv_nmos w=180u l=2u ng=6 $ quarter of the output cascode, equal Vds on both mirror devices
