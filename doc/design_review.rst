@@ -95,8 +95,9 @@ is that of the first whole transistor channel, on the schematic with estimated w
      - breaks charge balance in ordinary use
      - When EN falls, ctrl forces the code to 0, keeps S_E closed for the 4-clock tail, opens S_E
        and only then closes S_D; a new code is applied one clock after EN is seen
-     - rtl/stimcal_ctrl.sv; logic bench case pending
-     - fixed in the logic; bench case pending
+     - tests/cases/en_fall_tb.sv, a directed Icarus test of the logic (EN falling with MAG held
+       and with MAG dropped on the same edge); the case in the logic bench is pending
+     - fixed in the logic; logic bench case pending
    * - 12
      - With 63 units against a 63-unit reference, the sinking full scale sits about 1.5% high
        before trim, and the sink mirror carries 138 uA, so its mismatch is larger than budgeted.

@@ -1,23 +1,57 @@
-"""Directed Icarus runs of the control logic."""
+"""Directed Icarus benches of the control logic, through scripts/logic_case.py."""
 
 import shutil
 import subprocess
+import sys
 from pathlib import Path
 
+import pytest
+
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "scripts"))
+import logic_case  # noqa: E402
+from logic_case import CaseError  # noqa: E402
+
+EN_FALL = ROOT / "tb" / "ctrl_en_fall.sv"
 
 
-def run_icarus(bench, tmp_path):
-    assert shutil.which("iverilog") and shutil.which("vvp"), "Icarus Verilog is not on PATH"
-    image = tmp_path / "bench.vvp"
-    subprocess.run(["iverilog", "-g2012", "-o", str(image), str(ROOT / "rtl" / "stimcal_ctrl.sv"),
-                    str(ROOT / "tests" / "cases" / bench)], check=True)
-    done = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True, timeout=60)
-    return done.returncode, done.stdout.splitlines()
+def patched_rtl(patch, tmp_path):
+    """A copy of the RTL with one deliberate test bug applied."""
+    assert shutil.which("patch"), "patch is not on PATH"
+    copy = tmp_path / "copy"
+    (copy / "rtl").mkdir(parents=True)
+    shutil.copy(ROOT / "rtl" / "stimcal_ctrl.sv", copy / "rtl")
+    subprocess.run(["patch", "-s", "-p1", "-d", str(copy), "-i", str(ROOT / "tests" / "cases" / patch)], check=True)
+    return [copy / "rtl" / "stimcal_ctrl.sv"]
 
 
 def test_en_falling_keeps_the_tail_then_shorts_the_electrode(tmp_path):
-    code, lines = run_icarus("en_fall_tb.sv", tmp_path)
-    assert code == 0
-    assert not [line for line in lines if line.startswith("FAIL")], lines
-    assert "PASS" in lines
+    assert logic_case.run(EN_FALL, tmp_path) == 0
+
+
+@pytest.mark.parametrize("patch", ["ctrl_tail_3_clocks.patch", "ctrl_sd_on_en_low.patch"])
+def test_en_falling_bench_counts_a_planted_bug(patch, tmp_path):
+    assert logic_case.run(EN_FALL, tmp_path, rtl=patched_rtl(patch, tmp_path)) > 0
+
+
+def test_output_reading():
+    assert logic_case.read_output(["sequence_errors = 0"]) == 0
+    assert logic_case.read_output(["FAIL: a", "", "FAIL: b", "sequence_errors = 2"]) == 2
+
+
+@pytest.mark.parametrize("lines", [
+    [],                                          # the bench never finished
+    ["FAIL: a"],                                 # no count
+    ["FAIL: a", "sequence_errors = 0"],          # count disagrees with the FAIL lines
+    ["sequence_errors = 0", "sequence_errors = 0"],
+    ["sequence_errors = 0", "S_E stuck"],        # a line of neither kind
+    ["sequence_errors = two"],
+])
+def test_unreadable_output_fails(lines):
+    with pytest.raises(CaseError):
+        logic_case.read_output(lines)
+
+
+def test_missing_bench_fails(tmp_path):
+    with pytest.raises(CaseError):
+        logic_case.run(tmp_path / "none.sv", tmp_path)

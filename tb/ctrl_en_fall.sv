@@ -1,4 +1,5 @@
-// Directed test of the switch sequence when EN falls with the code still set.
+// Directed bench of the switch sequence when EN falls with the code still set.
+// Each broken expectation prints a FAIL line; the last line is the count of them.
 `timescale 1ns/1ps
 module en_fall_tb;
 
@@ -67,7 +68,7 @@ module en_fall_tb;
     expect_bits("READY in bypass", ready, 1);
     phase_then_en_low(0);
     phase_then_en_low(1);
-    if (errors == 0) $display("PASS");
+    $display("sequence_errors = %0d", errors);
     $finish;
   end
 
