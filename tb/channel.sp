@@ -32,7 +32,9 @@ Aout [q_ready q_tr4 q_tr3 q_tr2 q_tr1 q_tr0 q_rnd q_p5 q_p4 q_p3 q_p2 q_p1 q_p0 
 + [ready tr4 tr3 tr2 tr1 tr0 rnd p5 p4 p3 p2 p1 p0 n5 n4 n3 n2 n1 n0 se sr si sd irst cclk] to_analog
 Cready ready 0 10f
 .model ctrl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/ctrl.vvp"]
-.model to_logic adc_bridge(in_low={0.35*vddl} in_high={0.65*vddl} rise_delay=1n fall_delay=1n)
+* One threshold at half DVDD: with two, the band between them reaches Icarus as X, and a clock edge
+* delivered again after d_cosim cuts a time step back reads as 1-X-1, a second rising edge.
+.model to_logic adc_bridge(in_low={0.5*vddl} in_high={0.5*vddl} rise_delay=1n fall_delay=1n)
 .model to_analog dac_bridge(out_low=0 out_high={vddl} out_undef={vddl/2} t_rise=1n t_fall=1n)
 
 * CHANNEL

@@ -71,3 +71,14 @@ keeps 1 us.
 
 A DC sweep over the trim and code settings needed gmin stepping at every point, about 6 s a point,
 because each level shifter latch flips between points. The trim benches use a transient staircase.
+
+## Logic counting a clock edge twice in co-simulation
+
+In the first channel run the trial bit moved on after 24 clocks instead of 49, and ctrl alone in
+ngspice, with no transistors, moved on after 40. The bridge into the logic had two thresholds, at
+35% and 65% of DVDD, and the band between them reaches Icarus as X. When an output of the logic
+changes, d_cosim cuts the time step back, and the clock's crossing is delivered again: the logic,
+already at 1, sees 1, X, 1, which Verilog counts as a second rising edge. The bridge now has one
+threshold at half DVDD. tests/test_cosim_clocking.py runs ctrl alone through the bench's own
+bridge models and holds the strobe to 49 clocks a bit step and READY to the 249th edge after
+release, as the RTL alone gives.
