@@ -86,9 +86,13 @@ def deck(folder, vddl, codes):
         f'.include "{KIT_CELLS}"',
         ".include channel_body.sp",
         *stimulus(events, vddl),
-        ".option method=gear reltol=1e-4",
+        # reltol 1e-3, and trtol kept at ngspice's 7 where XSPICE would lower it to 1: on a bypass
+        # full-scale pulse at trim 0 (tt) the net charge moved by 0.012 pC, 0.0006% of full scale,
+        # against reltol 1e-4 with trtol 1, for half the CPU time (three times less in calibration).
+        ".option method=gear reltol=1e-3",
         ".save " + " ".join(SAVED),
         ".control",
+        "set xtrtol=7",
         f"tran 10n {stop_us}u 0 100n uic",
         "set wr_singlescale",
         "set wr_vecnames",
