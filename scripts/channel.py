@@ -86,13 +86,14 @@ def deck(folder, vddl, codes):
         f'.include "{KIT_CELLS}"',
         ".include channel_body.sp",
         *stimulus(events, vddl),
-        # reltol 1e-3, and trtol kept at ngspice's 7 where XSPICE would lower it to 1: on a bypass
-        # full-scale pulse at trim 0 (tt) the net charge moved by 0.012 pC, 0.0006% of full scale,
-        # against reltol 1e-4 with trtol 1, for half the CPU time (three times less in calibration).
+        # reltol 1e-3, and trtol 3 where XSPICE would lower ngspice's 7 to 1. On a bypass full-scale
+        # pulse at trim 0 (tt), reltol 1e-3 with trtol 7 moved the net charge by 0.012 pC, 0.0006%
+        # of full scale, against reltol 1e-4 with trtol 1, for half the CPU time. With trtol 5 or 7
+        # the supply ramp at slow_cold stops at 2.17 us with a time step too small; 3 passes it.
         ".option method=gear reltol=1e-3",
         ".save " + " ".join(SAVED),
         ".control",
-        "set xtrtol=7",
+        "set xtrtol=3",
         f"tran 10n {stop_us}u 0 100n uic",
         "set wr_singlescale",
         "set wr_vecnames",
