@@ -82,3 +82,12 @@ already at 1, sees 1, X, 1, which Verilog counts as a second rising edge. The br
 threshold at half DVDD. tests/test_cosim_clocking.py runs ctrl alone through the bench's own
 bridge models and holds the strobe to 49 clocks a bit step and READY to the 249th edge after
 release, as the RTL alone gives.
+
+## Channel bench over its time-out
+
+At reltol 1e-4 the channel bench spent 14 ms of CPU a time point and took 415 points a clock in
+calibration, mostly just after each rising edge; 60 us took 313 s, so the whole record would have
+run past its 45 minutes. XSPICE lowers trtol from 7 to 1 for a circuit with code models. The bench
+now runs at reltol 1e-3 with trtol 3 (ngspice's xtrtol): on one full-scale pulse the net charge
+moved by 0.0006% of full scale against the tight setting. trtol 5 and 7 stopped the supply ramp at
+slow_cold at 2.17 us with a time step too small, which trtol 3 passes.
