@@ -86,14 +86,13 @@ def deck(folder, vddl, codes):
         f'.include "{KIT_CELLS}"',
         ".include channel_body.sp",
         *stimulus(events, vddl),
-        # reltol 1e-3, and trtol 3 where XSPICE would lower ngspice's 7 to 1. On a bypass full-scale
-        # pulse at trim 0 (tt), reltol 1e-3 with trtol 7 moved the net charge by 0.012 pC, 0.0006%
-        # of full scale, against reltol 1e-4 with trtol 1, for half the CPU time. With trtol 5 or 7
-        # the supply ramp at slow_cold stops at 2.17 us with a time step too small; 3 passes it.
+        # reltol 1e-3: on a bypass full-scale pulse at trim 0 (tt) it moved the net charge by at most
+        # 0.012 pC, 0.0006% of full scale, against reltol 1e-4. trtol stays at the 1 that XSPICE sets:
+        # 5 and 7 stopped the supply ramp at slow_cold at 2.17 us, and 3 stopped fast_hot at 70.5 us,
+        # each with a time step too small.
         ".option method=gear reltol=1e-3",
         ".save " + " ".join(SAVED),
         ".control",
-        "set xtrtol=3",
         f"tran 10n {stop_us}u 0 100n uic",
         "set wr_singlescale",
         "set wr_vecnames",
