@@ -67,7 +67,11 @@ def deck(settings, vddl, step, reltol):
         f'.include "{Path(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")}"',
         staircase(settings, vddl, step),
         "Xcccs avdd 0 x vmid out y y isrc isnk itail icasn icasp t0 t1 t2 t3 t4 tb0 tb1 tb2 tb3 tb4 rnd rndb cccs",
-        f".option reltol={reltol:g}",
+        # Gear stopped 17 of 180 sampled runs with a time step too small, 0.6 to 6 ns into a logic
+        # edge through the kit buffers. Trapezoidal integration ran all 17; plain, it rang by 3.5 uA
+        # peak to peak on the held output and moved a mean by 0.025 uA, and damped by xmu 0.49 it
+        # stays within 0.001 uA of gear and moves the transfer error by 0.002% of full scale.
+        f".option reltol={reltol:g} method=trap xmu=0.49",
         ".save i(vout)",
         ".control",
         f"tran 10n {len(settings) * step:.9g} 0 50n",

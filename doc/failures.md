@@ -92,3 +92,15 @@ moved by 0.0007% of full scale against reltol 1e-4, in 2.3 times less CPU time. 
 the 1 that XSPICE sets for code models was faster still, but trtol 5 and 7 stopped the supply ramp
 at slow_cold at 2.17 us, and trtol 3 stopped fast_hot at 70.5 us, each with a time step too small,
 on VMID and on a level-shifter output; trtol stays at 1.
+
+## Trim benches stopping at logic edges
+
+The first whole run lost 17 of 180 sampled full-scale and transfer runs, most at fast_hot, to a
+time step too small 0.6 to 6 ns into an edge of the logic lines. The same decks ran with the kit
+buffers replaced by wires, so the failure sits in the step where the kit's low-voltage buffers
+switch; more tolerance (abstol, gmin, rshunt, itl4), slower edges, wire capacitance on the buffer
+outputs and decoupling on VMID each left several of the 17 failing. Trapezoidal integration ran
+all 17, but plain it rings by 3.5 uA peak to peak on the output held by a voltage source and moved
+the source full scale by 0.025 uA. The trim benches now integrate by the trapezoidal rule damped
+with xmu 0.49: all 17 run, and on two samples the full-scale currents stay within 0.001 uA of gear
+and the transfer error within 0.002% of full scale.
