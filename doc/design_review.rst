@@ -4,7 +4,8 @@ Design review
 The design review of the plan found ten faults (1 to 10), each worked as a concrete case by
 reading and hand calculation. A second reading of the plan added three cases (11 to 13). We keep
 each with its failing case, its severity, the fix and the test or run that covers it. The status
-is that of the first whole transistor channel, on the schematic with estimated wire loads.
+is that of the first whole transistor channel, on the schematic with estimated wire loads, from
+the run of `make test` named in the README.
 
 .. list-table::
    :header-rows: 1
@@ -30,7 +31,7 @@ is that of the first whole transistor channel, on the schematic with estimated w
      - breaks charge_mismatch
      - Rounding leg of half a step, off while searching and on otherwise
      - channel bench (charge_mismatch_pct, trim_code); model_mc pending
-     - channel rows in CI
+     - met on the schematic: 0.22 to 0.25% at the three corners; model_mc pending
    * - 3
      - At code 0 the residual current charges the electrode between pulses and nothing returns it
        to VMID.
@@ -38,7 +39,7 @@ is that of the first whole transistor channel, on the schematic with estimated w
      - S_E opens 4 clocks after MAG returns to 0 and S_R takes OUT; S_D shorts ELEC to VMID while EN
        is low
      - channel bench, 50 us at code 0 with EN high, project row idle_electrode_charge
-     - channel rows in CI
+     - met on the schematic: at most 0.0094 pC at the three corners
    * - 4
      - At slow_cold a 20 us full-scale phase takes OUT to 0.46 and 2.54 V, close to where the
        output stacks leave saturation.
@@ -51,7 +52,7 @@ is that of the first whole transistor channel, on the schematic with estimated w
      - breaks the untrimmed figure
      - BYPASS and TRIM_IN pins load a trim and raise READY without a search
      - channel bench runs the untrimmed pulse in bypass at trim 0; logic bench case pending
-     - channel bench in CI
+     - done on the schematic (7.3 to 7.5% untrimmed); logic bench case pending
    * - 6
      - Charge counted per phase between code edges includes C times the swing of OUT and the pad,
        and drops the falling tail.
@@ -74,7 +75,7 @@ is that of the first whole transistor channel, on the schematic with estimated w
      - The PMOS bank mirrors the IBIAS reference directly and the NMOS bank reference is one
        cascoded copy beside it
      - function_train row (codes 63, 32, 16, 8, 1) on the channel bench at tt
-     - channel rows in CI
+     - met on the schematic: 0.24% at tt, worst at code 63
    * - 9
      - Small sink-mirror units give 2.8% at 3 sigma on the sink full scale, while large units slow
        the starved input pole.
@@ -82,7 +83,8 @@ is that of the first whole transistor channel, on the schematic with estimated w
      - I_Q = 20 uA, units of 68 um2 (sink) and 35 um2 (source), PMOS reference mirrored by the bank
        directly
      - fullscale bench, 30 samples at three corners; settling deck at three corners
-     - schematic figures in CI; extracted core pending
+     - met on the schematic (sink 99.8 to 101.0 uA over 90 samples, settling 0.006% at 2 us);
+       extracted core pending
    * - 10
      - The CPU budget left out fault re-runs and the channel bench's time-out.
      - degrades margin
@@ -95,9 +97,10 @@ is that of the first whole transistor channel, on the schematic with estimated w
      - breaks charge balance in ordinary use
      - When EN falls, ctrl forces the code to 0, keeps S_E closed for the 4-clock tail, opens S_E
        and only then closes S_D; a new code is applied one clock after EN is seen
-     - tests/cases/en_fall_tb.sv, a directed Icarus test of the logic (EN falling with MAG held
-       and with MAG dropped on the same edge); the case in the logic bench is pending
-     - fixed in the logic; logic bench case pending
+     - tb/ctrl_en_fall.sv, a directed Icarus bench of the logic (EN falling with MAG held and with
+       MAG dropped on the same edge), project row en_fall_sequence; tests/test_ctrl_sequences.py
+       plants two bugs in a copy and sees the bench count them; the case in the logic bench is pending
+     - fixed in the logic, row met (0 errors); logic bench case pending
    * - 12
      - With 63 units against a 63-unit reference, the sinking full scale sits about 1.5% high
        before trim, and the sink mirror carries 138 uA, so its mismatch is larger than budgeted.
@@ -105,12 +108,13 @@ is that of the first whole transistor channel, on the schematic with estimated w
      - The IBIAS reference is 63.5 units (127 half-unit fingers) against the 63-unit banks; the
        sink mirror's mismatch is taken at the current it carries
      - fullscale bench, 30 samples at three corners
-     - schematic figures in CI; extracted core pending
+     - met on the schematic (sink 99.8 to 101.0 uA over 90 samples); extracted core pending
    * - 13
      - A channel bench that releases reset in bypass times READY as 3 clocks, so a power-up search
        that never starts still passes ready_cycles.
      - hides a calibration fault
      - The channel bench releases reset with BYPASS low, times READY, runs the calibrated pulses,
        and only then pulses RECAL with BYPASS high and TRIM_IN at 0 for the untrimmed pulse
-     - scripts/channel.py, row ready_cycles
-     - done
+     - scripts/channel.py, row ready_cycles; tests/test_cosim_clocking.py holds the logic's clock
+       count through the bench's bridges
+     - done: 249 clocks at the three corners on the schematic

@@ -22,12 +22,33 @@ switches through level shifters.
 
 ## Results
 
-Every figure below is from the transistor schematic with estimated wire loads; nothing is drawn or
-extracted yet, so the rows that the specification judges on the extracted core are still open in
-signoff/pending. The run named is the CI run of `make test` (`signoff run` on signoff/stimcal.toml)
-unless another is named. Mismatch figures are over the 30 fixed-seed samples of that run.
+Every figure below is from the transistor schematic with estimated wire loads. Nothing is drawn or
+extracted yet: the rows that the specification judges on the extracted core (full scale, transfer,
+settling) are held to the schematic until the core layout exists, which stands in signoff/pending.
+All figures are from one run of `make test` (`signoff run` on signoff/stimcal.toml) in a clean
+clone at commit CI_COMMIT on 2026-12-25; the figures with samples are over the 30 fixed-seed
+mismatch samples of each corner.
 
-RESULTS_TABLE
+| Row | Limit | Figure | Where | Source |
+|---|---|---|---|---|
+| charge_mismatch | at most 0.5% of full scale (stretch 0.3%) | 0.239 / 0.253 / 0.223% | tt / slow_cold / fast_hot | schematic, channel bench after its own calibration (trim code 16 at each corner) |
+| charge_mismatch_untrimmed | printed | 7.44 / 7.34 / 7.53% | tt / slow_cold / fast_hot | schematic, channel bench, bypass at trim 0 |
+| ready_cycles | at most 260 clocks | 249 | each corner | schematic, channel bench, reset released with BYPASS low |
+| function_amplitude | at most 2% of full scale | 0.829 / 0.841 / 0.820% | tt / slow_cold / fast_hot | schematic, channel bench |
+| function_train | at most 0.5% of full scale | 0.239% (worst at code 63) | tt | schematic, channel bench, codes 63, 32, 16, 8, 1 |
+| idle_electrode_charge (project row) | at most 1 pC | 0.0094 / 0.0016 / 0.0025 pC | tt / slow_cold / fast_hot | schematic, channel bench, 50 us at code 0 with EN high |
+| sink_full_scale | 98 to 102 uA | 99.76 to 100.98 uA | 30 samples at each corner | schematic; the row judges the extracted core, not drawn yet |
+| source_full_scale | 98 to 102 uA | 98.67 to 99.69 uA | 30 samples at each corner | schematic; the row judges the extracted core, not drawn yet |
+| transfer_error | at most 1.5% of full scale | 0.056 to 0.164% | 30 samples at each corner | schematic; the row judges the extracted core, not drawn yet |
+| compliance | at most 2% | 0.066% (0.5 to 2.5 V); 1.62% over 0.35 to 2.65 V, printed | slow_cold | schematic |
+| settling_2pct | at most 2% of final value | 0.020 / 0.017 / 0.037% | tt / slow_cold / fast_hot | schematic; the row judges the extracted core |
+| settling_0p1pct | at most 0.1% of final value | 0.0039 / 0.0028 / 0.0058% | tt / slow_cold / fast_hot | schematic; the row judges the extracted core |
+| quiescent_current | at most 300 uA | 213.7 uA | tt | schematic |
+| loop_phase_margin | at least 45 degrees | 74.2 to 75.2 / 77.5 to 81.8 / 72.1 to 72.5 degrees over codes -63, 0, 63 | tt / slow_cold / fast_hot | schematic |
+| steer_hold (project row) | at most 0.3 mV | 0.024 / 0.048 / 0.027 mV | tt / slow_cold / fast_hot | schematic |
+| en_fall_sequence (project row) | 0 errors | 0 | RTL | Icarus, tb/ctrl_en_fall.sv |
+| model_charge_mismatch, model_agreement | at most 0.5%, at most 1 LSB | not built | | open in signoff/pending |
+| logic_bench, logic_reset, flow_setup_slack, flow_hold_slack, flow_violations | | not built | | open in signoff/pending |
 
 The whole list of open rows and parts is signoff/pending, which `make test` prints at its end.
 
@@ -45,6 +66,18 @@ The whole list of open rows and parts is signoff/pending, which `make test` prin
 | spice/stimcal.spice | top level with estimated wire loads and a kit sg13g2_buf_1 on every ctrl output |
 | rtl/stimcal_ctrl.sv | calibration and stimulation control |
 | rtl/stimcal_ctrl_cosim.sv | one-vector wrapper for d_cosim |
+
+## Benches
+
+| Bench | Files | What it runs |
+|---|---|---|
+| channel | scripts/channel.py around tb/channel.sp | whole channel with ctrl co-simulated (d_cosim, Icarus): reset release with BYPASS low, calibration, the pulse train, 50 us idle at code 0, then RECAL in bypass at trim 0 for the untrimmed pulse |
+| fullscale, transfer | scripts/trim_bench.py around tb/dac_cccs.sp | DAC and CCCS with their level shifters, OUT held at mid-rail; the channel's 5-step trim search, then the full scales or the 127-code staircase |
+| compliance, settling, quiescent, loop_stability, steer_hold | tb/*.sp | plain ngspice decks; settling adds scripts/settling_post.py |
+| en_fall | scripts/logic_case.py with tb/ctrl_en_fall.sv | directed Icarus bench of EN falling during a phase |
+
+Measurement code lives in scripts/measure.py; tests/ holds its tests, with planted-bug patches in
+tests/cases/.
 
 ## Pins
 
