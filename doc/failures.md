@@ -104,3 +104,13 @@ all 17, but plain it rings by 3.5 uA peak to peak on the output held by a voltag
 the source full scale by 0.025 uA. The trim benches now integrate by the trapezoidal rule damped
 with xmu 0.49: all 17 run, and on two samples the full-scale currents stay within 0.001 uA of gear
 and the transfer error within 0.002% of full scale.
+
+## Steer-hold deck with an operating point found by source stepping
+
+The steer_hold deck started from a DC operating point with DC supplies and the integrator preset
+by `.ic`. Gmin stepping failed on the bistable level shifters and ngspice fell back to source
+stepping, so the latch states at the start were whatever that fallback left (noted by `signoff
+run` at commit 0fc2924). Fix: the supplies ramp from zero over 2 us (`uic`), as in the other
+decks, and the bench holds INT at 0.67 V below VMID through an ideal switch until 3 us. At tt the
+droop is 0.023 mV (0.024 mV before) and the charge shared with OUT 72.3 mV, as before
+(`signoff sim signoff/stimcal.toml steer_hold --corner tt`).
