@@ -24,7 +24,7 @@ the run of `make test` named in the README.
      - Break-before-make interlock in steer on the AVDD side, each switch waiting for the gates of
        the other two
      - steer_hold deck, row steer_hold (hand-overs at one DVDD instant against a 20 ns gap)
-     - met on the schematic at the three corners (0.024 to 0.048 mV)
+     - met on the schematic at the three corners (0.021 to 0.028 mV)
    * - 2
      - The SAR keeps the largest code whose source is weak, so the residual is 0 to 1 step, and a
        step moves the balance 0.31 to 0.35% of full scale.

@@ -26,7 +26,7 @@ Every figure below is from the transistor schematic with estimated wire loads. N
 extracted yet: the rows that the specification judges on the extracted core (full scale, transfer,
 settling) are held to the schematic until the core layout exists, which stands in signoff/pending.
 All figures are from one run of `make test` (`signoff run` on signoff/stimcal.toml) in a clean
-clone at commit CI_COMMIT on 2026-12-25; the figures with samples are over the 30 fixed-seed
+clone at commit bab93c9 on 2026-12-25; the figures with samples are over the 30 fixed-seed
 mismatch samples of each corner.
 
 | Row | Limit | Figure | Where | Source |
@@ -45,12 +45,16 @@ mismatch samples of each corner.
 | settling_0p1pct | at most 0.1% of final value | 0.0039 / 0.0028 / 0.0058% | tt / slow_cold / fast_hot | schematic; the row judges the extracted core |
 | quiescent_current | at most 300 uA | 213.7 uA | tt | schematic |
 | loop_phase_margin | at least 45 degrees | 74.2 to 75.2 / 77.5 to 81.8 / 72.1 to 72.5 degrees over codes -63, 0, 63 | tt / slow_cold / fast_hot | schematic |
-| steer_hold (project row) | at most 0.3 mV | 0.024 / 0.048 / 0.027 mV | tt / slow_cold / fast_hot | schematic |
+| steer_hold (project row) | at most 0.3 mV | 0.023 / 0.021 / 0.028 mV | tt / slow_cold / fast_hot | schematic |
 | en_fall_sequence (project row) | 0 errors | 0 | RTL | Icarus, tb/ctrl_en_fall.sv |
 | model_charge_mismatch, model_agreement | at most 0.5%, at most 1 LSB | not built | | open in signoff/pending |
 | logic_bench, logic_reset, flow_setup_slack, flow_hold_slack, flow_violations | | not built | | open in signoff/pending |
 
 The whole list of open rows and parts is signoff/pending, which `make test` prints at its end.
+
+That run of `.ci/run` took 34 min wall on 8 cores and 4.3 h of CPU, almost all of it in the 180
+fullscale and transfer runs; each channel bench is one ngspice thread and took 13.1, 10.4 and
+10.6 min at tt, slow_cold and fast_hot beside the other runs.
 
 ## Blocks
 

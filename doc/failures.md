@@ -114,3 +114,6 @@ run` at commit 0fc2924). Fix: the supplies ramp from zero over 2 us (`uic`), as 
 decks, and the bench holds INT at 0.67 V below VMID through an ideal switch until 3 us. At tt the
 droop is 0.023 mV (0.024 mV before) and the charge shared with OUT 72.3 mV, as before
 (`signoff sim signoff/stimcal.toml steer_hold --corner tt`).
+In the CI run at commit bab93c9 the three corners give 0.023, 0.021 and 0.028 mV (tt, slow_cold,
+fast_hot) against 0.024, 0.048 and 0.027 mV from the old start: at slow_cold the source-stepping
+start had left the deck in a different state.
