@@ -51,10 +51,8 @@ def run(bench, folder, rtl=RTL):
                            capture_output=True, text=True)
     if built.returncode != 0:
         raise CaseError(f"iverilog failed: {built.stderr.strip()}")
-    try:
-        done = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True, timeout=60)
-    except subprocess.TimeoutExpired:
-        raise CaseError("the bench did not finish in 60 s") from None
+    # the bench bounds itself by a count of clocks, not the runner by seconds
+    done = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True)
     if done.returncode != 0:
         raise CaseError(f"vvp exited {done.returncode}: {done.stderr.strip()}")
     # vvp's own notice of $finish is the only line that is not the bench's

@@ -59,7 +59,7 @@ def staircase(settings, vddl, step):
     return body
 
 
-def deck(settings, vddl, step, reltol):
+def deck(settings, vddl, step, reltol, data):
     lines = [
         "stimcal dac and cccs at mid-rail",
         f'.include "{os.environ["SIGNOFF_HEADER"]}"',
@@ -77,7 +77,7 @@ def deck(settings, vddl, step, reltol):
         f"tran 10n {len(settings) * step:.9g} 0 50n",
         "set wr_singlescale",
         "set wr_vecnames",
-        "wrdata steps.data i(vout)",
+        f"wrdata {data} i(vout)",
         ".endc",
         ".end",
     ]
@@ -88,7 +88,7 @@ def solve(folder, name, settings, timing=WIDE):
     """OUT current in uA at each (code, trim, rounding) setting, positive when sourced into OUT."""
     vddl = float(os.environ["SIGNOFF_VDDL"])
     step, settled, reltol = timing
-    (folder / f"{name}.cir").write_text(deck(settings, vddl, step, reltol).replace("steps.data", f"{name}.data"))
+    (folder / f"{name}.cir").write_text(deck(settings, vddl, step, reltol, f"{name}.data"))
     done = subprocess.run(["ngspice", "-b", f"{name}.cir"], cwd=folder, capture_output=True, text=True)
     text = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(text)

@@ -15,6 +15,14 @@ module en_fall_tb;
 
   always #500 clk = !clk;
 
+  // The sequence takes about 45 clocks; a bench still running after 200 prints a line that is
+  // neither a FAIL nor the count, which the runner refuses.
+  initial begin
+    repeat (200) @(posedge clk);
+    $display("bench still running after 200 clocks");
+    $finish;
+  end
+
   // S_E and S_D must never be closed together
   always @(posedge clk) #1
     if (sel_e && sel_d) begin

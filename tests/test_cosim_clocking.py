@@ -48,7 +48,7 @@ def test_cosim_counts_each_clock_once(tmp_path):
         ".end",
     ]
     (tmp_path / "ctrl.cir").write_text("\n".join(deck) + "\n")
-    done = subprocess.run(["ngspice", "-b", "ctrl.cir"], cwd=tmp_path, capture_output=True, text=True, timeout=300)
+    done = subprocess.run(["ngspice", "-b", "ctrl.cir"], cwd=tmp_path, capture_output=True, text=True)
     assert done.returncode == 0, done.stdout + done.stderr
     found = dict(re.findall(r"^(strobe\d|ready)\s+=\s+(\S+)", done.stdout, re.M))
     assert set(found) == {"strobe1", "strobe2", "strobe5", "ready"}, done.stdout

@@ -58,3 +58,24 @@ def test_staircase_steps_each_line_once_per_change():
     assert lines["Vn5"].endswith("pwl(0 0 1e-06 0 1.002e-06 1.2 2e-06 1.2 2.002e-06 0)")
     assert lines["Vp0"].endswith("pwl(0 0 2e-06 0 2.002e-06 1.2)")
     assert lines["Vt4"].endswith("pwl(0 0 1e-06 0 1.002e-06 1.2)")
+
+
+def test_search_keeps_a_bit_while_the_source_is_weaker(monkeypatch):
+    # The source grows 0.3 uA a trim step from 96 uA against a 100.1 uA sink, so it is weaker up to
+    # trim 13 and the search must settle there; the sink and source order of each trial is kept.
+    asked = []
+
+    def fake_solve(folder, name, settings):
+        asked.append(settings)
+        (source_code, trim, source_rnd), (sink_code, sink_trim, sink_rnd) = settings
+        assert (source_code, sink_code, sink_trim, source_rnd, sink_rnd) == (63, -63, trim, False, False)
+        return [96.0 + 0.3 * trim, -100.1]
+
+    monkeypatch.setattr(trim_bench, "solve", fake_solve)
+    assert trim_bench.search(None) == 13
+    assert [settings[0][1] for settings in asked] == [16, 8, 12, 14, 13]
+
+
+def test_search_with_a_strong_source_keeps_no_bit(monkeypatch):
+    monkeypatch.setattr(trim_bench, "solve", lambda folder, name, settings: [100.2, -100.1])
+    assert trim_bench.search(None) == 0
