@@ -5,8 +5,10 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 RTL := rtl/stimcal_ctrl.sv rtl/stimcal_ctrl_cosim.sv
 JOBS ?= $(shell nproc)
+KLAYOUT ?= klayout
+KIT_KLAYOUT = $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all rtl unit channel test signoff pending clean
+.PHONY: all rtl layout unit channel test signoff pending clean
 
 all: rtl
 
@@ -16,6 +18,16 @@ build/rtl/ctrl.vvp: $(RTL)
 	mkdir -p build/rtl
 	iverilog -g2012 -Wall -o $@ $(RTL)
 
+# The core's layout and its picture; the GDS stays in build/.
+layout: build/layout/cccs.gds doc/cccs_layout.png
+
+build/layout/cccs.gds: layout/cccs.py
+	mkdir -p build/layout
+	KLAYOUT_PATH=$(KIT_KLAYOUT) $(KLAYOUT) -zz -r layout/cccs.py -rd gds=$@
+
+doc/cccs_layout.png: build/layout/cccs.gds layout/picture.py
+	$(KLAYOUT) -zz -r layout/picture.py -rd gds=build/layout/cccs.gds -rd png=$@
+
 unit:
 	python3 -m pytest -q tests
 
@@ -23,7 +35,7 @@ channel: rtl
 	$(SIGNOFF) sim signoff/stimcal.toml channel --corner tt
 
 # Every configuration runs whole; the verdict of each is its last line.
-signoff: rtl
+signoff: rtl layout
 	@status=0; for config in $(CONFIGS); do $(SIGNOFF) run -j $(JOBS) $$config || status=1; done; exit $$status
 
 pending:
