@@ -26,7 +26,8 @@ module stimcal_ctrl (
   localparam int STEP_CLOCKS = 49;
   localparam int TAIL_CLOCKS = 4;
 
-  typedef enum logic [1:0] {START, SEARCH, RUN} state_t;
+  // STOP holds a pulse cut short by RECAL until its tail is out
+  typedef enum logic [1:0] {START, SEARCH, RUN, STOP} state_t;
 
   // RESET SYNCHRONISER
   logic [1:0] rst_sync;
@@ -47,6 +48,7 @@ module stimcal_ctrl (
 
   // stimulation
   logic       en_q;
+  logic       armed, armed_next;        // EN rose with READY high and is still high
   logic [2:0] idle_count, idle_count_next;
   logic       e_on, e_on_next;
   logic [5:0] mag_next;
@@ -77,6 +79,7 @@ module stimcal_ctrl (
     done_next       = 1'b0;
     idle_count_next = idle_count;
     e_on_next       = e_on;
+    armed_next      = 1'b0;
     mag_next        = '0;
 
     dac_p_next   = '0;
@@ -88,10 +91,10 @@ module stimcal_ctrl (
     int_rst_next = 1'b1;
     round_next   = 1'b1;
 
-    if (recal) begin
+    // A RECAL held for many clocks keeps the logic in START, so it restarts once on release.
+    if (recal && (state == START || state == SEARCH)) begin
       state_next = START;
       ready_next = 1'b0;
-      e_on_next  = 1'b0;
     end else begin
       case (state)
         START: begin
@@ -124,10 +127,22 @@ module stimcal_ctrl (
           end
         end
 
-        RUN: begin
+        RUN, STOP: begin
           if (done) ready_next = 1'b1;
-          // code applied one clock after EN is seen, when S_D is already open
-          if (en && en_q) mag_next = mag;
+
+          // An EN already high when READY rises is a host pulse under way, which must not be
+          // picked up halfway, so only an EN rise seen with READY high arms a pulse.
+          if (state == RUN && !recal) armed_next = en && (armed || (!en_q && ready));
+
+          // RECAL ends a pulse as EN falling does and restarts once S_E has opened
+          if (recal) begin
+            ready_next = 1'b0;
+            state_next = STOP;
+          end
+          if (state_next == STOP && !e_on) state_next = START;
+
+          // code applied one clock after an armed EN is seen, when S_D is already open
+          if (armed && armed_next) mag_next = mag;
           if (mag_next != 0) begin
             e_on_next       = 1'b1;
             idle_count_next = '0;
@@ -136,8 +151,6 @@ module stimcal_ctrl (
             else idle_count_next = idle_count + 1'b1;
           end
         end
-
-        default: state_next = START;
       endcase
     end
 
@@ -151,13 +164,13 @@ module stimcal_ctrl (
         if (cathodic(count_next)) dac_p_next = '1;
         else                      dac_n_next = '1;
       end
-    end else if (state_next == RUN && ready_next) begin
+    end else if (state_next == STOP || (state_next == RUN && ready_next)) begin
       dac_p_next = sign ? 6'd0 : mag_next;
       dac_n_next = sign ? mag_next : 6'd0;
       sel_e_next = e_on_next;
       sel_r_next = !e_on_next;
       // S_D closes only a clock after S_E has opened
-      sel_d_next = !en && !e_on && !e_on_next;
+      sel_d_next = !armed_next && !e_on && !e_on_next;
     end
   end
 
@@ -170,6 +183,7 @@ module stimcal_ctrl (
       ready      <= 1'b0;
       done       <= 1'b0;
       en_q       <= 1'b0;
+      armed      <= 1'b0;
       idle_count <= '0;
       e_on       <= 1'b0;
       dac_p      <= '0;
@@ -188,6 +202,7 @@ module stimcal_ctrl (
       ready      <= ready_next;
       done       <= done_next;
       en_q       <= en;
+      armed      <= armed_next;
       idle_count <= idle_count_next;
       e_on       <= e_on_next;
       dac_p      <= dac_p_next;

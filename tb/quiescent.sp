@@ -17,12 +17,13 @@ stimcal quiescent supply current at code 0, bypass trim, EN high, clock running
 .include channel.sp
 
 * LOGIC INPUTS
-* Reset is released at 10 us with BYPASS high, so READY rises without a search and the channel
-* idles at code 0 with the electrode switch closed.
+* Reset is released at 10 us with BYPASS high, so READY rises at 12.5 us without a search. EN rises
+* after READY, since only an EN rise seen with READY high arms a pulse, and the channel then idles at
+* code 0 with S_D open, as between pulses.
 Vrst_n rst_n 0 pwl(0 0 10u 0 10.005u {vddl})
 Vrecal recal 0 0
 Vbypass bypass 0 {vddl}
-Ven en 0 pwl(0 0 11u 0 11.005u {vddl})
+Ven en 0 pwl(0 0 14u 0 14.005u {vddl})
 Vsign sign 0 0
 Vm0 m0 0 0
 Vm1 m1 0 0

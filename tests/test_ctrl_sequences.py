@@ -13,6 +13,7 @@ import logic_case  # noqa: E402
 from logic_case import CaseError  # noqa: E402
 
 EN_FALL = ROOT / "tb" / "ctrl_en_fall.sv"
+MODE_CHANGE = ROOT / "tb" / "ctrl_mode_change.sv"
 
 
 def patched_rtl(patch, tmp_path):
@@ -32,6 +33,20 @@ def test_en_falling_keeps_the_tail_then_shorts_the_electrode(tmp_path):
 @pytest.mark.parametrize("patch", ["ctrl_tail_3_clocks.patch", "ctrl_sd_on_en_low.patch"])
 def test_en_falling_bench_counts_a_planted_bug(patch, tmp_path):
     assert logic_case.run(EN_FALL, tmp_path, rtl=patched_rtl(patch, tmp_path)) > 0
+
+
+def test_recal_and_ready_keep_the_pulse_rules(tmp_path):
+    assert logic_case.run(MODE_CHANGE, tmp_path) == 0
+
+
+@pytest.mark.parametrize("patch", [
+    "ctrl_recal_cuts_tail.patch",          # RECAL during a full-scale phase
+    "ctrl_en_level_arms.patch",            # READY rising while EN is high
+    "ctrl_recal_start_unheld.patch",       # RECAL held high for several clocks
+    "ctrl_restart_stale_trial.patch",      # RECAL during the search
+])
+def test_mode_change_bench_counts_a_planted_bug(patch, tmp_path):
+    assert logic_case.run(MODE_CHANGE, tmp_path, rtl=patched_rtl(patch, tmp_path)) > 0
 
 
 def test_output_reading():

@@ -79,6 +79,7 @@ fullscale and transfer runs; each channel bench is one ngspice thread and took 1
 | fullscale, transfer | scripts/trim_bench.py around tb/dac_cccs.sp | DAC and CCCS with their level shifters, OUT held at mid-rail; the channel's 5-step trim search, then the full scales or the 127-code staircase |
 | compliance, settling, quiescent, loop_stability, steer_hold | tb/*.sp | plain ngspice decks; settling adds scripts/settling_post.py |
 | en_fall | scripts/logic_case.py with tb/ctrl_en_fall.sv | directed Icarus bench of EN falling during a phase |
+| mode_change | scripts/logic_case.py with tb/ctrl_mode_change.sv | directed Icarus bench of RECAL during a phase, held high and during the search, and of READY rising while EN is high |
 
 Measurement code lives in scripts/measure.py; tests/ holds its tests, with planted-bug patches in
 tests/cases/.
@@ -93,14 +94,16 @@ tests/cases/.
 | ELEC | 0.4 V to AVDD − 0.4 V | electrode drive |
 | CLK | DVDD | 1 MHz clock |
 | RST_N | DVDD | asynchronous reset; calibration starts on its synchronised release |
-| RECAL | DVDD | a high level sampled on CLK restarts calibration |
+| RECAL | DVDD | a high level sampled on CLK drops READY and restarts calibration once released |
 | BYPASS, TRIM_IN[4:0] | DVDD | high at release or RECAL: TRIM_IN is loaded and READY rises without a search |
-| EN | DVDD | brackets a pulse; while low, ELEC is shorted to VMID through S_D |
+| EN | DVDD | brackets a pulse, which only an EN rise seen while READY is high arms; while low, ELEC is shorted to VMID through S_D |
 | SIGN, MAG[5:0] | DVDD | registered code, SIGN = 1 sources into ELEC, MAG 63 is full scale |
 | READY, TRIM[4:0] | DVDD | trim code set, trim code in use |
 
 When EN falls, ctrl forces the code to 0, keeps S_E closed for the 4-clock tail of the phase, opens
-S_E and only then closes S_D. A code is taken one clock after EN is seen high.
+S_E and only then closes S_D. A code is taken one clock after EN is seen high. RECAL ends a pulse
+in progress in the same way before the search or the bypass load starts. An EN that was already high
+when READY rose arms nothing, and S_D stays closed until EN has fallen and risen again.
 
 ## Building and testing
 
