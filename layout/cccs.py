@@ -25,7 +25,7 @@ SIZES = {
     "XMPT3": ("p", 7, 5, 1, 2),
     "XMPT4": ("p", 7, 5, 1, 4),
     "XMPTR": ("p", 0.875, 5, 1, 1),
-    "SWITCH": ("p", 1, 0.5, 1, 1),
+    "SWITCH": ("p", 1, 0.5, 1, 1),  # each of XMS0..XMS4, XMSR, XMU0..XMU4, XMUR
     "XMBN2": ("n", 26, 2, 4, 1),
     "XMBN1": ("n", 1.2, 3, 1, 1),
     "XMBP2": ("p", 34, 2, 4, 1),
@@ -57,7 +57,7 @@ LAYER = {name: layout.layer(number, datatype) for name, (number, datatype) in {
     "tgo": (44, 0), "m1": (8, 0), "via1": (19, 0), "m2": (10, 0), "via2": (29, 0),
     "m3": (30, 0), "via3": (49, 0), "m4": (50, 0), "via4": (66, 0), "m5": (67, 0),
     "topvia1": (125, 0), "topmetal1": (126, 0),
-    "m1pin": (8, 2), "m2pin": (10, 2), "m3pin": (30, 2), "m4pin": (50, 2),
+    "m1pin": (8, 2), "m2pin": (10, 2), "m3pin": (30, 2),
 }.items()}
 
 GRID = 0.005
@@ -295,7 +295,7 @@ def draw_row(spec, y0, trunk_x, supply_span, well_continues):
                 # the supply well runs on into the next row, whose tap then serves these tops too
                 group["nwell"][3] = top_y + 0.2
             box("nwell", *group["nwell"])
-    return top_y, max(group["x2"] for group in groups)
+    return top_y
 
 
 trunk_y = {}
@@ -474,11 +474,9 @@ for net in trunk_nets:
 
 supply_span = (-1.0, max(arrange(spec)[-1]["x2"] for spec in rows if supply_well(spec)))
 y = 0.0
-right = 0.0
 for index, spec in enumerate(rows):
     continues = supply_well(spec) and index + 1 < len(rows) and supply_well(rows[index + 1])
-    y, row_right = draw_row(spec, y, trunk_x, supply_span, continues)
-    right = max(right, row_right)
+    y = draw_row(spec, y, trunk_x, supply_span, continues)
 
 # CAPACITOR
 # XCC lies over the sink mirror, its bottom plate on the VSS trunk, its top plate reaching the

@@ -117,3 +117,24 @@ droop is 0.023 mV (0.024 mV before) and the charge shared with OUT 72.3 mV, as b
 In the CI run at commit bab93c9 the three corners give 0.023, 0.021 and 0.028 mV (tt, slow_cold,
 fast_hot) against 0.024, 0.048 and 0.027 mV from the old start: at slow_cold the source-stepping
 start had left the deck in a different state.
+
+## Core layout: latch-up distance on tall PMOS fingers
+
+The first drawing put the source cascodes (30 um fingers) and the trim switches in one row over
+ten Metal2 lanes, so the tops of the cascode fingers lay more than 20 um inside their n-well from
+its tie, and the kit's deck reported LU.a. Fix: the cascodes are drawn with 20 um fingers, the
+PMOS bias moved to the row of the PMOS input pair, and rows on the supply well carry their n-well
+on into the next row, whose tie then serves the tops of the row below.
+
+## Core layout: nBuLay notch between stacked wells
+
+Supply-well rows of different widths (a leg row over a mirror row) merged into one n-well with a
+step. The deck derives nBuLay from the n-well shrunk by 1 um, and at the step that derived layer
+came within 1.26 um of the drawn nBuLay of the ntap1 above it (NBL.b, 1.5 um). Fix: every row on
+the supply well alone spans one common width, so the stacked wells have straight sides.
+
+## Core layout: port nets split across one row
+
+ISRC and ISNK each had a lane under their row (drains) and a lane over it (gates), with nothing
+joining the two, and the match reported both ports open. Fix: a net with lanes on both sides of
+one row gets a Metal3 trunk, as a net shared between rows does.
