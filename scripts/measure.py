@@ -104,13 +104,14 @@ def mean_current_ua(time, v_cap, v_ref, farad, t_from, t_to):
     return net_charge_pc(time, v_cap, v_ref, farad, t_from, t_to) * 1e-12 / (t_to - t_from) * 1e6
 
 
-def step_means(time, values, step, count, settled):
-    """Mean of a staircase response over the settled end [k*step + settled, (k+1)*step] of each step."""
+def step_means(time, values, step, count, settled, offset=0.0):
+    """Mean of a staircase response over the settled end [offset + k*step + settled, offset + (k+1)*step]
+    of each step."""
     if not 0 <= settled < step:
         raise MeasureError(f"settled time {settled:g} s does not lie inside a {step:g} s step")
     means = []
     for index in range(count):
-        start, end = index * step + settled, (index + 1) * step
+        start, end = offset + index * step + settled, offset + (index + 1) * step
         if end > time[-1] * (1 + 1e-9):
             raise MeasureError(f"step {index} ends at {end:g} s, after the run")
         # the last tenth of the window is left out, so the next step's edge never enters it

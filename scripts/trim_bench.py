@@ -1,9 +1,10 @@
-"""Full-scale and transfer benches: the DAC and CCCS with their level shifters, OUT held at mid-rail.
+"""Trim benches: the DAC and CCCS with OUT held at mid-rail, in one ngspice session each.
 
-Both search the trim code as the channel does (five trials, rounding leg off, a bit kept while the
-source is weaker than the sink), then measure with the rounding leg on. Each setting is one step of a
-transient staircase, because a DC sweep through the level shifters needs gmin stepping at every
-point."""
+fullscale and transfer search the trim code as the channel does (five trials, rounding leg off, a
+bit kept while the source is weaker than the sink), then measure with the rounding leg on. trim_step
+measures the full-scale balance at fixed trim codes. Each setting is one step of a transient, and the
+search decides each bit at a stop of that transient before resuming it, so the operating point is
+solved once."""
 
 import os
 import re
@@ -16,101 +17,239 @@ from measure import MeasureError
 
 ROOT = Path(__file__).resolve().parents[1]
 FULL_SCALE = 63
-
+FULL_SCALE_UA = 100.0
+TRIM_BITS = 5
 
 # Each setting is held for a step and its current averaged from a settled time to the end of the
 # step. A swing from full sink to full source takes 2 us to settle within 0.01%, a single code 0.5 us.
-# The 127-code staircase runs at reltol 1e-3, which halves its time and moved the tt transfer error
-# by 7e-6% of full scale against 1e-4; the search keeps 1e-4 because it compares currents 0.3% apart.
-WIDE = (2.5e-6, 2e-6, 1e-4)
-NARROW = (1e-6, 0.6e-6, 1e-3)
+WIDE = (2.5e-6, 2e-6)
+NARROW = (1e-6, 0.6e-6)
 EDGE = 2e-9
-LINE = re.compile(r"^V(p[0-5]|n[0-5]|t[0-4]|rnd) (l_\S+) 0 .*$", re.M)
+LINE_OHMS = 500
+CODE_LINES = [f"{bank}{bit}" for bank in "pn" for bit in range(6)] + ["rnd"]
+TRIM_LINES = [f"t{bit}" for bit in range(TRIM_BITS)]
+STOP = re.compile(r"^\d+\s*: condition met: stop\b")
+INTERRUPTED = {"tran simulation interrupted", "simulation interrupted",
+               "doAnalyses: Too many iterations without convergence"}
 
 
-def levels(code, trim, rounding):
-    """Logic line levels for a signed code: positive sources at OUT through the NMOS bank."""
+def levels(code, rounding):
+    """Code line levels for a signed code: positive sources at OUT through the NMOS bank."""
     bank = "n" if code > 0 else "p"
     values = {f"{kind}{bit}": 0 for kind in "pn" for bit in range(6)}
     for bit in range(6):
         values[f"{bank}{bit}"] = (abs(code) >> bit) & 1
-    for bit in range(5):
-        values[f"t{bit}"] = (trim >> bit) & 1
     values["rnd"] = int(rounding)
     return values
 
 
-def staircase(settings, vddl, step):
-    """The bench body with every logic line turned into a PWL that steps through the settings."""
-    body = (ROOT / "tb" / "dac_cccs.sp").read_text()
-    steps = [levels(*setting) for setting in settings]
+def trim_levels(trim):
+    return {f"t{bit}": (trim >> bit) & 1 for bit in range(TRIM_BITS)}
 
-    def source(match):
-        name, node = match[1], match[2]
+
+# SCHEDULE
+# A segment holds one trim action, ("set", code), ("trial", bit) or ("keep", None), for a list of
+# (code, rounding) settings of one step length. After a trial segment the control script clears the
+# bit unless the source was weaker than the sink.
+
+def search_segments():
+    # Pairs alternate in order, so each trial starts with a small step of the code already held.
+    return [(("trial", bit), [(FULL_SCALE, False), (-FULL_SCALE, False)] if index % 2 == 0
+             else [(-FULL_SCALE, False), (FULL_SCALE, False)], WIDE)
+            for index, bit in enumerate(reversed(range(TRIM_BITS)))]
+
+
+def timeline(segments):
+    """Start time of each setting, with its code, rounding, trim action and step, in order."""
+    settings, now = [], 0.0
+    for action, codes, (step, settled) in segments:
+        for position, (code, rounding) in enumerate(codes):
+            settings.append({"start": now, "code": code, "rounding": rounding, "step": step,
+                             "settled": settled, "action": action if position == 0 else None})
+            now += step
+    return settings, now
+
+
+def pwl(points, vdd):
+    return "pwl(" + " ".join(f"{time:.9g} {level * vdd:.6g}" for time, level in points) + ")"
+
+
+def line_sources(settings, vdd):
+    """Code and rounding lines as PWL sources; trim lines as DC sources that the control script sets.
+
+    Each gate is fed through the output resistance of a level shifter, at the AVDD rails that a
+    shifter's output holds."""
+    lines = []
+    steps = [levels(setting["code"], setting["rounding"]) for setting in settings]
+    for name in CODE_LINES:
         points = [(0.0, steps[0][name])]
         for index in range(1, len(steps)):
             if steps[index][name] != steps[index - 1][name]:
-                points += [(index * step, steps[index - 1][name]), (index * step + EDGE, steps[index][name])]
-        return f"V{name} {node} 0 pwl(" + " ".join(f"{time:.9g} {level * vddl:.4g}" for time, level in points) + ")"
+                start = settings[index]["start"]
+                points += [(start, steps[index - 1][name]), (start + EDGE, steps[index][name])]
+        inverse = [(time, 1 - level) for time, level in points]
+        complement = "rndb" if name == "rnd" else f"{name[0]}b{name[1:]}"
+        lines += [f"V{name} d_{name} 0 {pwl(points, vdd)}", f"R{name} d_{name} {name} {LINE_OHMS}",
+                  f"V{complement} d_{complement} 0 {pwl(inverse, vdd)}",
+                  f"R{complement} d_{complement} {complement} {LINE_OHMS}"]
+    # Trim lines change at stops of the run, where the control script rewrites their PWL with an edge
+    # just ahead of the stop. A DC source altered at a stop steps with no breakpoint, and that stopped
+    # 3 of 30 sampled runs at slow_cold and at fast_hot with a time step too small.
+    first = next(setting["action"] for setting in settings if setting["action"])
+    initial = trim_levels(first[1] if first[0] == "set" else 1 << first[1] if first[0] == "trial" else 0)
+    for name in TRIM_LINES:
+        complement = f"{name[0]}b{name[1:]}"
+        lines += [f"V{name} d_{name} 0 {pwl([(0.0, initial[name])], vdd)}", f"R{name} d_{name} {name} {LINE_OHMS}",
+                  f"V{complement} d_{complement} 0 {pwl([(0.0, 1 - initial[name])], vdd)}",
+                  f"R{complement} d_{complement} {complement} {LINE_OHMS}"]
+    return lines
 
-    body, count = LINE.subn(source, body)
-    if count != 18:
-        raise MeasureError(f"tb/dac_cccs.sp has {count} logic line sources, not 18")
-    return body
+
+def move_line(name, level, vdd):
+    """Nutmeg lines that give a trim line an edge to a new level 10 ns after the present stop."""
+    return ["let now = time[length(time)-1]",
+            "let edge_from = now + 10e-9",
+            f"let edge_to = edge_from + {EDGE:g}",
+            f"let held = v({name})[length(time)-1]",
+            f"alter @v{name}[pwl] = [ 0 $&held $&edge_from $&held $&edge_to {level * vdd:g} ]"]
 
 
-def deck(settings, vddl, step, reltol, data):
+def set_trim_bit(bit, level, vdd):
+    return move_line(f"t{bit}", level, vdd) + move_line(f"tb{bit}", 1 - level, vdd)
+
+
+def control(settings, stop_time, vdd):
+    """The control script: trim actions at the start of each segment, a stop at each segment's end."""
+    starts = [setting for setting in settings if setting["action"]]
+    ends = [later["start"] for later in starts[1:]]
+    script = [f"stop when time = {time:.9g}" for time in ends]
+    commands, first = [], True
+
+    for setting in starts:
+        kind, value = setting["action"]
+        if not first and kind == "set":
+            for bit, level in enumerate(trim_levels(value).values()):
+                commands += set_trim_bit(bit, level, vdd)
+        elif not first and kind == "trial":
+            commands += set_trim_bit(value, 1, vdd)
+        commands.append(f"tran 10n {stop_time:.9g} 0 50n" if first else "resume")
+        first = False
+        if kind == "trial":
+            # the segment's two settings are the +63 and -63 of this trial in either order
+            pair = [later for later in settings if later["start"] >= setting["start"]][:2]
+            names = {}
+            for later in pair:
+                name = f"source{value}" if later["code"] > 0 else f"sink{value}"
+                names[later["code"] > 0] = name
+                end = later["start"] + later["step"]
+                commands.append(f"meas tran {name} avg i(vout) from={later['start'] + later['settled']:.9g} to={end:.9g}")
+            commands += [f"if {names[True]} >= -{names[False]}", *["  " + line for line in set_trim_bit(value, 0, vdd)], "end"]
+    return script + commands
+
+
+def deck(segments, vdd, data):
+    settings, stop_time = timeline(segments)
     lines = [
         "stimcal dac and cccs at mid-rail",
         f'.include "{os.environ["SIGNOFF_HEADER"]}"',
         f'.include "{os.environ["SIGNOFF_NETLIST"]}"',
-        f'.include "{Path(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")}"',
-        staircase(settings, vddl, step),
+        "",
+        "* SUPPLIES AND BENCH SOURCES",
+        "Vavdd avdd 0 {vdd}",
+        "Vvmid vmid_src 0 {vdd/2}",
+        "Rvmid vmid_src vmid 5",
+        "Ibias ibias 0 25u",
+        "Ribias ibias 0 1G",
+        "Vout out vmid 0",
+        "",
+        "* GATE LINES",
+        *line_sources(settings, vdd),
+        "",
+        "* BIAS, DAC AND CCCS",
+        "Xbias avdd 0 ibias pg pc ndac isrc isnk itail icasn icasp bias",
+        "Xdac avdd 0 pg pc ndac x vmid p0 p1 p2 p3 p4 p5 pb0 pb1 pb2 pb3 pb4 pb5 n0 n1 n2 n3 n4 n5 nb0 nb1 nb2 nb3 nb4 nb5 dac",
         "Xcccs avdd 0 x vmid out y y isrc isnk itail icasn icasp t0 t1 t2 t3 t4 tb0 tb1 tb2 tb3 tb4 rnd rndb cccs",
-        # Gear stopped 17 of 180 sampled runs with a time step too small, 0.6 to 6 ns into a logic
-        # edge through the kit buffers. Trapezoidal integration ran all 17; plain, it rang by 3.5 uA
-        # peak to peak on the held output and moved a mean by 0.025 uA, and damped by xmu 0.49 it
-        # stays within 0.001 uA of gear and moves the transfer error by 0.002% of full scale.
-        f".option reltol={reltol:g} method=trap xmu=0.49",
-        ".save i(vout)",
+        "Cw_x x 0 30f",
+        "Cw_y y 0 20f",
+        "",
+        ".option reltol=1e-4",
+        ".save i(vout) " + " ".join(f"v({name}) v({name[0]}b{name[1:]})" for name in TRIM_LINES),
         ".control",
-        f"tran 10n {len(settings) * step:.9g} 0 50n",
+        *control(settings, stop_time, vdd),
         "set wr_singlescale",
         "set wr_vecnames",
-        f"wrdata {data} i(vout)",
+        f"wrdata {data} i(vout) v(t0) v(t1) v(t2) v(t3) v(t4)",
         ".endc",
         ".end",
     ]
-    return "\n".join(lines) + "\n"
+    return "\n".join(lines) + "\n", settings
 
 
-def solve(folder, name, settings, timing=WIDE):
-    """OUT current in uA at each (code, trim, rounding) setting, positive when sourced into OUT."""
-    vddl = float(os.environ["SIGNOFF_VDDL"])
-    step, settled, reltol = timing
-    (folder / f"{name}.cir").write_text(deck(settings, vddl, step, reltol, f"{name}.data"))
+def check_log(text, stops):
+    """Errors of an ngspice log. A stop prints an interruption notice, which is expected once a stop."""
+    problems, met = [], 0
+    for line in text.splitlines():
+        stripped = line.strip()
+        if STOP.match(stripped):
+            met += 1
+        elif stripped in INTERRUPTED:
+            continue
+        elif re.match(r"(?i)^(error|fatal)\b", stripped) or re.search(
+                r"(?i)timestep too small|simulation\(s\) aborted|interrupted due to error|no such command|"
+                r"too many iterations|unable to open|undefined parameter", stripped):
+            problems.append(stripped)
+    if met != stops:
+        problems.append(f"{met} of the {stops} stops were met")
+    return problems
+
+
+def simulate(folder, name, segments):
+    """Run one session and return its settings with the mean OUT current of each in uA, positive when
+    sourced into OUT, and the trim code on the gate lines at the start of each setting."""
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    text, settings = deck(segments, vdd, f"{name}.data")
+    (folder / f"{name}.cir").write_text(text)
     done = subprocess.run(["ngspice", "-b", f"{name}.cir"], cwd=folder, capture_output=True, text=True)
-    text = done.stdout + done.stderr
-    (folder / f"{name}.log").write_text(text)
-    errors = [line for line in text.splitlines() if line.lstrip().lower().startswith("error")]
-    if done.returncode != 0 or errors:
-        raise MeasureError(f"ngspice failed in {name} ({errors[:1]}); see {folder / (name + '.log')}")
-    data = measure.load_wrdata(folder / f"{name}.data", ["i(vout)"])
-    return [1e6 * value for value in measure.step_means(data["time"], data["i(vout)"], step, len(settings), settled)]
+    log = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(log)
+    stops = sum(1 for setting in settings if setting["action"]) - 1
+    problems = check_log(log, stops)
+    if done.returncode != 0 or problems:
+        raise MeasureError(f"ngspice failed in {name} ({problems[:2]}); see {folder / (name + '.log')}")
+    columns = ["i(vout)"] + [f"v({line})" for line in TRIM_LINES]
+    data = measure.load_wrdata(folder / f"{name}.data", columns)
+    for setting in settings:
+        start, step = setting["start"], setting["step"]
+        setting["current_ua"] = 1e6 * measure.step_means(data["time"], data["i(vout)"], step, 1, setting["settled"], offset=start)[0]
+        setting["trim"] = measure.decode_bits(data["time"], [data[f"v({line})"] for line in TRIM_LINES],
+                                              vdd / 2, start + step / 2)
+    return settings
 
 
-def search(folder):
-    """The channel's trim search on static currents, rounding leg off."""
+def searched_trim(settings):
+    """The trim code that the channel's search keeps on these trials, checked against the gate lines."""
+    trials = {}
+    for setting in settings:
+        if setting["code"] in (FULL_SCALE, -FULL_SCALE) and not setting["rounding"]:
+            trials.setdefault(setting["trim"], {})[setting["code"]] = setting["current_ua"]
+
     def source_weak(trial):
-        source, sink = solve(folder, f"trial{trial}", [(FULL_SCALE, trial, False), (-FULL_SCALE, trial, False)])
-        return source < -sink
-    return measure.sar_trim(source_weak)
+        if trial not in trials or len(trials[trial]) != 2:
+            raise MeasureError(f"the session did not run trial {trial}")
+        return trials[trial][FULL_SCALE] < -trials[trial][-FULL_SCALE]
+
+    return measure.sar_trim(source_weak, TRIM_BITS)
 
 
 def fullscale(folder):
-    trim = search(folder)
-    sink, source = solve(folder, "fullscale", [(-FULL_SCALE, 0, True), (FULL_SCALE, trim, True)])
-    return {"sink_ua": -sink, "source_ua": source, "trim_code": trim}
+    segments = search_segments() + [(("keep", None), [(FULL_SCALE, True)], WIDE),
+                                    (("set", 0), [(-FULL_SCALE, True)], WIDE)]
+    settings = simulate(folder, "fullscale", segments)
+    trim = searched_trim(settings)
+    source, sink = [setting for setting in settings if setting["rounding"]]
+    if source["trim"] != trim or sink["trim"] != 0:
+        raise MeasureError(f"full scale measured at trims {source['trim']} and {sink['trim']}, not {trim} and 0")
+    return {"sink_ua": -sink["current_ua"], "source_ua": source["current_ua"], "trim_code": trim}
 
 
 def transfer_error_pct(currents):
@@ -130,15 +269,46 @@ def transfer_error_pct(currents):
 
 
 def transfer(folder):
-    trim = search(folder)
     codes = list(range(-FULL_SCALE, FULL_SCALE + 1))
-    currents = solve(folder, "transfer", [(code, trim, True) for code in codes], NARROW)
-    return {"error_pct": transfer_error_pct(dict(zip(codes, currents))), "trim_code": trim}
+    segments = search_segments() + [(("keep", None), [(code, True) for code in codes], NARROW)]
+    settings = simulate(folder, "transfer", segments)
+    trim = searched_trim(settings)
+    staircase = [setting for setting in settings if setting["rounding"]]
+    if [setting["code"] for setting in staircase] != codes:
+        raise MeasureError("the staircase did not run every code once")
+    if any(setting["trim"] != trim for setting in staircase):
+        raise MeasureError(f"the staircase ran off the searched trim code {trim}")
+    currents = {setting["code"]: setting["current_ua"] for setting in staircase}
+    return {"error_pct": transfer_error_pct(currents), "trim_code": trim}
+
+
+def balance_steps(balance):
+    """Mean step, carry step and untrimmed shortfall from the full-scale balance, in % of full scale,
+    at trim codes 0, 15, 16 and 31."""
+    if sorted(balance) != [0, 15, 16, 31]:
+        raise MeasureError("the trim step needs the balance at codes 0, 15, 16 and 31")
+    return {"mean_step_pct": (balance[31] - balance[0]) / 31,
+            "carry_step_pct": balance[16] - balance[15],
+            "untrimmed_low_pct": -balance[0]}
+
+
+def trim_step(folder):
+    order = [0, 15, 16, 31]
+    segments = [(("set", trim), [(FULL_SCALE, False), (-FULL_SCALE, False)] if index % 2 == 0
+                 else [(-FULL_SCALE, False), (FULL_SCALE, False)], WIDE) for index, trim in enumerate(order)]
+    settings = simulate(folder, "trim_step", segments)
+    balance = {}
+    for trim in order:
+        held = {setting["code"]: setting["current_ua"] for setting in settings if setting["trim"] == trim}
+        if sorted(held) != [-FULL_SCALE, FULL_SCALE]:
+            raise MeasureError(f"trim {trim} was not held for both full scales")
+        balance[trim] = (held[FULL_SCALE] + held[-FULL_SCALE]) / FULL_SCALE_UA * 100
+    return balance_steps(balance)
 
 
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
-    bench = {"fullscale": fullscale, "transfer": transfer}[sys.argv[1]]
+    bench = {"fullscale": fullscale, "transfer": transfer, "trim_step": trim_step}[sys.argv[1]]
     print("\n".join(measure.figure_lines(bench(folder))))
 
 

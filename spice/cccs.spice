@@ -15,19 +15,31 @@ XMNMO NB NIN VSS VSS sg13_hv_nmos w=6.8u l=10u m=100 $ same unit as the input, 1
 XMNCI NIN ICASN NA VSS sg13_hv_nmos w=180u l=2u ng=6 $ quarter of the output cascode, equal Vds on both mirror devices
 XMNCO OUT ICASN NB VSS sg13_hv_nmos w=720u l=2u ng=24 $ Vov 0.07 V at 136 uA for 0.4 V compliance, L 2 um for output resistance
 
-* SOURCE MIRROR 25 : 96 PLUS TRIM
+* SOURCE MIRROR 25 : 97.74 PLUS TRIM
+* The legs and the shortfall are sized in full-scale balance, not in mirror ratio: a change of the
+* source gain also scales the standing current of the starved side, so one unit of source mirror
+* moves the balance by 1.77% of full scale at tt, not by the 1% of its ratio.
 XMPMI PA PIN AVDD AVDD sg13_hv_pmos w=7u l=5u m=25 $ unit 35 um2, Vov 0.22 V at 1.37 uA, ratio sigma 0.21% in the kit's mismatch
-XMPMO PB PIN AVDD AVDD sg13_hv_pmos w=7u l=5u m=96 $ same unit as the input, 96 units
+XMPMO PB PIN AVDD AVDD sg13_hv_pmos w=7u l=5u m=97 $ same unit as the input, 97 whole units
+XMPMF PB PIN AVDD AVDD sg13_hv_pmos w=5.2u l=5u $ 0.74 unit, so the untrimmed balance is 4% low
 XMPCI PIN ICASP PA AVDD sg13_hv_pmos w=240u l=2u ng=8 $ quarter of the output cascode, equal Vds on both mirror devices
 XMPCO OUT ICASP PB AVDD sg13_hv_pmos w=960u l=2u ng=32 $ Vov 0.09 V at 132 uA for 0.4 V compliance, L 2 um for output resistance
 
 * TRIM LEGS
-XMPT0 PB G0 AVDD AVDD sg13_hv_pmos w=1.75u l=5u $ 0.25 unit
-XMPT1 PB G1 AVDD AVDD sg13_hv_pmos w=3.5u l=5u $ 0.5 unit
-XMPT2 PB G2 AVDD AVDD sg13_hv_pmos w=7u l=5u $ 1 unit
-XMPT3 PB G3 AVDD AVDD sg13_hv_pmos w=7u l=5u m=2 $ 2 units
-XMPT4 PB G4 AVDD AVDD sg13_hv_pmos w=7u l=5u m=4 $ 4 units
-XMPTR PB GR AVDD AVDD sg13_hv_pmos w=0.875u l=5u $ 0.125 unit, rounding leg
+* Each LSB of leg is two 2u/5u devices in series, 0.143 unit and 20 um2 of gate, so the carry from
+* 15 to 16, where 31 LSB areas change at once, holds within 0.2 step at 3 sigma.
+XMPT0 PB G0 T0S AVDD sg13_hv_pmos w=1.9u l=5u $ LSB, 0.25% of full-scale balance
+XMPT0S T0S G0 AVDD AVDD sg13_hv_pmos w=1.9u l=5u $ upper half of the LSB stack
+XMPT1 PB G1 T1S AVDD sg13_hv_pmos w=1.9u l=5u m=2 $ 2 LSB
+XMPT1S T1S G1 AVDD AVDD sg13_hv_pmos w=1.9u l=5u m=2 $ upper half
+XMPT2 PB G2 T2S AVDD sg13_hv_pmos w=1.9u l=5u m=4 $ 4 LSB
+XMPT2S T2S G2 AVDD AVDD sg13_hv_pmos w=1.9u l=5u m=4 $ upper half
+XMPT3 PB G3 T3S AVDD sg13_hv_pmos w=1.9u l=5u m=8 $ 8 LSB
+XMPT3S T3S G3 AVDD AVDD sg13_hv_pmos w=1.9u l=5u m=8 $ upper half
+XMPT4 PB G4 T4S AVDD sg13_hv_pmos w=1.9u l=5u m=16 $ 16 LSB
+XMPT4S T4S G4 AVDD AVDD sg13_hv_pmos w=1.9u l=5u m=16 $ upper half
+XMPTR PB GR TRS AVDD sg13_hv_pmos w=0.95u l=5u $ rounding leg, half an LSB
+XMPTRS TRS GR AVDD AVDD sg13_hv_pmos w=0.95u l=5u $ upper half
 
 * TRIM GATE SWITCHES
 * The pass devices are PMOS because the mirror gate sits only about 1 V below AVDD, too high for an NMOS pass gate.

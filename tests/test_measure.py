@@ -126,6 +126,14 @@ def test_step_means_of_a_staircase():
         measure.step_means(time, values, 3e-6, 2, 3.5e-6)
 
 
+def test_step_means_from_an_offset():
+    time = np.linspace(0, 9e-6, 9001)
+    values = np.where(time < 3e-6, 1.0, np.where(time < 6e-6, -2.0, 5.0))
+    assert measure.step_means(time, values, 3e-6, 2, 2e-6, offset=3e-6) == pytest.approx([-2.0, 5.0], abs=1e-9)
+    with pytest.raises(MeasureError):
+        measure.step_means(time, values, 3e-6, 1, 2e-6, offset=7e-6)
+
+
 # SETTLING
 
 def test_settling_error_of_a_known_exponential():

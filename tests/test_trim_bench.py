@@ -41,41 +41,102 @@ def test_missing_code_fails():
 
 
 def test_levels_follow_sign_magnitude():
-    sourcing = trim_bench.levels(63, 5, True)
+    sourcing = trim_bench.levels(63, True)
     assert [sourcing[f"n{bit}"] for bit in range(6)] == [1] * 6
     assert [sourcing[f"p{bit}"] for bit in range(6)] == [0] * 6
-    assert [sourcing[f"t{bit}"] for bit in range(5)] == [1, 0, 1, 0, 0]
     assert sourcing["rnd"] == 1
-    sinking = trim_bench.levels(-6, 0, False)
+    sinking = trim_bench.levels(-6, False)
     assert [sinking[f"p{bit}"] for bit in range(6)] == [0, 1, 1, 0, 0, 0]
     assert [sinking[f"n{bit}"] for bit in range(6)] == [0] * 6
+    assert trim_bench.trim_levels(5) == {"t0": 1, "t1": 0, "t2": 1, "t3": 0, "t4": 0}
 
 
-def test_staircase_steps_each_line_once_per_change():
-    body = trim_bench.staircase([(0, 0, False), (63, 16, True), (-1, 16, True)], 1.2, 1e-6)
-    lines = {line.split()[0]: line for line in body.splitlines() if line.startswith("V") and "pwl" in line}
-    assert len(lines) == 18
-    assert lines["Vn5"].endswith("pwl(0 0 1e-06 0 1.002e-06 1.2 2e-06 1.2 2.002e-06 0)")
-    assert lines["Vp0"].endswith("pwl(0 0 2e-06 0 2.002e-06 1.2)")
-    assert lines["Vt4"].endswith("pwl(0 0 1e-06 0 1.002e-06 1.2)")
+def test_balance_steps_from_a_known_balance():
+    steps = trim_bench.balance_steps({0: -4.0, 15: -0.3, 16: 0.0, 31: 3.75})
+    assert steps["mean_step_pct"] == pytest.approx(0.25)
+    assert steps["carry_step_pct"] == pytest.approx(0.3)
+    assert steps["untrimmed_low_pct"] == pytest.approx(4.0)
+    # a strong untrimmed source reads as a negative shortfall, never as a low one
+    assert trim_bench.balance_steps({0: 4.0, 15: 8.0, 16: 8.25, 31: 11.75})["untrimmed_low_pct"] == pytest.approx(-4.0)
 
 
-def test_search_keeps_a_bit_while_the_source_is_weaker(monkeypatch):
-    # The source grows 0.3 uA a trim step from 96 uA against a 100.1 uA sink, so it is weaker up to
-    # trim 13 and the search must settle there; the sink and source order of each trial is kept.
-    asked = []
-
-    def fake_solve(folder, name, settings):
-        asked.append(settings)
-        (source_code, trim, source_rnd), (sink_code, sink_trim, sink_rnd) = settings
-        assert (source_code, sink_code, sink_trim, source_rnd, sink_rnd) == (63, -63, trim, False, False)
-        return [96.0 + 0.3 * trim, -100.1]
-
-    monkeypatch.setattr(trim_bench, "solve", fake_solve)
-    assert trim_bench.search(None) == 13
-    assert [settings[0][1] for settings in asked] == [16, 8, 12, 14, 13]
+def test_balance_steps_needs_every_code():
+    with pytest.raises(MeasureError):
+        trim_bench.balance_steps({0: -4.0, 16: 0.0, 31: 3.75})
 
 
-def test_search_with_a_strong_source_keeps_no_bit(monkeypatch):
-    monkeypatch.setattr(trim_bench, "solve", lambda folder, name, settings: [100.2, -100.1])
-    assert trim_bench.search(None) == 0
+def test_log_check():
+    stop = "7 : condition met: stop  when time = 5e-06"
+    assert trim_bench.check_log("\n".join([stop, "doAnalyses: Too many iterations without convergence",
+                                           "tran simulation interrupted", "12: condition met: stop  when time = 1e-05",
+                                           "simulation interrupted"]), 2) == []
+    assert trim_bench.check_log(stop, 2)
+    assert trim_bench.check_log(stop + "\ndoAnalyses: TRAN:  Timestep too small; time = 1e-05", 1)
+    assert trim_bench.check_log(stop + "\nError: no such vector i(vout)", 1)
+
+
+# STAND-IN CHANNEL
+# The sessions run on stand-in blocks with known currents: the DAC sets X to the signed code in
+# volts, and the CCCS sources (96 + 0.3 trim) uA at +63 against a 100.1 uA sink at -63, so the source
+# is weaker up to trim 13.
+
+STAND_IN = """.subckt bias AVDD VSS IBIAS PG PC NDAC ISRC ISNK ITAIL ICASN ICASP
+.ends bias
+.subckt dac AVDD VSS PG PC NDAC X VMID P0 P1 P2 P3 P4 P5 PB0 PB1 PB2 PB3 PB4 PB5 N0 N1 N2 N3 N4 N5 NB0 NB1 NB2 NB3 NB4 NB5
+Bcode X VSS v = (v(N0)+2*v(N1)+4*v(N2)+8*v(N3)+16*v(N4)+32*v(N5)-v(P0)-2*v(P1)-4*v(P2)-8*v(P3)-16*v(P4)-32*v(P5))/v(AVDD)
+.ends dac
+.subckt cccs AVDD VSS X VMID OUT AMP Y ISRC ISNK ITAIL ICASN ICASP T0 T1 T2 T3 T4 TB0 TB1 TB2 TB3 TB4 RND RNDB
+Btrim TRIM VSS v = (v(T0)+2*v(T1)+4*v(T2)+8*v(T3)+16*v(T4))/v(AVDD)
+Rtrim TRIM VSS 1Meg
+Bout VSS OUT i = v(X) > 0 ? v(X)/63*({source}+{per_step}*v(TRIM))*1e-6 : v(X)/63*100.1e-6
+.ends cccs
+"""
+
+
+@pytest.fixture
+def stand_in(tmp_path, monkeypatch):
+    def make(source=96.0, per_step=0.3):
+        (tmp_path / "header.spice").write_text(".param vdd=3.3\n")
+        (tmp_path / "cells.spice").write_text(STAND_IN.format(source=source, per_step=per_step))
+        monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+        monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+        monkeypatch.setenv("SIGNOFF_VDD", "3.3")
+        return tmp_path
+    return make
+
+
+def test_search_keeps_a_bit_while_the_source_is_weaker(stand_in):
+    folder = stand_in()
+    figures = trim_bench.fullscale(folder)
+    assert figures["trim_code"] == 13
+    assert figures["source_ua"] == pytest.approx(96.0 + 0.3 * 13, abs=1e-3)
+    assert figures["sink_ua"] == pytest.approx(100.1, abs=1e-3)
+    trials = [line.split()[2] for line in (folder / "fullscale.cir").read_text().splitlines() if line.startswith("meas ")]
+    assert trials == ["source4", "sink4", "sink3", "source3", "source2", "sink2", "sink1", "source1", "source0", "sink0"]
+
+
+def test_search_with_a_strong_source_keeps_no_bit(stand_in):
+    figures = trim_bench.fullscale(stand_in(source=100.2))
+    assert figures["trim_code"] == 0
+    assert figures["source_ua"] == pytest.approx(100.2, abs=1e-3)
+
+
+def test_transfer_of_a_straight_stand_in(stand_in):
+    figures = trim_bench.transfer(stand_in(source=99.0, per_step=0.1))
+    assert figures["trim_code"] == 10
+    assert figures["error_pct"] == pytest.approx(0, abs=1e-4)
+
+
+def test_trim_step_of_the_stand_in(stand_in):
+    figures = trim_bench.trim_step(stand_in())
+    # balance at trim t: 96 + 0.3 t - 100.1 in % of 100 uA
+    assert figures["mean_step_pct"] == pytest.approx(0.3, abs=1e-4)
+    assert figures["carry_step_pct"] == pytest.approx(0.3, abs=1e-4)
+    assert figures["untrimmed_low_pct"] == pytest.approx(4.1, abs=1e-4)
+
+
+def test_missing_netlist_fails(stand_in, monkeypatch):
+    folder = stand_in()
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(folder / "none.spice"))
+    with pytest.raises(MeasureError):
+        trim_bench.trim_step(folder)
