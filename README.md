@@ -80,9 +80,10 @@ fullscale and transfer runs; each channel bench is one ngspice thread and took 1
 | compliance, settling, quiescent, loop_stability, steer_hold | tb/*.sp | plain ngspice decks; settling adds scripts/settling_post.py |
 | en_fall | scripts/logic_case.py with tb/ctrl_en_fall.sv | directed Icarus bench of EN falling during a phase |
 | mode_change | scripts/logic_case.py with tb/ctrl_mode_change.sv | directed Icarus bench of RECAL during a phase, held high and during the search, and of READY rising while EN is high |
+| kit_rules | scripts/kit_rules.py on build/layout/cccs.gds | our own count on the drawn CCCS core of two kit rules beside the kit's deck: N+ active in PWell farther than 20 um from a contacted substrate tie (LU.b), and gaps beside wide Metal1 to Metal5 and TopMetal2 lines (M1.e, M1.f, Mn.e, Mn.f, TM2.bR) |
 
-Measurement code lives in scripts/measure.py; tests/ holds its tests, with planted-bug patches in
-tests/cases/.
+Measurement code lives in scripts/measure.py and scripts/kit_rules.py; tests/ holds its tests, with
+planted-bug patches in tests/cases/.
 
 ## Pins
 
