@@ -16,15 +16,16 @@ SIZES = {
     "XMNCI": ("n", 180, 2, 9, 1),
     "XMNCO": ("n", 720, 2, 36, 1),
     "XMPMI": ("p", 7, 5, 1, 25),
-    "XMPMO": ("p", 7, 5, 1, 96),
+    "XMPMO": ("p", 7, 5, 1, 97),
+    "XMPMF": ("p", 5.2, 5, 1, 1),
     "XMPCI": ("p", 240, 2, 12, 1),
     "XMPCO": ("p", 960, 2, 48, 1),
-    "XMPT0": ("p", 1.75, 5, 1, 1),
-    "XMPT1": ("p", 3.5, 5, 1, 1),
-    "XMPT2": ("p", 7, 5, 1, 1),
-    "XMPT3": ("p", 7, 5, 1, 2),
-    "XMPT4": ("p", 7, 5, 1, 4),
-    "XMPTR": ("p", 0.875, 5, 1, 1),
+    "XMPT0": ("p", 1.9, 5, 1, 1),   # each leg device has its twin XMPT0S..XMPTRS above it in series
+    "XMPT1": ("p", 1.9, 5, 1, 2),
+    "XMPT2": ("p", 1.9, 5, 1, 4),
+    "XMPT3": ("p", 1.9, 5, 1, 8),
+    "XMPT4": ("p", 1.9, 5, 1, 16),
+    "XMPTR": ("p", 0.95, 5, 1, 1),
     "SWITCH": ("p", 1, 0.5, 1, 1),  # each of XMS0..XMS4, XMSR, XMU0..XMU4, XMUR
     "XMBN2": ("n", 26, 2, 4, 1),
     "XMBN1": ("n", 1.2, 3, 1, 1),
@@ -168,7 +169,7 @@ def supply_well(spec):
     return spec["blocks"][0]["kind"] == "p" and all(item["well"] == "AVDD" for item in spec["blocks"])
 
 
-def draw_row(spec, y0, trunk_x, supply_span, well_continues):
+def draw_row(spec, y0, trunk_x, spans, well_continues):
     blocks, below, above = spec["blocks"], spec["below"], spec["above"]
     is_p = blocks[0]["kind"] == "p"
     tap_y = y0 + 0.7
@@ -185,9 +186,10 @@ def draw_row(spec, y0, trunk_x, supply_span, well_continues):
     for group in groups:
         group["top"] = active_y + max(item["w"] for item in blocks
                                       if item["well"] == group["well"] and group["x1"] < item["x"] < group["x2"])
-    if supply_well(spec):
-        # rows on the supply well alone share one width, so their wells stack without notches
-        groups[0]["x1"], groups[0]["x2"] = supply_span
+    if supply_well(spec) or not is_p:
+        # Rows on the supply well alone share one width, so their wells stack without notches, and
+        # NMOS rows share another, so a tap over a tall row reaches the far ends of its fingers.
+        groups[0]["x1"], groups[0]["x2"] = spans[is_p]
 
     for number, group in enumerate(groups):
         length = group["x2"] - group["x1"]
@@ -410,47 +412,68 @@ switches = block("p", w, l,
 row([source_cascode_in, source_cascode_out, switches],
     ["PA", "PIN", "PB", "OUT", "G0", "G1", "G2", "G3", "G4", "GR"], ["ICASP"])
 
-# SOURCE MIRROR 25 : 96 WITH TRIM LEGS
-# Five mirror rows of 25 or 21 units. Each trim leg is split into two halves, one in the leg
-# row under the middle mirror row and one, turned by 180 degrees, in the leg row over it, so
-# the legs share the mirror's centroid too.
+# SOURCE MIRROR 25 : 97.74 WITH TRIM LEGS
+# Five mirror rows of 25 or 21 units hold the input and 96 units of the main device. The rest of
+# the main device (one unit and XMPMF) and every trim leg are split into two halves: one in the
+# leg row under the middle mirror row, the other turned by 180 degrees in the leg row over it, so
+# all of them share the mirror's centroid. An LSB of leg is a stack of two devices whose middle
+# column is the leg's series node; the stacks of one leg are tied on that node, as in the netlist.
 SOURCE_TABLE = [(25, (3, 8), True), (25, (1, 6), True)]
 SOURCE_MIDDLE = (21, (2, 5), True)
+SOURCE_ARRAY_OUTPUT = 96
 source, source_places = mirror_rows(SOURCE_TABLE, SOURCE_MIDDLE, 25, "PIN", "AVDD", "PA", "PB", "p", "XMPMI")
-check_mirror(source_places, "XMPMI", "XMPMO", "PA", "PB")
-LEGS = [("XMPT4", "G4"), ("XMPT3", "G3"), ("XMPT2", "G2"), ("XMPT1", "G1"), ("XMPT0", "G0"), ("XMPTR", "GR")]
+assert len(source_places["PA"]) == SIZES["XMPMI"][4]
+assert len(source_places["PB"]) == SOURCE_ARRAY_OUTPUT
+assert centroid(source_places["PA"]) == centroid(source_places["PB"])
+
+# stacks of the binary legs in each leg row, interleaved about the row's centre
+LEG_ORDER = ["G4", "G3", "G4", "G2", "G4", "G3", "G4", "G1", "G4", "G3", "G4", "G2", "G4", "G3", "G4"]
+LEGS = {"G0": "XMPT0", "G1": "XMPT1", "G2": "XMPT2", "G3": "XMPT3", "G4": "XMPT4", "GR": "XMPTR"}
+for gate in ("G1", "G2", "G3", "G4"):
+    assert 2 * LEG_ORDER.count(gate) == SIZES[LEGS[gate]][4], gate
+    assert SIZES[LEGS[gate]][1] == SIZES["XMPT1"][1], gate
 
 
-def leg_half(name, gate, part):
-    kind, width, length, fingers, copies = SIZES[name]
-    if copies % 2 == 0:
-        units, unit_width = copies // 2, width / fingers
-    else:
-        # an odd leg lends each half a part of one unit, on the 5 nm grid
-        assert copies == 1 and fingers == 1, name
-        units, unit_width = 1, snap(width / 2) if part == 0 else width - snap(width / 2)
-    columns = alternating("AVDD", "PB", units)
-    return block("p", unit_width, length, columns, [gate] * units, "AVDD")
+def series_node(gate):
+    return "T" + gate[1:] + "S"
 
 
-def leg_row(part):
-    halves = [leg_half(name, gate, part) for name, gate in LEGS]
-    if part == 1:
-        halves = [dict(item, cols=item["cols"][::-1], gates=item["gates"][::-1]) for item in halves[::-1]]
-    first, last = halves[0], halves[-1]
+def leg_row_blocks():
+    length = SIZES["XMPMO"][2]
+    rest = (SIZES["XMPMO"][4] - SOURCE_ARRAY_OUTPUT) * SIZES["XMPMO"][1] + SIZES["XMPMF"][1]
+    blocks = [block("p", rest / 2, length, ["AVDD", "PB"], ["PIN"], "AVDD")]
+    for gate in ("G0", "GR"):
+        width = SIZES[LEGS[gate]][1] / 2
+        blocks.append(block("p", width, length, ["PB", series_node(gate), "AVDD"], [gate, gate], "AVDD"))
+    columns, gates = ["PB"], []
+    for stack, gate in enumerate(LEG_ORDER):
+        columns += [series_node(gate), "AVDD" if stack % 2 == 0 else "PB"]
+        gates += [gate, gate]
+    blocks.insert(2, block("p", SIZES["XMPT1"][1], length, columns, gates, "AVDD"))
+    return blocks
+
+
+def leg_row(turned):
+    blocks = leg_row_blocks()
+    if turned:
+        blocks = [dict(item, cols=item["cols"][::-1], gates=item["gates"][::-1]) for item in blocks[::-1]]
+    first, last = blocks[0], blocks[-1]
     first["cols"], first["gates"] = [first["cols"][0]] + first["cols"], [None] + first["gates"]
     last["cols"], last["gates"] = last["cols"] + [last["cols"][-1]], last["gates"] + [None]
-    span = sum(block_width(item) for item in halves) + 1.0 * (len(halves) - 1)
-    row(halves, ["PB"], [gate for name, gate in LEGS], start=(block_width(source[0]) - span) / 2)
+    return blocks
 
 
+# every row of the array is centred on one vertical axis
+legs = [leg_row(False), leg_row(True)]
+leg_span = sum(block_width(item) for item in legs[0]) + 1.0 * (len(legs[0]) - 1)
+axis = max(leg_span, block_width(source[0])) / 2
 middle = len(source) // 2
 for index, item in enumerate(source):
     if index == middle:
-        leg_row(0)
-    row([item], ["PA", "PB"], ["PIN"])
+        row(legs[0], ["PB"] + [series_node(gate) for gate in LEGS], ["PIN"] + list(LEGS), start=axis - leg_span / 2)
+    row([item], ["PA", "PB"], ["PIN"], start=axis - block_width(item) / 2)
     if index == middle:
-        leg_row(1)
+        row(legs[1], ["PB"] + [series_node(gate) for gate in LEGS], ["PIN"] + list(LEGS), start=axis - leg_span / 2)
 
 
 # TRUNKS
@@ -472,11 +495,13 @@ for net in trunk_nets:
     edge -= width + 0.5
     trunk_y[net] = []
 
-supply_span = (-1.0, max(arrange(spec)[-1]["x2"] for spec in rows if supply_well(spec)))
+spans = {is_p: (-1.0, max(arrange(spec)[-1]["x2"] for spec in rows
+                          if (supply_well(spec) if is_p else spec["blocks"][0]["kind"] == "n")))
+         for is_p in (False, True)}
 y = 0.0
 for index, spec in enumerate(rows):
     continues = supply_well(spec) and index + 1 < len(rows) and supply_well(rows[index + 1])
-    y = draw_row(spec, y, trunk_x, supply_span, continues)
+    y = draw_row(spec, y, trunk_x, spans, continues)
 
 # CAPACITOR
 # XCC lies over the sink mirror, its bottom plate on the VSS trunk, its top plate reaching the
