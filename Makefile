@@ -8,7 +8,7 @@ JOBS ?= $(shell nproc)
 KLAYOUT ?= klayout
 KIT_KLAYOUT = $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all rtl layout unit channel test signoff pending clean
+.PHONY: all rtl layout extract unit channel test signoff pending clean
 
 all: rtl
 
@@ -28,6 +28,13 @@ build/layout/cccs.gds: layout/cccs.py
 doc/cccs_layout.png: build/layout/cccs.gds layout/picture.py
 	$(KLAYOUT) -zz -r layout/picture.py -rd gds=build/layout/cccs.gds -rd png=$@
 
+# Magic's extraction of the core through signoff, with its parallel units merged for the benches.
+extract: build/extracted/cccs_merged.spice
+
+build/extracted/cccs_merged.spice: build/layout/cccs.gds spice/cccs.spice scripts/merge_parallel.py
+	$(SIGNOFF) extract signoff/cccs.toml cccs
+	python3 scripts/merge_parallel.py build/extracted/cccs.spice $@
+
 unit:
 	python3 -m pytest -q tests
 
@@ -35,7 +42,7 @@ channel: rtl
 	$(SIGNOFF) sim signoff/stimcal.toml channel --corner tt
 
 # Every configuration runs whole; the verdict of each is its last line.
-signoff: rtl layout
+signoff: rtl layout extract
 	@status=0; for config in $(CONFIGS); do $(SIGNOFF) run -j $(JOBS) $$config || status=1; done; exit $$status
 
 pending:
