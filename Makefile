@@ -8,7 +8,7 @@ JOBS ?= $(shell nproc)
 KLAYOUT ?= klayout
 KIT_KLAYOUT = $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all rtl layout extract unit channel test signoff pending clean
+.PHONY: all rtl layout extract unit channel channel-mc test signoff pending clean
 
 all: rtl
 
@@ -40,6 +40,12 @@ unit:
 
 channel: rtl
 	$(SIGNOFF) sim signoff/stimcal.toml channel --corner tt
+
+# Records outside CI: the whole channel over ten fixed-seed mismatch draws at slow_cold and at
+# fast_hot. The table is written whatever the run's verdict, so misses are recorded too.
+channel-mc: rtl layout extract
+	-$(SIGNOFF) sim -j $(JOBS) signoff/records/channel_mc.toml channel --corner slow_cold,fast_hot --samples 10 --out build/signoff/channel_mc
+	python3 scripts/channel_mc_table.py build/signoff/channel_mc/spec/values.csv doc/channel_mc.md "make channel-mc at commit $$(git rev-parse --short HEAD)"
 
 # Every configuration runs whole; the verdict of each is its last line.
 signoff: rtl layout extract
