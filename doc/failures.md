@@ -138,3 +138,41 @@ the supply well alone spans one common width, so the stacked wells have straight
 ISRC and ISNK each had a lane under their row (drains) and a lane over it (gates), with nothing
 joining the two, and the match reported both ports open. Fix: a net with lanes on both sides of
 one row gets a Metal3 trunk, as a net shared between rows does.
+
+## Trim step of 1.76 times its size
+
+The first channel's legs of 0.25 unit on a 96-unit source mirror moved the full-scale balance by
+0.44% of full scale a code, and the untrimmed half sat 7.1% low (trim_step at tt, 0.442% and
+7.07%). A change of the source gain also scales the standing current of the starved side, so one
+unit of source mirror moves the balance by 1.77% of full scale, not the 1% of its ratio. Fix: the
+legs and the shortfall are sized in balance terms, from that measured factor. The main device is
+97.74 units (97 units and a 5.2u/5u device), each LSB of leg is two 1.9u/5u devices in series
+(0.14 unit, 19 um2 of gate) and the rounding leg is half of one. trim_step gives a mean step of
+0.249 to 0.250% and an untrimmed shortfall of 3.94 to 4.03% at the three corners, on the schematic.
+
+## Trim searches as one process a trial
+
+The full-scale and transfer benches ran each of the five trials of a search as its own ngspice
+process, each solving its operating point again (about 2 s of gmin stepping), and stepped all 18
+gate lines through a level shifter each. The shifters took three quarters of the CPU time of the
+staircase. A DC sweep over the codes was tried first and needed gmin stepping at 94 of its 256
+points. The benches now run one transient per bench, decide each trial bit at a stop of that
+transient and resume it, and hold the switch gates at the AVDD rails through 500 ohm, as a
+shifter's output holds them. At tt the full-scale bench fell from 32 s to 4 s and the transfer
+bench to 13 s, with the same trim code and full scales within 0.01 uA.
+
+## Trim lines altered at a stop
+
+The first single-session benches set each trim line by altering a DC source at the stop. The line
+then steps with no breakpoint, and 3 of 30 sampled runs at slow_cold and at fast_hot stopped with a
+time step too small on VMID just after a stop. Fix: the control script rewrites the line's PWL
+with a 2 ns edge 10 ns after the stop, so ngspice sees the edge coming; all 60 sampled runs at
+slow_cold and fast_hot then ran.
+
+## Extracted core five times slower than its schematic
+
+Magic extracts every finger of the drawn unit arrays as its own device, 526 PSP instances against
+about 50 in the schematic, and the transfer bench took 80 s at tt instead of 13 s. The benches now
+simulate the extraction with its parallel units merged into one instance each (make extract,
+scripts/merge_parallel.py), which keeps every net and capacitance of the extraction. The transfer
+error at tt moved from 0.005878% to 0.005893% of full scale, in 18 s.
