@@ -35,8 +35,11 @@ XMNGL pc_low NB VSS VSS sg13_hv_nmos w=5u l=10u ng=5 $ lower half of the stack
 * START-UP
 * With no current anywhere, PC sits at AVDD and holds every cascode off, so the loop through NB
 * never starts. XMSS pulls PC down until NB rises, and XMSN then turns it off.
-XMSP su VSS AVDD AVDD sg13_hv_pmos w=0.5u l=50u $ weak pull-up, a few hundred nA
-XMSN su NB VSS VSS sg13_hv_nmos w=2u l=1u $ outruns XMSP once NB is up
+* XMSP is a copy of the reference rather than a long pull-up to VSS. At l = 50 um (past the kit's
+* 10 um) its channel pulled su to -0.37 V as AVDD crossed its threshold, and the start-up then fired
+* late and abruptly, near AVDD = 1.1 V.
+XMSP su PG AVDD AVDD sg13_hv_pmos w=1u l=6u $ one reference finger, 0.2 uA at every corner; fully on while the pin sink holds PG low
+XMSN su NB VSS VSS sg13_hv_nmos w=2u l=1u $ at working NB it holds su within 4 mV of VSS against XMSP, so XMSS is off
 XMSS PC su VSS VSS sg13_hv_nmos w=1u l=1u $ start-up pull-down on the cascode gate
 
 .ends bias

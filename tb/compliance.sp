@@ -16,25 +16,28 @@ stimcal output compliance, full scale of either sign at trim 16 as ELEC spans 0.
 .param sourcing=1
 
 * SUPPLIES AND BENCH SOURCES
-* The run starts from zero with the supplies and bias ramping over 5 us, because the channel's
-* operating point does not converge reliably with its latches. ELEC is then swept as a slow ramp,
-* 0.01 V/us from 20 us, so the 2 pF or so on ELEC and OUT adds about 20 nA to the measured current.
-Vavdd avdd 0 pwl(0 0 5u {vdd})
-Vdvdd dvdd 0 pwl(0 0 5u {vddl})
-Vvmid vmid_src 0 pwl(0 0 5u {vdd/2})
+* The run starts from zero, because the channel's operating point does not converge reliably with
+* its latches. DVDD and the logic pins come up over the first 2 us, and AVDD, VMID and the bias then
+* ramp from 2 to 7 us, so every level shifter is driven as AVDD rises. With both supplies ramped
+* together the shifters sat balanced at their trip point through the ramp, and at ff and -20 C the
+* solver stopped there. ELEC is then swept as a slow ramp, 0.01 V/us from 20 us, so the 2 pF or so
+* on ELEC and OUT adds about 20 nA to the measured current.
+Vavdd avdd 0 pwl(0 0 2u 0 7u {vdd})
+Vdvdd dvdd 0 pwl(0 0 2u {vddl})
+Vvmid vmid_src 0 pwl(0 0 2u 0 7u {vdd/2})
 Rvmid vmid_src vmid 5
 Cvmid vmid 0 100p
-Ibias ibias 0 pwl(0 0 5u 25u)
+Ibias ibias 0 pwl(0 0 2u 0 7u 25u)
 Ribias ibias 0 1G
 Cibias ibias 0 2p
-Velec elec 0 pwl(0 0 5u {vdd/2} 15u {vdd/2} 20u 0.35 250u 2.65)
+Velec elec 0 pwl(0 0 2u 0 7u {vdd/2} 15u {vdd/2} 20u 0.35 250u 2.65)
 
 * LOGIC PINS
 * S_E closed, trim 16 with the rounding leg, one bank fully on.
-Vhi hi 0 pwl(0 0 5u {vddl})
+Vhi hi 0 pwl(0 0 2u {vddl})
 Vlo lo 0 0
-Vsource src 0 pwl(0 0 5u {vddl*sourcing})
-Vsink snk 0 pwl(0 0 5u {vddl*(1-sourcing)})
+Vsource src 0 pwl(0 0 2u {vddl*sourcing})
+Vsink snk 0 pwl(0 0 2u {vddl*(1-sourcing)})
 Xchan avdd dvdd 0 ibias vmid elec cmp lo lo lo lo hi hi snk snk snk snk snk snk src src src src src src
 + hi lo lo lo hi lo stimcal
 

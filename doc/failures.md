@@ -117,3 +117,38 @@ droop is 0.023 mV (0.024 mV before) and the charge shared with OUT 72.3 mV, as b
 In the CI run at commit bab93c9 the three corners give 0.023, 0.021 and 0.028 mV (tt, slow_cold,
 fast_hot) against 0.024, 0.048 and 0.027 mV from the old start: at slow_cold the source-stepping
 start had left the deck in a different state.
+
+## Compliance deck stopping in the supply ramp at ff and -20 C
+
+At ff, -20 C and AVDD 3.6 V the compliance deck stopped 0.72 us into its supply ramp (sourcing run;
+the sinking run stopped at 6.72 us) with a time step too small on VMID
+(`signoff sim signoff/stimcal.toml compliance --corner fast_hot --at temp=-20`). With `set ngdebug`
+ngspice shows the whole solution turning NaN in the first Newton solve of a 200 ns step, and every
+shorter step from the same point failing again, so the node named is only the first free node of
+the matrix. Run with 5 ns steps the same interval is smooth. The same deck at commit b0a3979 also
+stopped at tt (1.76 us) and at slow_cold with AVDD 3.6 V (3.08 us); it passed at slow_cold 3.0 V,
+the only corner where the row is judged. Two faults shared the stop:
+
+- The bench ramped DVDD together with AVDD. With DVDD under the logic threshold every level
+  shifter sat balanced at its trip point through the AVDD ramp (the two outputs of each within 7 mV at 0.72 us),
+  which is where the solver failed. The deck now brings DVDD and the logic pins up over the first
+  2 us and ramps AVDD, VMID and the bias from 2 to 7 us, so the shifters are driven as AVDD rises.
+- The start-up pull-up XMSP was drawn at l = 50 um, past the kit's 10 um. As AVDD crossed its
+  threshold its 25 um² channel pulled su to -0.37 V, the start-up then fired abruptly near AVDD =
+  1.1 V, and at ff and -20 C it drew 1.36 uA, so in the sinking run PC was still held at ground
+  1.7 us after the ramp. With DVDD first and this XMSP the deck stopped at that kick (3.5 to 8.7 us)
+  at all six settings tried. XMSP is now one finger of the reference (1u/6u, gate on PG), which
+  carries 0.2 uA at every corner and is fully on while the pin sink holds PG low.
+
+With both fixes the deck completes at fast_hot -20 C (0.076%), slow_cold (0.066%, 0.066% before)
+and at ten other corner, supply and temperature settings, and takes 36 s where it took 41 s.
+
+## ISRC copy out of saturation at slow_cold
+
+The start-up bench at slow_cold with a 1 ms AVDD ramp gives 27.9 us against 20 us: ISRC is last to
+come within 1%, at AVDD = 2.78 V. At slow_cold and 3.0 V the input cell holds ISRC at 2.71 V (the
+body effect raises the Vgs of MN3, whose source sits on Y at 1.5 V), which leaves 0.29 V for the
+mirror and cascode of the copy. The cascode is in triode and the mirror at the edge of saturation,
+so ISRC follows AVDD (19.45 uA at 2.7 V, 19.86 uA at 2.79 V, 20.04 uA at 3.0 V). The bias alone
+cannot give the copy more room, because its overdrive is set by the reference density. The fix
+belongs in the input cell and is not made yet; the row stands in signoff/pending.
