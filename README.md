@@ -77,7 +77,7 @@ fullscale and transfer runs; each channel bench is one ngspice thread and took 1
 |---|---|---|
 | channel | scripts/channel.py around tb/channel.sp | whole channel with ctrl co-simulated (d_cosim, Icarus): reset release with BYPASS low, calibration, the pulse train, 50 us idle at code 0, then RECAL in bypass at trim 0 for the untrimmed pulse |
 | fullscale, transfer | scripts/trim_bench.py around tb/dac_cccs.sp | DAC and CCCS with their level shifters, OUT held at mid-rail; the channel's 5-step trim search, then the full scales or the 127-code staircase |
-| compliance, settling, quiescent, loop_stability, steer_hold, startup | tb/*.sp | plain ngspice decks; settling adds scripts/settling_post.py |
+| compliance, settling, quiescent, loop_stability, steer_hold, startup, long_phase | tb/*.sp | plain ngspice decks; settling adds scripts/settling_post.py, long_phase scripts/long_phase_post.py |
 | en_fall | scripts/logic_case.py with tb/ctrl_en_fall.sv | directed Icarus bench of EN falling during a phase |
 | mode_change | scripts/logic_case.py with tb/ctrl_mode_change.sv | directed Icarus bench of RECAL during a phase, held high and during the search, and of READY rising while EN is high |
 

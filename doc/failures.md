@@ -140,8 +140,11 @@ the only corner where the row is judged. Two faults shared the stop:
   at all six settings tried. XMSP is now one finger of the reference (1u/6u, gate on PG), which
   carries 0.2 uA at every corner and is fully on while the pin sink holds PG low.
 
-With both fixes the deck completes at fast_hot -20 C (0.076%), slow_cold (0.066%, 0.066% before)
-and at ten other corner, supply and temperature settings, and takes 36 s where it took 41 s.
+With both fixes the deck completes at fast_hot -20 C (0.076%), at slow_cold (0.0665%, as before)
+and at ten other corner, supply and temperature settings, in the same 39 s of CPU at slow_cold.
+The power-up of the whole channel stays sensitive to the time step. The long-phase deck, built the
+same way, stopped at slow_cold at 3.55 us with a 50 ns step limit, as XMSS pulled PC down; it runs
+with the 20 ns limit of the settling deck.
 
 ## ISRC copy out of saturation at slow_cold
 
