@@ -102,7 +102,7 @@ extracted netlist holds 526 devices, the dummies included, and the wiring adds 1
 |---|---|---|
 | channel | scripts/channel.py around tb/channel.sp | whole channel with ctrl co-simulated (d_cosim, Icarus): reset release with BYPASS low, calibration, the pulse train, 50 us idle at code 0, then RECAL in bypass at trim 0 for the untrimmed pulse |
 | fullscale, transfer | scripts/trim_bench.py around tb/dac_cccs.sp | DAC and CCCS with their level shifters, OUT held at mid-rail; the channel's 5-step trim search, then the full scales or the 127-code staircase |
-| compliance, settling, quiescent, loop_stability, steer_hold | tb/*.sp | plain ngspice decks; settling adds scripts/settling_post.py |
+| compliance, settling, quiescent, loop_stability, steer_hold, startup, long_phase | tb/*.sp | plain ngspice decks; settling adds scripts/settling_post.py, long_phase scripts/long_phase_post.py |
 | en_fall | scripts/logic_case.py with tb/ctrl_en_fall.sv | directed Icarus bench of EN falling during a phase |
 | mode_change | scripts/logic_case.py with tb/ctrl_mode_change.sv | directed Icarus bench of RECAL during a phase, held high and during the search, and of READY rising while EN is high |
 | kit_rules | scripts/kit_rules.py on build/layout/cccs.gds | our own count on the drawn CCCS core of two kit rules beside the kit's deck: N+ active in PWell farther than 20 um from a contacted substrate tie (LU.b), and gaps beside wide Metal1 to Metal5 and TopMetal2 lines (M1.e, M1.f, Mn.e, Mn.f, TM2.bR) |
