@@ -13,16 +13,23 @@ XMPG PC PC AVDD AVDD sg13_hv_pmos w=1u l=8u $ weak diode at 1 uA, leaves 0.44 to
 * The 5 uA copies round 25.4 fingers down to 25 and land 1.6% low.
 XMPN ndac_mid PG AVDD AVDD sg13_hv_pmos w=127u l=6u ng=127 $ replica of the reference, 25 uA for the NMOS bank diode
 XMPNC NDAC PC ndac_mid AVDD sg13_hv_pmos w=127u l=1u ng=127 $ replica of the reference cascode
-XMPS isrc_mid PG AVDD AVDD sg13_hv_pmos w=102u l=6u ng=102 $ 102 fingers, 20.1 uA
-XMPSC ISRC PC isrc_mid AVDD sg13_hv_pmos w=102u l=1u ng=102 $ low Vsd for 0.6 V headroom to AVDD
 XMPA icasn_mid PG AVDD AVDD sg13_hv_pmos w=25u l=6u ng=25 $ 25 fingers, 4.9 uA
 XMPAC ICASN PC icasn_mid AVDD sg13_hv_pmos w=25u l=1u ng=25 $ cascode at the reference density
-XMPF feed_mid PG AVDD AVDD sg13_hv_pmos w=5u l=6u ng=5 $ 5 fingers, 1 uA into the NMOS diode
-XMPFC NB PC feed_mid AVDD sg13_hv_pmos w=5u l=1u ng=5 $ cascode at the reference density
+XMPF feed_mid PG AVDD AVDD sg13_hv_pmos w=20u l=6u ng=20 $ 20 fingers, 4 uA into the NMOS diode, which slews the copies' gates on NB within the start-up time
+XMPFC NB PC feed_mid AVDD sg13_hv_pmos w=20u l=1u ng=20 $ cascode at the reference density
+
+* INPUT-CELL SOURCE
+* ISRC sits one body-affected Vgs above VMID, 0.29 V from AVDD at slow_cold and less while AVDD
+* ramps, where a cascoded copy of the reference is in triode and follows AVDD. It is a plain copy at
+* a low overdrive instead, from a diode of its own that an NMOS copy feeds.
+XMNIU isrc_ref NB isrc_low VSS sg13_hv_nmos w=51u l=10u ng=51 $ 51 fingers, 10 uA into the diode
+XMNIL isrc_low NB VSS VSS sg13_hv_nmos w=51u l=10u ng=51 $ lower half of the stack
+XMPI isrc_ref isrc_ref AVDD AVDD sg13_hv_pmos w=150u l=2u ng=15 $ Vov about 0.1 V at 10 uA
+XMPS ISRC isrc_ref AVDD AVDD sg13_hv_pmos w=300u l=2u ng=30 $ twice the diode, 20 uA, saturated from about 0.15 V
 
 * NMOS COPIES
-XMNBU NB NB nb_low VSS sg13_hv_nmos w=5u l=10u ng=5 $ 5 fingers at 0.2 uA each, 2 x 10 um stack for output resistance
-XMNBL nb_low NB VSS VSS sg13_hv_nmos w=5u l=10u ng=5 $ lower half of the stack
+XMNBU NB NB nb_low VSS sg13_hv_nmos w=20u l=10u ng=20 $ 20 fingers at 0.2 uA each, 2 x 10 um stack for output resistance
+XMNBL nb_low NB VSS VSS sg13_hv_nmos w=20u l=10u ng=20 $ lower half of the stack
 XMNSU ISNK NB isnk_low VSS sg13_hv_nmos w=102u l=10u ng=102 $ 102 fingers, 20.1 uA, equal to ISRC
 XMNSL isnk_low NB VSS VSS sg13_hv_nmos w=102u l=10u ng=102 $ lower half of the stack
 XMNTU ITAIL NB itail_low VSS sg13_hv_nmos w=51u l=10u ng=51 $ 51 fingers, 10 uA; a stack rather than a cascode, so it holds down to 0.3 V

@@ -214,3 +214,16 @@ mirror and cascode of the copy. The cascode is in triode and the mirror at the e
 so ISRC follows AVDD (19.45 uA at 2.7 V, 19.86 uA at 2.79 V, 20.04 uA at 3.0 V). The bias alone
 cannot give the copy more room, because its overdrive is set by the reference density. The fix
 belongs in the input cell and is not made yet; the row stands in signoff/pending.
+
+## Input-cell source in triode while AVDD ramps
+
+bias_startup missed at slow_cold with a 1 ms ramp (27.9 us). ISRC sits one Vgs of MN1, raised by
+its body effect, above VMID, which leaves 0.29 V to AVDD at slow_cold and 3.0 V, and less while AVDD
+is still rising: the cascoded copy of the reference was in triode and its current followed AVDD
+(19.45 uA at 2.7 V, 20.04 uA at 3.0 V). Fix: ISRC comes from a plain PMOS copy at about 0.1 V of
+overdrive, mirrored 2 : 1 from a diode of its own that a 10 uA NMOS copy feeds. The NMOS diode
+feed was raised from 1 uA to 4 uA at the same density, since the gates on NB (about 470 fingers of
+10 um2) slewed from 1 uA and had taken the start-up with a 1 us ramp to 17 to 18 us. The deck now
+gives 3.8 to 4.1 us with the 1 us ramp and 0 with the 1 ms ramp at the three corners (all currents
+within 1% before AVDD reaches 90%), and the quiescent current at tt rises from 215 to 228 uA
+(`signoff sim signoff/stimcal.toml startup --corner C`, schematic bias).
