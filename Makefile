@@ -8,7 +8,7 @@ JOBS ?= $(shell nproc)
 KLAYOUT ?= klayout
 KIT_KLAYOUT = $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all rtl layout extract unit channel channel-mc test signoff pending clean
+.PHONY: all rtl layout extract unit channel channel-mc crossings test signoff pending clean
 
 all: rtl
 
@@ -46,6 +46,12 @@ channel: rtl
 channel-mc: rtl layout extract
 	-$(SIGNOFF) sim -j $(JOBS) signoff/records/channel_mc.toml channel --corner slow_cold,fast_hot --samples 10 --out build/signoff/channel_mc
 	python3 scripts/channel_mc_table.py build/signoff/channel_mc/spec/values.csv doc/channel_mc.md "make channel-mc at commit $$(git rev-parse --short HEAD)"
+
+# Records outside CI: each block's shortest bench once at every crossing of the ranges.
+CROSSING_BENCHES := trim_step loop_stability settling compliance steer_hold startup comparator level_up integrator
+crossings: rtl layout extract
+	-$(SIGNOFF) sim -j $(JOBS) signoff/records/crossings.toml $(CROSSING_BENCHES) --out build/signoff/crossings
+	python3 scripts/crossings_table.py signoff/records/crossings.toml build/signoff/crossings/spec/values.csv doc/crossings.md "make crossings at commit $$(git rev-parse --short HEAD)"
 
 # Every configuration runs whole; the verdict of each is its last line.
 signoff: rtl layout extract
