@@ -66,8 +66,10 @@ the run of `make test` named in the README.
      - safety gap
      - One safe state for reset and for missing DVDD, forced from the AVDD side by a DVDD-good
        detector
-     - power-sequencing deck
-     - pending (dvdd-good, power-sequencing)
+     - power_sequence deck, rows power_up_charge and dvdd_fall_charge; dvdd_good_block bench, rows
+       for the release, the trip margin over the shifters, the static current and the held outputs
+     - met on the schematic at the three corners (power-up 0.73 to 0.89 pC, after the fall 0.02 to
+       0.04 pC), from signoff sim runs of the two benches
    * - 8
      - Calibration equalises full-scale charge, so a PMOS to NMOS bank mismatch leaves low codes
        out of balance.

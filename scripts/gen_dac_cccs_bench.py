@@ -15,6 +15,13 @@ Ibias ibias 0 25u
 Ribias ibias 0 1G
 Vout out vmid 0
 
+* DVDD-GOOD DETECTION
+* With DVDD steady at its level the detector leaves the shifters free. It drives their hold
+* inputs as in the channel.
+Xgood dvdd hold holdb avdd 0 dvdd_good
+Cw_hold hold 0 200f
+Cw_holdb holdb 0 200f
+
 * LOGIC LINES
 * Each line is a source set by code, trim and rnd, driving a kit buffer on DVDD and its level shifter.
 .param code=0 trim=16 rnd=1"""
@@ -40,7 +47,7 @@ def lines():
     for name, complement, level in entries:
         yield f"V{name} l_{name} 0 {{vddl*{level}}}"
         yield f"XB{name} b_{name} l_{name} dvdd 0 sg13g2_buf_1"
-        yield f"XL{name} b_{name} {name} {complement} avdd dvdd 0 level_up"
+        yield f"XL{name} b_{name} {name} {complement} hold 0 holdb avdd dvdd 0 level_up"
 
 
 if __name__ == "__main__":

@@ -27,31 +27,36 @@ XBSD bsd SD DVDD VSS sg13g2_buf_1
 XBIRST birst IRST DVDD VSS sg13g2_buf_1
 XBCCLK bcclk CCLK DVDD VSS sg13g2_buf_1
 
+* DVDD-GOOD DETECTION
+* While DVDD is missing every shifter is held in the safe state: S_R, S_D and the integrator reset
+* held high, every other line low. The hold does not reach ctrl, which is reset by its own RST_N.
+Xgood DVDD hold holdb AVDD VSS dvdd_good
+
 * LEVEL SHIFTERS
-XLT0 bt0 ht0 ht0b AVDD DVDD VSS level_up
-XLT1 bt1 ht1 ht1b AVDD DVDD VSS level_up
-XLT2 bt2 ht2 ht2b AVDD DVDD VSS level_up
-XLT3 bt3 ht3 ht3b AVDD DVDD VSS level_up
-XLT4 bt4 ht4 ht4b AVDD DVDD VSS level_up
-XLRND brnd hrnd hrndb AVDD DVDD VSS level_up
-XLP0 bp0 hp0 hp0b AVDD DVDD VSS level_up
-XLP1 bp1 hp1 hp1b AVDD DVDD VSS level_up
-XLP2 bp2 hp2 hp2b AVDD DVDD VSS level_up
-XLP3 bp3 hp3 hp3b AVDD DVDD VSS level_up
-XLP4 bp4 hp4 hp4b AVDD DVDD VSS level_up
-XLP5 bp5 hp5 hp5b AVDD DVDD VSS level_up
-XLN0 bn0 hn0 hn0b AVDD DVDD VSS level_up
-XLN1 bn1 hn1 hn1b AVDD DVDD VSS level_up
-XLN2 bn2 hn2 hn2b AVDD DVDD VSS level_up
-XLN3 bn3 hn3 hn3b AVDD DVDD VSS level_up
-XLN4 bn4 hn4 hn4b AVDD DVDD VSS level_up
-XLN5 bn5 hn5 hn5b AVDD DVDD VSS level_up
-XLSE bse hse hseb AVDD DVDD VSS level_up
-XLSR bsr hsr hsrb AVDD DVDD VSS level_up
-XLSI bsi hsi hsib AVDD DVDD VSS level_up
-XLSD bsd hsd hsdb AVDD DVDD VSS level_up
-XLIRST birst hirst hirstb AVDD DVDD VSS level_up
-XLCCLK bcclk hcclk hcclkb AVDD DVDD VSS level_up
+XLT0 bt0 ht0 ht0b hold VSS holdb AVDD DVDD VSS level_up
+XLT1 bt1 ht1 ht1b hold VSS holdb AVDD DVDD VSS level_up
+XLT2 bt2 ht2 ht2b hold VSS holdb AVDD DVDD VSS level_up
+XLT3 bt3 ht3 ht3b hold VSS holdb AVDD DVDD VSS level_up
+XLT4 bt4 ht4 ht4b hold VSS holdb AVDD DVDD VSS level_up
+XLRND brnd hrnd hrndb hold VSS holdb AVDD DVDD VSS level_up
+XLP0 bp0 hp0 hp0b hold VSS holdb AVDD DVDD VSS level_up
+XLP1 bp1 hp1 hp1b hold VSS holdb AVDD DVDD VSS level_up
+XLP2 bp2 hp2 hp2b hold VSS holdb AVDD DVDD VSS level_up
+XLP3 bp3 hp3 hp3b hold VSS holdb AVDD DVDD VSS level_up
+XLP4 bp4 hp4 hp4b hold VSS holdb AVDD DVDD VSS level_up
+XLP5 bp5 hp5 hp5b hold VSS holdb AVDD DVDD VSS level_up
+XLN0 bn0 hn0 hn0b hold VSS holdb AVDD DVDD VSS level_up
+XLN1 bn1 hn1 hn1b hold VSS holdb AVDD DVDD VSS level_up
+XLN2 bn2 hn2 hn2b hold VSS holdb AVDD DVDD VSS level_up
+XLN3 bn3 hn3 hn3b hold VSS holdb AVDD DVDD VSS level_up
+XLN4 bn4 hn4 hn4b hold VSS holdb AVDD DVDD VSS level_up
+XLN5 bn5 hn5 hn5b hold VSS holdb AVDD DVDD VSS level_up
+XLSE bse hse hseb hold VSS holdb AVDD DVDD VSS level_up
+XLSR bsr hsr hsrb VSS hold holdb AVDD DVDD VSS level_up
+XLSI bsi hsi hsib hold VSS holdb AVDD DVDD VSS level_up
+XLSD bsd hsd hsdb VSS hold holdb AVDD DVDD VSS level_up
+XLIRST birst hirst hirstb VSS hold holdb AVDD DVDD VSS level_up
+XLCCLK bcclk hcclk hcclkb hold VSS holdb AVDD DVDD VSS level_up
 
 * ANALOG CHAIN
 Xbias AVDD VSS IBIAS pg pc ndac isrc isnk itail icasn icasp bias
@@ -76,4 +81,6 @@ Cw_isnk isnk VSS 30f
 Cw_itail itail VSS 30f
 Cw_icasn icasn VSS 30f
 Cw_icasp icasp VSS 30f
+Cw_hold hold VSS 200f
+Cw_holdb holdb VSS 200f
 .ends stimcal

@@ -11,6 +11,7 @@ stimcal output compliance, full scale of either sign at trim 16 as ELEC spans 0.
 .include ../spice/integrator.spice
 .include ../spice/comparator.spice
 .include ../spice/level_up.spice
+.include ../spice/dvdd_good.spice
 .include ../spice/stimcal.spice
 .param vdd=3.0 vddl=1.08
 .param sourcing=1
@@ -38,7 +39,9 @@ Vsink snk 0 pwl(0 0 5u {vddl*(1-sourcing)})
 Xchan avdd dvdd 0 ibias vmid elec cmp lo lo lo lo hi hi snk snk snk snk snk snk src src src src src src
 + hi lo lo lo hi lo stimcal
 
-.option method=gear reltol=1e-4
+* The DVDD-good detector settles during the supply ramp, and at ngspice's default trtol of 7 the
+* run stopped there with a time step too small on vmid. trtol 1 is the channel bench's value.
+.option method=gear reltol=1e-4 trtol=1
 .save i(Velec) v(elec) v(vmid)
 
 .control

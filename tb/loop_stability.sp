@@ -8,6 +8,7 @@ stimcal loop amplifier stability, loop broken between the amplifier output and Y
 .include ../spice/dac.spice
 .include ../spice/cccs.spice
 .include ../spice/level_up.spice
+.include ../spice/dvdd_good.spice
 .param vdd=3.3 vddl=1.2
 .include dac_cccs.sp
 

@@ -11,6 +11,7 @@ stimcal quiescent supply current at code 0, bypass trim, EN high, clock running
 .include ../spice/integrator.spice
 .include ../spice/comparator.spice
 .include ../spice/level_up.spice
+.include ../spice/dvdd_good.spice
 .include ../spice/stimcal.spice
 .param vdd=3.3 vddl=1.2
 

@@ -11,6 +11,7 @@ stimcal settling, code 0 to +63 and 0 to -63 at trim 16 into the electrode
 .include ../spice/integrator.spice
 .include ../spice/comparator.spice
 .include ../spice/level_up.spice
+.include ../spice/dvdd_good.spice
 .include ../spice/stimcal.spice
 .param vdd=3.3 vddl=1.2
 
@@ -45,7 +46,9 @@ Vsink snk 0 pwl(0 0 60u 0 60.002u {vddl})
 Xchan avdd dvdd 0 ibias vmid elec cmp lo lo lo lo hi hi snk snk snk snk snk snk src src src src src src
 + se sr lo sd hi lo stimcal
 
-.option method=gear reltol=1e-4
+* The DVDD-good detector settles during the supply ramp, and at ngspice's default trtol of 7 the
+* run stopped there with a time step too small on vmid. trtol 1 is the channel bench's value.
+.option method=gear reltol=1e-4 trtol=1
 .save v(elec) v(etop)
 .tran 5n 80u 0 20n uic
 .control

@@ -5,6 +5,7 @@ stimcal steer_hold: integrator droop over 32 S_R/S_I hand-overs at code 0
 .lib cornerCAP.lib cap_typ
 .include sg13g2_stdcell.spice
 .include ../spice/level_up.spice
+.include ../spice/dvdd_good.spice
 .include ../spice/steer.spice
 .include ../spice/integrator.spice
 .param vddl=1.2 gap=0
@@ -32,11 +33,12 @@ XBSI LSI DSI DVDD 0 sg13g2_buf_1
 XBSE LSE 0 DVDD 0 sg13g2_buf_1
 XBSD LSD 0 DVDD 0 sg13g2_buf_1
 XBRS LRS 0 DVDD 0 sg13g2_buf_1
-XUSR LSR SR SRB AVDD DVDD 0 level_up
-XUSI LSI SI SIB AVDD DVDD 0 level_up
-XUSE LSE SE SEB AVDD DVDD 0 level_up
-XUSD LSD SD SDB AVDD DVDD 0 level_up
-XURS LRS RST RSTB AVDD DVDD 0 level_up
+XGOOD DVDD HOLD HOLDB AVDD 0 dvdd_good
+XUSR LSR SR SRB 0 HOLD HOLDB AVDD DVDD 0 level_up
+XUSI LSI SI SIB HOLD 0 HOLDB AVDD DVDD 0 level_up
+XUSE LSE SE SEB HOLD 0 HOLDB AVDD DVDD 0 level_up
+XUSD LSD SD SDB 0 HOLD HOLDB AVDD DVDD 0 level_up
+XURS LRS RST RSTB 0 HOLD HOLDB AVDD DVDD 0 level_up
 
 * CCCS OUTPUT AT CODE 0
 * The current source output is stood in for by its capacitance and a 100 Meg output

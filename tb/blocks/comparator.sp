@@ -4,6 +4,7 @@ comparator block bench
 .lib cornerMOSlv.lib mos_tt
 .include sg13g2_stdcell.spice
 .include ../../spice/level_up.spice
+.include ../../spice/dvdd_good.spice
 .include ../../spice/comparator.spice
 .param vdd=3.3 dvdd=1.2
 .temp 27
@@ -18,7 +19,10 @@ RMID VMIDS VMID 10
 * CLOCK, RISING AT 0.5 US IN EVERY 1 US PERIOD
 VCK DCK 0 PULSE(0 {dvdd} 500n 2n 2n 500n 1u)
 XBCK LCK DCK DVDD 0 sg13g2_buf_1
-XUCK LCK CLK CLKB AVDD DVDD 0 level_up
+* The detector has its own AVDD source, so the idle current is the comparator's and shifter's.
+VAGOOD AGOOD 0 {vdd}
+XGOOD DVDD HOLD HOLDB AGOOD 0 dvdd_good
+XUCK LCK CLK CLKB HOLD 0 HOLDB AVDD DVDD 0 level_up
 
 * INPUTS
 * One case per period: +1 mV and -1 mV at VMID, then at VMID - 0.6 V and VMID + 0.6 V.

@@ -5,6 +5,7 @@ integrator block bench
 .lib cornerCAP.lib cap_typ
 .include sg13g2_stdcell.spice
 .include ../../spice/level_up.spice
+.include ../../spice/dvdd_good.spice
 .include ../../spice/integrator.spice
 .param vdd=3.3 dvdd=1.2
 .temp 27
@@ -19,7 +20,8 @@ RMID VMIDS VMID 10
 * RESET LINE THROUGH A LEVEL SHIFTER
 VRST SRC 0 PULSE(0 {dvdd} 100n 2n 2n 1.01u 3u)
 XBUF RSTL SRC DVDD 0 sg13g2_buf_1
-XLU RSTL RST RSTB_UNUSED AVDD DVDD 0 level_up
+XGOOD DVDD HOLD HOLDB AVDD 0 dvdd_good
+XLU RSTL RST RSTB_UNUSED 0 HOLD HOLDB AVDD DVDD 0 level_up
 
 * INT STARTS 0.67 V BELOW VMID
 XDUT INT VMID RST AVDD 0 integrator

@@ -4,6 +4,7 @@ level_up block bench
 .lib cornerMOSlv.lib mos_tt
 .include sg13g2_stdcell.spice
 .include ../../spice/level_up.spice
+.include ../../spice/dvdd_good.spice
 .param vdd=3.3 dvdd=1.2
 .temp 27
 .option method=gear reltol=1e-4
@@ -17,7 +18,10 @@ VIN SRC 0 PULSE(0 {dvdd} 20n 1n 1n 200n 400n)
 XBUF IN SRC DVDD 0 sg13g2_buf_1
 
 * DEVICE AND LOAD
-XDUT IN OUT OUTB AVDD DVDD 0 level_up
+* The detector has its own AVDD source, so the static current below is the shifter's alone.
+VAGOOD AGOOD 0 {vdd}
+XGOOD DVDD HOLD HOLDB AGOOD 0 dvdd_good
+XDUT IN OUT OUTB HOLD 0 HOLDB AVDD DVDD 0 level_up
 COUT OUT 0 1p
 COUTB OUTB 0 1p
 

@@ -4,6 +4,7 @@ steer block bench
 .lib cornerMOSlv.lib mos_tt
 .include sg13g2_stdcell.spice
 .include ../../spice/level_up.spice
+.include ../../spice/dvdd_good.spice
 .include ../../spice/steer.spice
 .param vdd=3.3 dvdd=1.2 probe=0.1
 .temp 27
@@ -46,10 +47,11 @@ XBSR LSR DSR DVDD 0 sg13g2_buf_1
 XBSI LSI DSI DVDD 0 sg13g2_buf_1
 XBSE LSE DSE DVDD 0 sg13g2_buf_1
 XBSD LSD DSD DVDD 0 sg13g2_buf_1
-XUSR LSR SR SRB AVDD DVDD 0 level_up
-XUSI LSI SI SIB AVDD DVDD 0 level_up
-XUSE LSE SE SEB AVDD DVDD 0 level_up
-XUSD LSD SD SDB AVDD DVDD 0 level_up
+XGOOD DVDD HOLD HOLDB AVDD 0 dvdd_good
+XUSR LSR SR SRB 0 HOLD HOLDB AVDD DVDD 0 level_up
+XUSI LSI SI SIB HOLD 0 HOLDB AVDD DVDD 0 level_up
+XUSE LSE SE SEB HOLD 0 HOLDB AVDD DVDD 0 level_up
+XUSD LSD SD SDB 0 HOLD HOLDB AVDD DVDD 0 level_up
 
 * DYNAMIC INSTANCE
 * OUT is held PROBE above mid-rail and each far terminal returns to mid-rail through its own

@@ -66,7 +66,8 @@ fullscale and transfer runs; each channel bench is one ngspice thread and took 1
 | spice/steer.spice | transmission gates S_E, S_R, S_I, S_D and the break-before-make interlock |
 | spice/integrator.spice | 150 pF cap_cmim with its reset gate to VMID |
 | spice/comparator.spice | StrongARM latch, SR latch and DVDD output stage |
-| spice/level_up.spice | DVDD to AVDD level shifter |
+| spice/level_up.spice | DVDD to AVDD level shifter with a hold footer and hold inputs that set its safe level |
+| spice/dvdd_good.spice | DVDD-good detector on AVDD: scaled replicas of the shifter pull-down for the trip and the release, hold latch and drivers |
 | spice/stimcal.spice | top level with estimated wire loads and a kit sg13g2_buf_1 on every ctrl output |
 | rtl/stimcal_ctrl.sv | calibration and stimulation control |
 | rtl/stimcal_ctrl_cosim.sv | one-vector wrapper for d_cosim |
@@ -78,6 +79,8 @@ fullscale and transfer runs; each channel bench is one ngspice thread and took 1
 | channel | scripts/channel.py around tb/channel.sp | whole channel with ctrl co-simulated (d_cosim, Icarus): reset release with BYPASS low, calibration, the pulse train, 50 us idle at code 0, then RECAL in bypass at trim 0 for the untrimmed pulse |
 | fullscale, transfer | scripts/trim_bench.py around tb/dac_cccs.sp | DAC and CCCS with their level shifters, OUT held at mid-rail; the channel's 5-step trim search, then the full scales or the 127-code staircase |
 | compliance, settling, quiescent, loop_stability, steer_hold | tb/*.sp | plain ngspice decks; settling adds scripts/settling_post.py |
+| power_sequence | tb/power_sequence.sp | AVDD, VMID and IBIAS from 0 V with the logic pins at reset levels, DVDD 100 us later, then a sourcing full-scale phase while DVDD falls at 1 V/ms; a second pass with DVDD up and the pins returned to reset at the trip |
+| dvdd_good_block | tb/blocks/dvdd_good.sp | detector with a held-low and a held-high shifter, DVDD up and down at 1 V/ms; trip, release, static current, held outputs, and the lowest DVDD at which a free shifter switches |
 | en_fall | scripts/logic_case.py with tb/ctrl_en_fall.sv | directed Icarus bench of EN falling during a phase |
 
 Measurement code lives in scripts/measure.py; tests/ holds its tests, with planted-bug patches in
@@ -101,6 +104,38 @@ tests/cases/.
 
 When EN falls, ctrl forces the code to 0, keeps S_E closed for the 4-clock tail of the phase, opens
 S_E and only then closes S_D. A code is taken one clock after EN is seen high.
+
+## DVDD-good detection
+
+While DVDD is missing, dvdd_good holds every level shifter in the safe state from the AVDD side:
+S_R, S_D and the integrator reset high, S_E, S_I, the comparator clock, every DAC line, the trim
+lines and the rounding leg low. Each shifter has a footer under its two pull-downs, opened by HOLDB,
+and two hold devices, one on each latch node. Each instance ties the hold device of the other level
+to VSS. The trip is a replica of the shifter's pull-down (same device and length, gate on DVDD)
+against a PMOS load with its gate at VSS, both scaled by stacks to about 0.3 uA, so that it trips
+where a shifter with twice its PMOS strength stops switching. A second replica with a stronger
+load, on only while the hold is on, sets the release, and the two drive a latch.
+
+The hold does not reach ctrl. ctrl is reset by its own RST_N, which the host holds low while DVDD
+comes up, so READY and the search restart on its release. Once the hold releases, the shifters pass
+whatever ctrl drives.
+
+| Figure | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| trip, DVDD falling (V) | 0.893 | 0.957 | 0.815 |
+| release, DVDD rising (V) | 0.946 | 1.001 | 0.878 |
+| lowest DVDD at which a free shifter switches both ways within 1 us (V) | 0.793 | 0.874 | 0.685 |
+| detector's AVDD current with DVDD up (uA, at most 1) | 0.346 | 0.298 | 0.378 |
+| detector's AVDD current with DVDD at 0 (pA) | 3.7 | 0.27 | 320 |
+| power_up_charge, electrode charge until DVDD has been up 20 us (pC, at most 1) | 0.818 | 0.893 | 0.730 |
+| dvdd_fall_charge, electrode charge after the trip less the reference pass (pC, at most 10) | 0.035 | 0.038 | 0.023 |
+| literal net charge after the trip, S_D's discharge included (nC, printed) | 20.1 | 9.4 | 28.9 |
+
+All figures are from the schematic, by `signoff sim signoff/stimcal.toml dvdd_good_block --corner
+CORNER` and `signoff sim signoff/stimcal.toml power_sequence --corner CORNER`, not from a whole
+`make test` run. The power-up charge is almost all taken in the first 5 us, while VMID ramps with
+AVDD and the 1 pF wire and pad estimate on ELEC follows it through the electrode before S_D
+conducts. It is not a wake-up of S_E or of the code.
 
 ## Building and testing
 

@@ -117,3 +117,56 @@ droop is 0.023 mV (0.024 mV before) and the charge shared with OUT 72.3 mV, as b
 In the CI run at commit bab93c9 the three corners give 0.023, 0.021 and 0.028 mV (tt, slow_cold,
 fast_hot) against 0.024, 0.048 and 0.027 mV from the old start: at slow_cold the source-stepping
 start had left the deck in a different state.
+
+## DVDD-good detector drawing the trip current of a shifter
+
+A replica of the shifter's pull-down at full size against two of its PMOS draws 116 to 161 uA
+from AVDD with DVDD up, since the PMOS has its gate at VSS. The replica in spice/dvdd_good.spice
+keeps the pull-down's device, length and DVDD gate drive but runs at about 1/400 of the current:
+eleven 0.35 um pull-downs in series against ten PMOS units of 10 um. A copy of the shifter with
+its PMOS doubled, put through the same search as the block bench, stops switching at 0.963,
+0.887 and 0.780 V (slow_cold, tt, fast_hot). The replica trips at 0.957, 0.893 and 0.815 V and
+draws 0.30 to 0.38 uA.
+
+## Time step too small with the DVDD-good detector
+
+The first detector took its hysteresis from the hold itself: the hold shorted three of the ten load
+units, so the sense node fed back on itself through the first inverter. With a 55 fF MIM
+capacitor from the sense node to AVDD (to carry it up in an AVDD ramp) the power-sequence deck
+stopped with a time step too small on VMID as the hold released. The kit's cap_cmim has a 55 mohm
+series resistor, and the same deck ran through the release once the MIM was replaced by an ideal
+capacitor. A PMOS gate capacitor in its place stopped the detector's block bench at the trip, and
+a capacitor on the latch nodes of the next version did the same.
+
+The detector now has two replicas, one with ten load units for the trip and one with seven,
+switched on only while the hold is on, for the release. They set and reset a NAND latch, and no
+capacitor sits on the sense nodes or the latch. Early in an AVDD ramp the sense node lags AVDD, and
+a skewed first inverter sets the latch from about 1 V of AVDD. A version of the block bench with
+AVDD ramps of 0.1 to 20 us and maximum steps of 0.1 and 1 us runs at the three corners.
+
+The decks of the whole channel still stopped at ngspice's default trtol of 7 with a time step too
+small on VMID: settling at tt at 1.36 us and compliance at slow_cold at 1.79 us, with AVDD near
+1 V and DVDD rising with it, while the sense chain sat between its rails, and the power-sequence
+deck at 457 us as the detector tripped. With the hold tied to the rails in place of the detector,
+settling and compliance ran, and so did a detector with its latch held set, but not one with the
+latch replaced by an inverter. At trtol 1 all three decks run. Settling, compliance and
+power_sequence now run at trtol 1, the value the channel and quiescent decks already run at under
+XSPICE. Settling at tt gives 0.0206% at 1 us and 0.0039% at 2 us, and compliance at slow_cold
+0.066% (1.61% over 0.35 to 2.65 V), as before.
+
+## Electrode charge after the trip counts S_D's discharge
+
+Taken literally, the net charge on the 100 nF from the trip to the end of the power-sequence run is
+9.4, 20.1 and 28.9 nC at slow_cold, tt and fast_hot: the safe state closes S_D, which returns the
+charge that the phase had already delivered through the 10 kohm over the remaining 0.9 to 1.3 ms.
+No design that closes S_D can hold this to 10 pC. The deck therefore runs a second pass in which
+DVDD stays up and the logic pins return to their reset levels at the moment found in the first
+pass; the row holds the difference of the two windows, and the literal figure is printed as
+fall_total_charge_pc.
+
+## Control vector named as a node
+
+In the dvdd_good block bench `let avdd = ...` replaced the node vector avdd with a scalar, so a
+later `v(AVDD)` read 3.3 V at every time point and the hold appeared 2 V short of AVDD during the
+ramp. ngspice vectors and node voltages share one name space; the bench's scalars now carry other
+names (avdd_top).
