@@ -7,7 +7,6 @@ comparator block bench
 .include ../../spice/dvdd_good.spice
 .include ../../spice/comparator.spice
 .param vdd=3.3 dvdd=1.2
-.temp 27
 .option method=gear reltol=1e-4
 
 * SUPPLIES AND MID-RAIL

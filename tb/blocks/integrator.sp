@@ -8,7 +8,6 @@ integrator block bench
 .include ../../spice/dvdd_good.spice
 .include ../../spice/integrator.spice
 .param vdd=3.3 dvdd=1.2
-.temp 27
 .option method=gear reltol=1e-4
 
 * SUPPLIES AND MID-RAIL

@@ -6,7 +6,6 @@ level_up block bench
 .include ../../spice/level_up.spice
 .include ../../spice/dvdd_good.spice
 .param vdd=3.3 dvdd=1.2
-.temp 27
 .option method=gear reltol=1e-4
 
 * SUPPLIES
