@@ -43,14 +43,14 @@ XMNB8 NB7 DVDD NB8 VSS sg13_hv_nmos w=0.35u l=0.45u $ as XMNA1
 XMNB9 NB8 DVDD NB9 VSS sg13_hv_nmos w=0.35u l=0.45u $ as XMNA1
 XMNB10 NB9 DVDD NB10 VSS sg13_hv_nmos w=0.35u l=0.45u $ as XMNA1
 XMNB11 NB10 DVDD VSS VSS sg13_hv_nmos w=0.35u l=0.45u $ as XMNA1
-XMPE PB0 HOLDB AVDD AVDD sg13_hv_pmos w=0.35u l=0.45u $ enable, a few kohm against 70 um of load
-XMPB1 PB1 VSS PB0 AVDD sg13_hv_pmos w=0.35u l=10u $ as XMPA1
+XMPB1 PB1 VSS AVDD AVDD sg13_hv_pmos w=0.35u l=10u $ as XMPA1
 XMPB2 PB2 VSS PB1 AVDD sg13_hv_pmos w=0.35u l=10u $ as XMPA1
 XMPB3 PB3 VSS PB2 AVDD sg13_hv_pmos w=0.35u l=10u $ as XMPA1
 XMPB4 PB4 VSS PB3 AVDD sg13_hv_pmos w=0.35u l=10u $ as XMPA1
 XMPB5 PB5 VSS PB4 AVDD sg13_hv_pmos w=0.35u l=10u $ as XMPA1
 XMPB6 PB6 VSS PB5 AVDD sg13_hv_pmos w=0.35u l=10u $ as XMPA1
-XMPB7 SENSEB VSS PB6 AVDD sg13_hv_pmos w=0.35u l=10u $ as XMPA1
+XMPB7 PB7 VSS PB6 AVDD sg13_hv_pmos w=0.35u l=10u $ as XMPA1
+XMPE SENSEB HOLDB PB7 AVDD sg13_hv_pmos w=0.35u l=0.45u $ enable, a few kohm against 70 um of load; at the foot of the stack, so that the stack's own nodes sit at AVDD while it is off
 
 * SENSE INVERTERS
 XIAN TRIPB SENSEA VSS VSS sg13_hv_nmos w=0.35u l=0.45u $ smallest, little drain coupling into SENSEA; stronger than XIAP, so the set acts early in an AVDD ramp

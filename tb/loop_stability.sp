@@ -1,16 +1,54 @@
 stimcal loop amplifier stability, loop broken between the amplifier output and Y
 .lib cornerMOShv.lib mos_tt
-.lib cornerMOSlv.lib mos_tt
 .lib cornerCAP.lib cap_typ
 .lib cornerRES.lib res_typ
-.include sg13g2_stdcell.spice
 .include ../spice/bias.spice
 .include ../spice/dac.spice
 .include ../spice/cccs.spice
-.include ../spice/level_up.spice
-.include ../spice/dvdd_good.spice
-.param vdd=3.3 vddl=1.2
-.include dac_cccs.sp
+.param vdd=3.3
+.param code=0 trim=16 rnd=1
+
+* SUPPLIES AND BENCH SOURCES
+Vavdd avdd 0 {vdd}
+Vvmid vmid_src 0 {vdd/2}
+Rvmid vmid_src vmid 5
+Ibias ibias 0 25u
+Ribias ibias 0 1G
+Vout out vmid 0
+
+* GATE LINES
+* The switch gates sit at the AVDD rails through a level shifter's output resistance, as the
+* shifters hold them for a code. Without the shifters' latches the operating point has one solution.
+.subckt gate_line LINE LINEB level=0
+Vtrue true 0 {vdd*level}
+Rtrue true LINE 500
+Vcomplement complement 0 {vdd*(1-level)}
+Rcomplement complement LINEB 500
+.ends gate_line
+Xp0 p0 pb0 gate_line level={code<0 ? floor((-code)/1)-2*floor((-code)/2) : 0}
+Xp1 p1 pb1 gate_line level={code<0 ? floor((-code)/2)-2*floor((-code)/4) : 0}
+Xp2 p2 pb2 gate_line level={code<0 ? floor((-code)/4)-2*floor((-code)/8) : 0}
+Xp3 p3 pb3 gate_line level={code<0 ? floor((-code)/8)-2*floor((-code)/16) : 0}
+Xp4 p4 pb4 gate_line level={code<0 ? floor((-code)/16)-2*floor((-code)/32) : 0}
+Xp5 p5 pb5 gate_line level={code<0 ? floor((-code)/32)-2*floor((-code)/64) : 0}
+Xn0 n0 nb0 gate_line level={code>0 ? floor((code)/1)-2*floor((code)/2) : 0}
+Xn1 n1 nb1 gate_line level={code>0 ? floor((code)/2)-2*floor((code)/4) : 0}
+Xn2 n2 nb2 gate_line level={code>0 ? floor((code)/4)-2*floor((code)/8) : 0}
+Xn3 n3 nb3 gate_line level={code>0 ? floor((code)/8)-2*floor((code)/16) : 0}
+Xn4 n4 nb4 gate_line level={code>0 ? floor((code)/16)-2*floor((code)/32) : 0}
+Xn5 n5 nb5 gate_line level={code>0 ? floor((code)/32)-2*floor((code)/64) : 0}
+Xt0 t0 tb0 gate_line level={floor((trim)/1)-2*floor((trim)/2)}
+Xt1 t1 tb1 gate_line level={floor((trim)/2)-2*floor((trim)/4)}
+Xt2 t2 tb2 gate_line level={floor((trim)/4)-2*floor((trim)/8)}
+Xt3 t3 tb3 gate_line level={floor((trim)/8)-2*floor((trim)/16)}
+Xt4 t4 tb4 gate_line level={floor((trim)/16)-2*floor((trim)/32)}
+Xrnd rnd rndb gate_line level={rnd}
+
+* BIAS AND DAC
+Xbias avdd 0 ibias pg pc ndac isrc isnk itail icasn icasp bias
+Xdac avdd 0 pg pc ndac x vmid p0 p1 p2 p3 p4 p5 pb0 pb1 pb2 pb3 pb4 pb5 n0 n1 n2 n3 n4 n5 nb0 nb1 nb2 nb3 nb4 nb5 dac
+Cw_x x 0 30f
+Cw_y y 0 20f
 
 * LOOP BREAK
 * Middlebrook's double injection at the amplifier output: a series voltage between AMP and Y and a

@@ -16,14 +16,15 @@ stimcal settling, code 0 to +63 and 0 to -63 at trim 16 into the electrode
 .param vdd=3.3 vddl=1.2
 
 * SUPPLIES AND BENCH SOURCES
-* The run starts from zero with the supplies and bias ramping over 5 us. The channel's operating
-* point does not converge reliably with its latches, so no operating point is computed.
-Vavdd avdd 0 pwl(0 0 5u {vdd})
-Vdvdd dvdd 0 pwl(0 0 5u {vddl})
-Vvmid vmid_src 0 pwl(0 0 5u {vdd/2})
+* The run starts from zero, because the channel's operating point does not converge reliably with
+* its latches. DVDD and the logic pins come up over the first 2 us, and AVDD, VMID and the bias then
+* ramp over 5 us, so that no shifter sits at its trip point through the AVDD ramp.
+Vavdd avdd 0 pwl(0 0 2u 0 7u {vdd})
+Vdvdd dvdd 0 pwl(0 0 2u {vddl})
+Vvmid vmid_src 0 pwl(0 0 2u 0 7u {vdd/2})
 Rvmid vmid_src vmid 5
 Cvmid vmid 0 100p
-Ibias ibias 0 pwl(0 0 5u 25u)
+Ibias ibias 0 pwl(0 0 2u 0 7u 25u)
 Ribias ibias 0 1G
 Cibias ibias 0 2p
 
@@ -37,9 +38,9 @@ Rfaradaic etop vmid 1G
 * until S_E takes over at 9 us, as ctrl sequences them; all six bits of one bank step together with
 * 2 ns edges.
 Vse se 0 pwl(0 0 9u 0 9.002u {vddl})
-Vsr sr 0 pwl(0 0 5u {vddl} 9u {vddl} 9.002u 0)
-Vsd sd 0 pwl(0 0 5u {vddl} 8u {vddl} 8.002u 0)
-Vhi hi 0 pwl(0 0 5u {vddl})
+Vsr sr 0 pwl(0 0 2u {vddl} 9u {vddl} 9.002u 0)
+Vsd sd 0 pwl(0 0 2u {vddl} 8u {vddl} 8.002u 0)
+Vhi hi 0 pwl(0 0 2u {vddl})
 Vlo lo 0 0
 Vsource src 0 pwl(0 0 20u 0 20.002u {vddl} 40u {vddl} 40.002u 0)
 Vsink snk 0 pwl(0 0 60u 0 60.002u {vddl})

@@ -6,7 +6,7 @@ dvdd_good block bench: trip and release against the lowest DVDD at which a shift
 .include ../../spice/level_up.spice
 .include ../../spice/dvdd_good.spice
 .param vdd=3.3 vddl=1.2 level=1.2
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 trtol=1
 
 * DETECTOR SUPPLIES
 * AVDD rises in 5 us with DVDD at 0. DVDD rises at 1 V/ms from 20 us to the corner's level, stays
