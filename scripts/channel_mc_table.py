@@ -1,9 +1,10 @@
 """Types out doc/channel_mc.md from the values of a make channel-mc run."""
 
-import csv
 import re
 import sys
 from pathlib import Path
+
+from crossings_table import TableError, read_values as read_pairs
 
 ROWS = {"channel_mc_trim_code": "Trim code", "channel_mc_charge_mismatch": "Charge mismatch (% FS)",
         "channel_mc_untrimmed": "Untrimmed (% FS)"}
@@ -11,31 +12,20 @@ LIMIT = 0.5
 WHERE = re.compile(r"^(\w+) sample (\d+)$")
 
 
-class TableError(Exception):
-    """Values that cannot be tabled."""
-
-
 def read_values(path):
     """{(corner, sample): {row: value}} of the channel_mc rows, refusing unreadable lines."""
-    path = Path(path)
-    if not path.is_file():
-        raise TableError(f"no values file {path}")
     draws = {}
-    with path.open(newline="") as handle:
-        reader = csv.DictReader(handle)
-        if reader.fieldnames is None or not {"row", "where", "value"} <= set(reader.fieldnames):
-            raise TableError(f"{path} has no row, where and value columns")
-        for line in reader:
-            if line["row"] not in ROWS:
-                continue
-            match = WHERE.match(line["where"] or "")
-            if not match:
-                raise TableError(f"{path}: unread place {line['where']!r} of row {line['row']}")
-            try:
-                value = float(line["value"])
-            except (TypeError, ValueError):
-                raise TableError(f"{path}: {line['row']} at {line['where']} is not a number") from None
-            draws.setdefault((match[1], int(match[2])), {})[line["row"]] = value
+    for (row, where), text in read_pairs(path).items():
+        if row not in ROWS:
+            continue
+        match = WHERE.match(where or "")
+        if not match:
+            raise TableError(f"{path}: unread place {where!r} of row {row}")
+        try:
+            value = float(text)
+        except (TypeError, ValueError):
+            raise TableError(f"{path}: {row} at {where} is not a number") from None
+        draws.setdefault((match[1], int(match[2])), {})[row] = value
     return draws
 
 
