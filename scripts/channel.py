@@ -86,11 +86,11 @@ def deck(folder, vddl, codes):
         f'.include "{KIT_CELLS}"',
         ".include channel_body.sp",
         *stimulus(events, vddl),
-        # reltol 1e-3: on a bypass full-scale pulse at trim 0 (tt) it moved the net charge by 0.014 pC,
-        # 0.0007% of full scale, against reltol 1e-4, in 2.3 times less CPU time. trtol stays at the 1
-        # that XSPICE sets: 5 and 7 stopped the supply ramp at slow_cold at 2.17 us, and 3 stopped
-        # fast_hot at 70.5 us, each with a time step too small.
-        ".option method=gear reltol=1e-3",
+        # reltol 3e-4: at 1e-3 the run stopped at slow_cold, in all six of the nominal and sampled runs
+        # tried, with a time step too small as the DVDD-good detector trips or releases during the DVDD
+        # ramp, and at 3e-4 all six passed. At 1e-3 a bypass full-scale pulse had moved by 0.0007% of
+        # full scale against 1e-4. trtol stays at the 1 that XSPICE sets.
+        ".option method=gear reltol=3e-4",
         ".save " + " ".join(SAVED),
         ".control",
         f"tran 10n {stop_us}u 0 100n uic",

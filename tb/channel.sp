@@ -1,11 +1,14 @@
 * Channel bench body, shared by the channel and quiescent benches
 
 * SUPPLIES AND BENCH SOURCES
-* The run starts from zero with every supply and the bias ramping over 5 us, so ctrl is in reset
-* and drives its safe state before the analog blocks wake. The channel's operating point with OUT
-* and INT left open by an unpowered ctrl does not converge reliably.
+* The run starts from zero, because the channel's operating point with OUT and INT left open by an
+* unpowered ctrl does not converge reliably. AVDD, VMID and the bias come up over the first 5 us,
+* while the DVDD-good detector holds every shifter in its safe state, and DVDD follows over 2 us
+* with ctrl in reset. With both supplies ramped together, or DVDD first, the run stopped at
+* slow_cold within 2 us with a time step too small: the footers of the shifters' pull-downs float
+* until AVDD is up.
 Vavdd avdd 0 pwl(0 0 5u {vdd})
-Vdvdd dvdd 0 pwl(0 0 5u {vddl})
+Vdvdd dvdd 0 pwl(0 0 5u 0 7u {vddl})
 Vvmid vmid_src 0 pwl(0 0 5u {vdd/2})
 Rvmid vmid_src vmid 5
 Cvmid vmid 0 100p
