@@ -280,3 +280,25 @@ In the dvdd_good block bench `let avdd = ...` replaced the node vector avdd with
 later `v(AVDD)` read 3.3 V at every time point and the hold appeared 2 V short of AVDD during the
 ramp. ngspice vectors and node voltages share one name space; the bench's scalars now carry other
 names (avdd_top).
+
+## Detector's release stack floating at ff and -20 C
+
+With the first DVDD-good detector, the level_up, comparator and integrator block benches and the
+loop-stability deck failed their operating point at ff, -20 C and 3.6 V (make crossings), and gmin
+and source stepping both gave up. The release replica's enable sat at the top of its PMOS stack,
+so with the hold off every node of the stack floated near SENSEB. Fix: the enable sits at the foot
+of the stack, and the stack's nodes rest at AVDD. The loop-stability deck now drives the switch
+gates at the AVDD rails through 500 ohm with no shifters, as the trim benches do, since a static
+code needs no latch, and its operating point has one solution at every corner.
+
+## Channel power-up stopping at the detector's trip
+
+After the detector and the shifters' hold went in, the channel bench stopped at slow_cold with a
+time step too small, in the nominal run and in five sampled runs, within 2 us with both supplies
+ramped together or DVDD first, and at 6.3 to 6.9 us with AVDD first, as DVDD passed the detector's
+trip and release. With the detector replaced by fixed hold levels the same run went through, so
+the fault sits in the detector's fast latch edges, not in the shifters' footers (a run with the
+footers held on stopped as well). Fix: the bench powers AVDD up first, as the detector expects,
+and runs at reltol 3e-4, at which the nominal and the five sampled runs at slow_cold passed. The
+settling deck brings DVDD up first and runs at trtol 1, and passes at the three corners and at every
+crossing.
