@@ -60,9 +60,9 @@ fullscale and transfer runs; each channel bench is one ngspice thread and took 1
 
 | File | Block |
 |---|---|
-| spice/bias.spice | IBIAS PMOS reference of 63.5 DAC units, current copies, start-up branch |
+| spice/bias.spice | IBIAS PMOS reference of 63.5 DAC units, current copies, a low-overdrive source for the input cell, start-up branch |
 | spice/dac.spice | two 6-bit binary-weighted banks of cascoded unit cells, steered to X or VMID (typed out by scripts/gen_dac.py) |
-| spice/cccs.spice | translinear input cell, high-swing cascode mirrors 25 : 100 and 25 : 96, trim and rounding legs, loop amplifier |
+| spice/cccs.spice | translinear input cell, high-swing cascode mirrors 25 : 100 and 25 : 97.74, trim legs of 0.25% of full-scale balance a step and a half-step rounding leg, loop amplifier (drawn, layout/cccs.py) |
 | spice/steer.spice | transmission gates S_E, S_R, S_I, S_D and the break-before-make interlock |
 | spice/integrator.spice | 150 pF cap_cmim with its reset gate to VMID |
 | spice/comparator.spice | StrongARM latch, SR latch and DVDD output stage |
@@ -102,7 +102,7 @@ extracted netlist holds 526 devices, the dummies included, and the wiring adds 1
 | Bench | Files | What it runs |
 |---|---|---|
 | channel | scripts/channel.py around tb/channel.sp | whole channel with ctrl co-simulated (d_cosim, Icarus): reset release with BYPASS low, calibration, the pulse train, 50 us idle at code 0, then RECAL in bypass at trim 0 for the untrimmed pulse |
-| fullscale, transfer | scripts/trim_bench.py around tb/dac_cccs.sp | DAC and CCCS with their level shifters, OUT held at mid-rail; the channel's 5-step trim search, then the full scales or the 127-code staircase |
+| fullscale, transfer, trim_step | scripts/trim_bench.py | DAC and CCCS with OUT held at mid-rail and the switch gates at the AVDD rails through 500 ohm, in one ngspice session each: the channel's 5-step trim search decided at stops of the transient, then the full scales or the 127-code staircase; trim_step takes the full-scale balance at trims 0, 15, 16 and 31 |
 | compliance, settling, quiescent, loop_stability, steer_hold, startup, long_phase | tb/*.sp | plain ngspice decks; settling adds scripts/settling_post.py, long_phase scripts/long_phase_post.py |
 | power_sequence | tb/power_sequence.sp | AVDD, VMID and IBIAS from 0 V with the logic pins at reset levels, DVDD 100 us later, then a sourcing full-scale phase while DVDD falls at 1 V/ms; a second pass with DVDD up and the pins returned to reset at the trip |
 | dvdd_good_block | tb/blocks/dvdd_good.sp | detector with a held-low and a held-high shifter, DVDD up and down at 1 V/ms; trip, release, static current, held outputs, and the lowest DVDD at which a free shifter switches |
@@ -110,8 +110,9 @@ extracted netlist holds 526 devices, the dummies included, and the wiring adds 1
 | mode_change | scripts/logic_case.py with tb/ctrl_mode_change.sv | directed Icarus bench of RECAL during a phase, held high and during the search, and of READY rising while EN is high |
 | kit_rules | scripts/kit_rules.py on build/layout/cccs.gds | our own count on the drawn CCCS core of two kit rules beside the kit's deck: N+ active in PWell farther than 20 um from a contacted substrate tie (LU.b), and gaps beside wide Metal1 to Metal5 and TopMetal2 lines (M1.e, M1.f, Mn.e, Mn.f, TM2.bR) |
 
-Measurement code lives in scripts/measure.py and scripts/kit_rules.py; tests/ holds its tests, with
-planted-bug patches in tests/cases/.
+Measurement code lives in scripts/ (measure.py, trim_bench.py, kit_rules.py, merge_parallel.py and
+the record tables); tests/ holds its tests, with planted-bug patches in tests/cases/ and the planted
+faults of the sign-off in tests/faults/.
 
 ## Pins
 
@@ -178,6 +179,9 @@ off. While rows stand in signoff/pending, the verdict is SIGNOFF OPEN.
 |---|---|
 | `make test` | builds the RTL, runs the project's own tests, runs `signoff run` whole on every configuration in signoff/, prints signoff/pending |
 | `make layout` | draws the CCCS core into build/layout/cccs.gds and renews doc/cccs_layout.png |
+| `make extract` | Magic's extraction of the core through `signoff extract`, with its parallel units merged for the benches |
+| `make crossings` | records, outside CI: each block's shortest bench once at every crossing of the ranges, tabled into doc/crossings.md |
+| `make channel-mc` | records, outside CI: the whole channel over ten fixed-seed mismatch draws at slow_cold and fast_hot, tabled into doc/channel_mc.md |
 | `make channel` | runs the channel bench at tt and prints its figures |
 | `make unit` | the project's own tests of its measurement code |
 
