@@ -45,7 +45,7 @@ channel: rtl
 # fast_hot. The table is written whatever the run's verdict, so misses are recorded too.
 channel-mc: rtl layout extract
 	-$(SIGNOFF) sim -j $(JOBS) signoff/records/channel_mc.toml channel --corner slow_cold,fast_hot --samples 10 --out build/signoff/channel_mc
-	python3 scripts/channel_mc_table.py build/signoff/channel_mc/spec/values.csv doc/channel_mc.md "make channel-mc at commit $$(git rev-parse --short HEAD)"
+	python3 scripts/channel_mc_table.py build/signoff/channel_mc/spec/channel doc/channel_mc.md "make channel-mc at commit $$(git rev-parse --short HEAD)"
 
 # Records outside CI: each block's shortest bench once at every crossing of the ranges.
 CROSSING_BENCHES := trim_step loop_stability settling compliance steer_hold startup comparator level_up integrator dvdd_good_block power_sequence

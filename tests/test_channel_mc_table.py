@@ -7,40 +7,32 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
 import channel_mc_table  # noqa: E402
 from channel_mc_table import TableError  # noqa: E402
 
-HEADER = "row,where,value,unit,netlist\n"
+
+def draw(folder, name, text):
+    (folder / name).mkdir(parents=True)
+    (folder / name / "command.log").write_text(text)
 
 
-def write(tmp_path, text):
-    path = tmp_path / "values.csv"
-    path.write_text(HEADER + text)
-    return path
-
-
-def test_draws_are_read_and_a_missing_figure_is_a_miss(tmp_path):
-    path = write(tmp_path, "channel_mc_trim_code,slow_cold sample 1,15,code,extracted\n"
-                           "channel_mc_charge_mismatch,slow_cold sample 1,0.21,% of full scale,extracted\n"
-                           "channel_mc_untrimmed,slow_cold sample 1,4.2,% of full scale,extracted\n"
-                           "channel_mc_charge_mismatch,slow_cold sample 2,0.61,% of full scale,extracted\n"
-                           "sink_full_scale,tt sample 1,100,uA,extracted\n")
-    draws = channel_mc_table.read_values(path)
-    assert draws[("slow_cold", 1)]["channel_mc_charge_mismatch"] == pytest.approx(0.21)
-    text = channel_mc_table.table(draws, ["slow_cold"], 3, "a run")
+def test_draws_are_read_and_a_stopped_draw_is_a_miss(tmp_path):
+    draw(tmp_path, "slow_cold_sample_1", "ready_cycles = 249\ntrim_code = 15\ncharge_mismatch_pct = 0.21\n"
+                                         "untrimmed_charge_mismatch_pct = 4.2\n")
+    draw(tmp_path, "slow_cold_sample_2", "trim_code = 17\ncharge_mismatch_pct = 0.61\n")
+    draw(tmp_path, "slow_cold_sample_3", "channel bench failed: ngspice failed (exit 1)\n")
+    text = channel_mc_table.table(tmp_path, ["slow_cold"], 4, "a run")
     rows = [line for line in text.splitlines() if line.startswith("| slow_cold")]
     assert rows[0].endswith("| 15 | 0.21 | 4.2 | met |")
-    assert rows[1].endswith("| no value | 0.61 | no value | missed |")
-    assert rows[2].endswith("| no value | no value | no value | missed |")
-    assert "2 of 3 draws miss" in text
+    assert rows[1].endswith("| 17 | 0.61 | no value | missed |")
+    assert "| no value | no value | no value | missed (stopped: channel bench failed" in rows[2]
+    assert rows[3].endswith("| missed (no log) |")
+    assert "3 of 4 draws miss" in text
 
 
-def test_missing_or_garbled_values_fail(tmp_path):
+def test_missing_or_garbled_runs_fail(tmp_path):
     with pytest.raises(TableError):
-        channel_mc_table.read_values(tmp_path / "none.csv")
+        channel_mc_table.table(tmp_path / "none", ["slow_cold"], 1, "a run")
+    draw(tmp_path, "slow_cold_sample_1", "channel bench failed\n")
     with pytest.raises(TableError):
-        channel_mc_table.read_values(write(tmp_path, "channel_mc_trim_code,slow_cold sample 1,fifteen,code,x\n"))
+        channel_mc_table.table(tmp_path, ["slow_cold"], 1, "a run")
+    draw(tmp_path, "slow_cold_sample_2", "charge_mismatch_pct = high\n")
     with pytest.raises(TableError):
-        channel_mc_table.read_values(write(tmp_path, "channel_mc_trim_code,slow_cold,15,code,x\n"))
-    (tmp_path / "bad.csv").write_text("a,b\n1,2\n")
-    with pytest.raises(TableError):
-        channel_mc_table.read_values(tmp_path / "bad.csv")
-    with pytest.raises(TableError):
-        channel_mc_table.table({}, ["slow_cold"], 1, "a run")
+        channel_mc_table.table(tmp_path, ["slow_cold"], 2, "a run")

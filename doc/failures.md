@@ -298,7 +298,10 @@ time step too small, in the nominal run and in five sampled runs, within 2 us wi
 ramped together or DVDD first, and at 6.3 to 6.9 us with AVDD first, as DVDD passed the detector's
 trip and release. With the detector replaced by fixed hold levels the same run went through, so
 the fault sits in the detector's fast latch edges, not in the shifters' footers (a run with the
-footers held on stopped as well). Fix: the bench powers AVDD up first, as the detector expects,
-and runs at reltol 3e-4, at which the nominal and the five sampled runs at slow_cold passed. The
-settling deck brings DVDD up first and runs at trtol 1, and passes at the three corners and at every
-crossing.
+footers held on stopped as well). The bench now powers AVDD up first, as the detector expects,
+and runs at reltol 3e-4, at which the nominal and the first five sampled runs at slow_cold passed.
+The settling deck brings DVDD up first and runs at trtol 1, and passes at the three corners and at
+every crossing. This is not closed: in make channel-mc, 3 of the 10 draws at slow_cold (samples 7,
+8 and 10) still stop in the power-up, at 1.95 to 2.03 us as AVDD passes about 1.2 V and at 6.4 us
+as DVDD rises, and they stand as misses in doc/channel_mc.md. The nominal runs of the three corners
+pass.
