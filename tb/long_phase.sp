@@ -50,7 +50,7 @@ Vlo lo 0 0
 Xchan avdd dvdd 0 ibias vmid elec cmp lo lo lo lo hi hi snk snk snk snk snk snk src src src src src src
 + se sr lo sd hi lo stimcal
 
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 trtol=1
 .save v(etop) v(vmid) v(se) v(snk) v(src)
 .tran 10n 315u 0 20n uic
 .control

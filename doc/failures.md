@@ -305,3 +305,10 @@ every crossing. This is not closed: in make channel-mc, 3 of the 10 draws at slo
 8 and 10) still stop in the power-up, at 1.95 to 2.03 us as AVDD passes about 1.2 V and at 6.4 us
 as DVDD rises, and they stand as misses in doc/channel_mc.md. The nominal runs of the three corners
 pass.
+
+## Long-phase deck stopping at fast_hot
+
+With the detector in the channel, the long-phase deck stopped at fast_hot 41 us in, where its
+pulse starts, with a time step too small on VMID, at ngspice's default trtol of 7 (make test in a
+clean clone at commit add7bc7). Fix: trtol 1, as in the settling and power-sequence decks; the three
+corners then run, with shifts of 0.001 to 0.006% of full scale.
