@@ -2,10 +2,12 @@ Design review
 =============
 
 The design review of the plan found ten faults (1 to 10), each worked as a concrete case by
-reading and hand calculation. A second reading of the plan added three cases (11 to 13). We keep
-each with its failing case, its severity, the fix and the test or run that covers it. The status
-is that of the first whole transistor channel, on the schematic with estimated wire loads, from
-the run of `make test` named in the README.
+reading and hand calculation. A second reading of the plan added three cases (11 to 13), and a
+reading of the first transistor channel's netlists and of its landed run added six more (14 to 19).
+We keep each with its failing case, its severity, the fix and the test or run that covers it. The
+status is that of the re-derived channel with the CCCS core drawn and extracted: every bench that
+holds the cccs simulates its extracted netlist, and every other block is its schematic with
+estimated wire loads. The figures come from the run of `make test` named in the README's results.
 
 .. list-table::
    :header-rows: 1
@@ -24,14 +26,14 @@ the run of `make test` named in the README.
      - Break-before-make interlock in steer on the AVDD side, each switch waiting for the gates of
        the other two
      - steer_hold deck, row steer_hold (hand-overs at one DVDD instant against a 20 ns gap)
-     - met on the schematic at the three corners (0.021 to 0.028 mV)
+     - met at the three corners (0.021 to 0.026 mV)
    * - 2
      - The SAR keeps the largest code whose source is weak, so the residual is 0 to 1 step, and a
        step moves the balance 0.31 to 0.35% of full scale.
      - breaks charge_mismatch
      - Rounding leg of half a step, off while searching and on otherwise
      - channel bench (charge_mismatch_pct, trim_code); model_mc pending
-     - met on the schematic: 0.22 to 0.25% at the three corners; model_mc pending
+     - met: @CM@ at the three corners, with the extracted core; model_mc pending
    * - 3
      - At code 0 the residual current charges the electrode between pulses and nothing returns it
        to VMID.
@@ -39,20 +41,21 @@ the run of `make test` named in the README.
      - S_E opens 4 clocks after MAG returns to 0 and S_R takes OUT; S_D shorts ELEC to VMID while EN
        is low
      - channel bench, 50 us at code 0 with EN high, project row idle_electrode_charge
-     - met on the schematic: at most 0.0094 pC at the three corners
+     - met: @IDLE@ at the three corners
    * - 4
      - At slow_cold a 20 us full-scale phase takes OUT to 0.46 and 2.54 V, close to where the
        output stacks leave saturation.
      - breaks charge_mismatch margin at slow_cold
      - Stacks hold to 0.4 V from the rails, S_E under 100 ohm, VMID source 5 ohm
-     - compliance deck prints 0.5 to 2.5 V and 0.35 to 2.65 V; the 100 us run is pending
-     - compliance met at slow_cold; long-phase run pending
+     - compliance deck prints 0.5 to 2.5 V and 0.35 to 2.65 V; long_phase deck, 100 us against 20 us
+       phases, row long_phase_shift
+     - met: compliance 0.066% at slow_cold; long-phase shift 0.001 to 0.006% at the three corners
    * - 5
      - The untrimmed pulse run under reset sees S_E open and a cleared code.
      - breaks the untrimmed figure
      - BYPASS and TRIM_IN pins load a trim and raise READY without a search
      - channel bench runs the untrimmed pulse in bypass at trim 0; logic bench case pending
-     - done on the schematic (7.3 to 7.5% untrimmed); logic bench case pending
+     - done (@UNTR@ untrimmed at the three corners); logic bench case pending
    * - 6
      - Charge counted per phase between code edges includes C times the swing of OUT and the pad,
        and drops the falling tail.
@@ -68,8 +71,7 @@ the run of `make test` named in the README.
        detector
      - power_sequence deck, rows power_up_charge and dvdd_fall_charge; dvdd_good_block bench, rows
        for the release, the trip margin over the shifters, the static current and the held outputs
-     - met on the schematic at the three corners (power-up 0.73 to 0.89 pC, after the fall 0.02 to
-       0.04 pC), from signoff sim runs of the two benches
+     - met at the three corners (power-up 0.73 to 0.89 pC, after the fall 0.027 to 0.052 pC)
    * - 8
      - Calibration equalises full-scale charge, so a PMOS to NMOS bank mismatch leaves low codes
        out of balance.
@@ -77,7 +79,7 @@ the run of `make test` named in the README.
      - The PMOS bank mirrors the IBIAS reference directly and the NMOS bank reference is one
        cascoded copy beside it
      - function_train row (codes 63, 32, 16, 8, 1) on the channel bench at tt
-     - met on the schematic: 0.24% at tt, worst at code 63
+     - met: @TRAIN@ at tt
    * - 9
      - Small sink-mirror units give 2.8% at 3 sigma on the sink full scale, while large units slow
        the starved input pole.
@@ -85,14 +87,14 @@ the run of `make test` named in the README.
      - I_Q = 20 uA, units of 68 um2 (sink) and 35 um2 (source), PMOS reference mirrored by the bank
        directly
      - fullscale bench, 30 samples at three corners; settling deck at three corners
-     - met on the schematic (sink 99.8 to 101.0 uA over 90 samples, settling 0.006% at 2 us);
-       extracted core pending
+     - met on the extracted core (sink 99.41 to 100.46 uA over 90 samples, settling 0.0014 to
+       0.0023% at 2 us)
    * - 10
      - The CPU budget left out fault re-runs and the channel bench's time-out.
      - degrades margin
      - minutes = 45 on the channel bench; faults aimed at short benches
      - CI wall time and channel CPU time recorded with each landing
-     - recorded
+     - recorded: @CI@
    * - 11
      - EN falling while MAG is still non-zero keeps S_E and S_D closed together, driving direct
        current through S_D, or loses the tail of the last phase.
@@ -110,7 +112,7 @@ the run of `make test` named in the README.
      - The IBIAS reference is 63.5 units (127 half-unit fingers) against the 63-unit banks; the
        sink mirror's mismatch is taken at the current it carries
      - fullscale bench, 30 samples at three corners
-     - met on the schematic (sink 99.8 to 101.0 uA over 90 samples); extracted core pending
+     - met on the extracted core (sink 99.41 to 100.46 uA over 90 samples)
    * - 13
      - A channel bench that releases reset in bypass times READY as 3 clocks, so a power-up search
        that never starts still passes ready_cycles.
@@ -119,4 +121,61 @@ the run of `make test` named in the README.
        and only then pulses RECAL with BYPASS high and TRIM_IN at 0 for the untrimmed pulse
      - scripts/channel.py, row ready_cycles; tests/test_cosim_clocking.py holds the logic's clock
        count through the bench's bridges
-     - done: 249 clocks at the three corners on the schematic
+     - done: 249 clocks at the three corners
+   * - 14
+     - Legs of 0.25 unit on a 96-unit source mirror move the full-scale balance by 0.44% of full
+       scale a code, because the source mirror also carries the starved side's standing current, and
+       the untrimmed half sits 7.1% low.
+     - breaks the stretch row, erodes charge_mismatch
+     - Legs and shortfall sized in full-scale balance from the measured factor of 1.77% a unit: main
+       device 97.74 units, each LSB two 1.9u/5u devices in series, rounding leg half of one
+     - trim_step bench, rows trim_mean_step and trim_untrimmed_balance at the three corners; channel
+       bench residual; doc/channel_mc.md
+     - met on the extracted core: mean step 0.250 to 0.252% and untrimmed shortfall 3.95 to
+       4.05% at the three corners; trim codes 11 to 19 over 90 draws
+   * - 15
+     - RECAL seen during a pulse opens S_E and closes S_D on the same clock with the code still up,
+       so the phase loses its tail.
+     - breaks charge balance at a mode change
+     - RECAL drops READY at once; a pulse in progress ends as for EN falling, and the search starts
+       after the tail
+     - tb/ctrl_mode_change.sv, row mode_change_sequence; tests/test_ctrl_sequences.py plants four
+       bugs in a copy and sees the bench count each; the case in the logic bench is pending
+     - fixed in the logic, row met (0 errors)
+   * - 16
+     - With 5 um2 per LSB of leg the carry from 15 to 16 has a 3 sigma error of a third of a step.
+     - degrades margin
+     - 19 um2 of gate per LSB of leg; the step row takes the mean step (B31 - B0)/31 and prints the
+       carry step
+     - trim_step (carry printed at each corner, no mismatch); row fullscale_trim_code over 30 draws at
+       three corners
+     - carry step 0.233 to 0.243% at the three corners without mismatch; the carry over
+       mismatch draws is not measured, only the code that each draw keeps
+   * - 17
+     - READY rising in the middle of a host's pulse with EN high and MAG at 63 closes S_E for the rest
+       of the phase.
+     - breaks charge balance at a mode change
+     - A pulse is armed only by an EN rise seen while READY is high
+     - tb/ctrl_mode_change.sv, row mode_change_sequence; tests/test_channel_schedule.py plays the
+       channel bench's own schedule into the logic
+     - fixed in the logic, row met (0 errors)
+   * - 18
+     - A DVDD-good detector releasing near 0.8 V leaves the shifters with stale states between its
+       release and the level where their pull-downs win at slow_cold.
+     - safety gap
+     - Detector from scaled replicas of the shifter pull-down, trip above the shifters' lowest
+       working DVDD and release under 1.08 V, with hysteresis; a footer and hold devices in every
+       shifter
+     - dvdd_good_block rows; power_sequence deck, rows power_up_charge and dvdd_fall_charge; make
+       crossings
+     - met at the three corners (release 0.88 to 1.00 V, trip margin over the shifters 83 to
+       130 mV, power-up 0.73 to 0.89 pC)
+   * - 19
+     - fullscale and transfer cost 104 s a draw of both, and the CI run 34 minutes before any
+       extraction, model or flow.
+     - misses the 30-minute aim
+     - Each trim bench is one ngspice session that decides the search at stops of its transient, with
+       the switch gates at the rails and no shifters; the extracted core is simulated with its
+       parallel units merged
+     - CI wall and CPU time in the README
+     - @CI@

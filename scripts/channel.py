@@ -68,6 +68,22 @@ def stimulus(events, vddl):
     return lines
 
 
+# POWER-UP PACING
+# A bench source with a corner every 10 ns through the power-up puts a time point there, so that the
+# supply ramps and the DVDD-good detector's release are taken in steps of at most 10 ns while the
+# rest of the run uses the XSPICE trtol of 4. Without it, trtol 2, 3 or 7 stopped the run in the
+# power-up with a time step too small (vmid, or a trim line's buffer), and at the 1 that XSPICE sets
+# by itself three of ten slow_cold mismatch draws stopped there as well.
+PACE_END_US = 7.5
+PACE_NS = 10
+
+
+def pacing():
+    corners = [(index * PACE_NS * 1e-9, index % 2) for index in range(int(PACE_END_US * 1000 / PACE_NS) + 1)]
+    return ["Vpace pace 0 pwl(" + " ".join(f"{time:.9g} {level}" for time, level in corners) + ")",
+            "Rpace pace 0 1meg"]
+
+
 SAVED = ["v(clk)", "v(rst_n)", "v(ready)", "v(se)", "v(etop)", "v(vmid)", "v(elec)",
          "v(tr0)", "v(tr1)", "v(tr2)", "v(tr3)", "v(tr4)"]
 
@@ -86,11 +102,13 @@ def deck(folder, vddl, codes):
         f'.include "{KIT_CELLS}"',
         ".include channel_body.sp",
         *stimulus(events, vddl),
+        *pacing(),
         # reltol 3e-4: at 1e-3 the run stopped at slow_cold, in all six of the nominal and sampled runs
         # tried, with a time step too small as the DVDD-good detector trips or releases during the DVDD
         # ramp, and at 3e-4 all six passed. At 1e-3 a bypass full-scale pulse had moved by 0.0007% of
-        # full scale against 1e-4. trtol stays at the 1 that XSPICE sets.
-        ".option method=gear reltol=3e-4",
+        # full scale against 1e-4. xtrtol 4 in place of the 1 that XSPICE sets takes a third fewer
+        # time points; at 7 the slow_cold search settled one code higher than at 1 and 4.
+        ".option method=gear reltol=3e-4 xtrtol=4",
         ".save " + " ".join(SAVED),
         ".control",
         f"tran 10n {stop_us}u 0 100n uic",

@@ -22,39 +22,60 @@ switches through level shifters.
 
 ## Results
 
-Every figure below is from the transistor schematic with estimated wire loads, from before the CCCS
-core was drawn. signoff/stimcal.toml now simulates the extracted core for the rows that the
-specification judges on it (full scale, transfer, settling), and the next whole run renews this
-table; single runs at tt on the extracted core are listed under Layout. All figures are from one run of `make test` (`signoff run` on signoff/stimcal.toml) in a clean
-clone at commit bab93c9 on 2026-12-25; the figures with samples are over the 30 fixed-seed
-mismatch samples of each corner.
+All figures below are from one run of `.ci/run` (`make test`, which runs `signoff run` on each
+configuration in signoff/) in a clean clone at commit @COMMIT@ on 2026-12-25, taken from its
+table build/signoff/stimcal/spec/table.md and values.csv. In that run every bench that holds the
+cccs simulates its extracted netlist (build/extracted/cccs_merged.spice, the core drawn by
+layout/cccs.py and extracted by Magic through `signoff extract`); the other blocks are their
+schematics with estimated wire loads. The Source column says which. signoff's own table says "met
+on the schematic" for every transistor row, because it counts a row as extracted only when all its
+cells are; the figures with samples are over the 30 fixed-seed mismatch samples of each corner.
 
 | Row | Limit | Figure | Where | Source |
 |---|---|---|---|---|
-| charge_mismatch | at most 0.5% of full scale (stretch 0.3%) | 0.239 / 0.253 / 0.223% | tt / slow_cold / fast_hot | schematic, channel bench after its own calibration (trim code 16 at each corner) |
-| charge_mismatch_untrimmed | printed | 7.44 / 7.34 / 7.53% | tt / slow_cold / fast_hot | schematic, channel bench, bypass at trim 0 |
-| ready_cycles | at most 260 clocks | 249 | each corner | schematic, channel bench, reset released with BYPASS low |
-| function_amplitude | at most 2% of full scale | 0.829 / 0.841 / 0.820% | tt / slow_cold / fast_hot | schematic, channel bench |
-| function_train | at most 0.5% of full scale | 0.239% (worst at code 63) | tt | schematic, channel bench, codes 63, 32, 16, 8, 1 |
-| idle_electrode_charge (project row) | at most 1 pC | 0.0094 / 0.0016 / 0.0025 pC | tt / slow_cold / fast_hot | schematic, channel bench, 50 us at code 0 with EN high |
-| sink_full_scale | 98 to 102 uA | 99.76 to 100.98 uA | 30 samples at each corner | schematic; the row judges the extracted core, not drawn yet |
-| source_full_scale | 98 to 102 uA | 98.67 to 99.69 uA | 30 samples at each corner | schematic; the row judges the extracted core, not drawn yet |
-| transfer_error | at most 1.5% of full scale | 0.056 to 0.164% | 30 samples at each corner | schematic; the row judges the extracted core, not drawn yet |
-| compliance | at most 2% | 0.066% (0.5 to 2.5 V); 1.62% over 0.35 to 2.65 V, printed | slow_cold | schematic |
-| settling_2pct | at most 2% of final value | 0.020 / 0.017 / 0.037% | tt / slow_cold / fast_hot | schematic; the row judges the extracted core |
-| settling_0p1pct | at most 0.1% of final value | 0.0039 / 0.0028 / 0.0058% | tt / slow_cold / fast_hot | schematic; the row judges the extracted core |
-| quiescent_current | at most 300 uA | 213.7 uA | tt | schematic |
-| loop_phase_margin | at least 45 degrees | 74.2 to 75.2 / 77.5 to 81.8 / 72.1 to 72.5 degrees over codes -63, 0, 63 | tt / slow_cold / fast_hot | schematic |
-| steer_hold (project row) | at most 0.3 mV | 0.023 / 0.021 / 0.028 mV | tt / slow_cold / fast_hot | schematic |
-| en_fall_sequence (project row) | 0 errors | 0 | RTL | Icarus, tb/ctrl_en_fall.sv |
+| charge_mismatch | at most 0.5% of full scale (stretch 0.3%) | @CM3@ | tt / slow_cold / fast_hot | extracted core in the whole channel, after its own calibration (trim code @CODES@) |
+| charge_mismatch_untrimmed | printed | @UNTR3@ | tt / slow_cold / fast_hot | extracted core in the whole channel, bypass at trim 0 |
+| ready_cycles | at most 260 clocks | 249 | each corner | extracted core in the whole channel, reset released with BYPASS low |
+| function_amplitude | at most 2% of full scale | @AMP3@ | tt / slow_cold / fast_hot | extracted core in the whole channel |
+| function_train | at most 0.5% of full scale | @TRAIN@ | tt | extracted core in the whole channel, codes 63, 32, 16, 8, 1 |
+| idle_electrode_charge (project row) | at most 1 pC | @IDLE3@ | tt / slow_cold / fast_hot | extracted core in the whole channel, 50 us at code 0 with EN high |
+| sink_full_scale | 98 to 102 uA | 99.46 to 100.43 / 99.41 to 100.46 / 99.50 to 100.42 uA | 30 samples at tt / slow_cold / fast_hot | extracted core, schematic DAC and bias |
+| source_full_scale | 98 to 102 uA | 98.76 to 99.65 / 98.73 to 99.65 / 98.79 to 99.64 uA | 30 samples at tt / slow_cold / fast_hot | extracted core, schematic DAC and bias |
+| transfer_error | at most 1.5% of full scale | 0.055 to 0.182 / 0.058 to 0.199 / 0.047 to 0.163% | 30 samples at tt / slow_cold / fast_hot | extracted core, schematic DAC and bias |
+| fullscale_trim_code (project row) | 1 to 30 | 12 to 19 / 11 to 19 / 12 to 19 | 30 samples at tt / slow_cold / fast_hot | extracted core, schematic DAC and bias |
+| trim_mean_step (project row) | 0.225 to 0.275% of full scale | 0.2510 / 0.2498 / 0.2515% | tt / slow_cold / fast_hot | extracted core |
+| trim_untrimmed_balance (project row) | 3 to 5% low | 4.00 / 3.95 / 4.05% | tt / slow_cold / fast_hot | extracted core |
+| trim_carry_step (printed) | no limit | 0.238 / 0.233 / 0.243% | tt / slow_cold / fast_hot | extracted core |
+| compliance | at most 2% | 0.066% (0.5 to 2.5 V) | slow_cold, 3.0 V, -20 C | extracted core |
+| settling_2pct | at most 2% of final value | 0.068 / 0.056 / 0.100% | tt / slow_cold / fast_hot | extracted core |
+| settling_0p1pct | at most 0.1% of final value | 0.0016 / 0.0014 / 0.0023% | tt / slow_cold / fast_hot | extracted core |
+| quiescent_current | at most 300 uA | @QUI@ uA | tt | extracted core in the whole channel |
+| loop_phase_margin | at least 45 degrees | 73.0 to 73.2 / 74.7 to 74.8 / 71.5 to 71.7 degrees over codes -63, 0, 63 | tt / slow_cold / fast_hot | extracted core |
+| bias_startup | at most 20 us | 3.98 / 3.83 / 4.14 us (1 us ramp), 0 (1 ms ramp) | tt / slow_cold / fast_hot | schematic bias, extracted core |
+| long_phase_shift (project row) | at most 0.2% of full scale | 0.0061 / 0.0011 / 0.0021% | tt / slow_cold / fast_hot | extracted core in the whole channel |
+| steer_hold (project row) | at most 0.3 mV | 0.023 / 0.021 / 0.026 mV | tt / slow_cold / fast_hot | schematic |
+| power_up_charge (project row) | at most 1 pC | 0.82 / 0.89 / 0.73 pC | tt / slow_cold / fast_hot | extracted core in the whole channel |
+| dvdd_fall_charge (project row) | at most 10 pC | 0.052 / 0.042 / 0.027 pC | tt / slow_cold / fast_hot | extracted core in the whole channel |
+| dvdd_good release, trip margin, current, held errors (project rows) | at most 1.08 V, at least 0, at most 1 uA, 0 | 0.947 / 1.002 / 0.879 V; 100 / 83 / 130 mV; 0.35 / 0.30 / 0.38 uA; 0 | tt / slow_cold / fast_hot | schematic |
+| kit rules LU.b, wide-metal gaps (project rows) | 0 | 0, 0, 0, 0 | drawn core | layout, scripts/kit_rules.py |
+| en_fall_sequence, mode_change_sequence (project rows) | 0 errors | 0, 0 | RTL | Icarus |
 | model_charge_mismatch, model_agreement | at most 0.5%, at most 1 LSB | not built | | open in signoff/pending |
 | logic_bench, logic_reset, flow_setup_slack, flow_hold_slack, flow_violations | | not built | | open in signoff/pending |
 
-The whole list of open rows and parts is signoff/pending, which `make test` prints at its end.
+signoff/cccs.toml passes whole in the same run (SIGNOFF PASS): DRC in the kit's KLayout deck with
+zero errors, LVS in netgen, extraction, and the core's sink gain. Both planted faults are caught:
+the core's capacitor plate via left out (tests/faults/layout_cap_plate_via.patch, caught by LVS) and
+the trim legs drawn at twice their width (tests/faults/trim_legs_double_width.patch, caught by
+trim_mean_step at 0.48 to 0.49% a step). The whole list of open rows and parts is signoff/pending,
+which `make test` prints at its end.
 
-That run of `.ci/run` took 34 min wall on 8 cores and 4.3 h of CPU, almost all of it in the 180
-fullscale and transfer runs; each channel bench is one ngspice thread and took 13.1, 10.4 and
-10.6 min at tt, slow_cold and fast_hot beside the other runs.
+@TIME@
+
+Two records are made outside CI and name their own runs: doc/crossings.md (`make crossings`, each
+block's shortest bench at the crossings of the specification's ranges, every cell met) and
+doc/channel_mc.md (`make channel-mc`, the whole channel over ten fixed-seed mismatch draws at
+slow_cold and fast_hot: 17 of 20 draws settle with charge mismatch 0.009 to 0.203%; three
+slow_cold draws stop with a time step too small in the power-up and are listed as misses).
 
 ## Blocks
 
@@ -85,17 +106,18 @@ The picture doc/cccs_layout.png is generated by `make layout`.
 
 The core measures 236.7 by 332.5 um (78,692 um2) with the capacitor over the sink mirror. The
 extracted netlist holds 526 devices, the dummies included, and the wiring adds 1.25 pF to NIN and
-0.77 pF to PIN. Figures at tt without mismatch, from `signoff sim signoff/stimcal.toml BENCH
---corner tt` (fullscale with `--samples 0`) at commit 8e86981, on the extracted core and with
-`--schematic`:
+0.77 pF to PIN; scripts/merge_parallel.py merges its parallel units into 56 instances for the
+benches. Figures at tt without mismatch, from `signoff sim signoff/stimcal.toml loop_stability
+settling fullscale --corner tt --samples 0`, on the extracted core and again with `--schematic`, at
+commit 0d6095a:
 
 | Bench | Figure | Extracted core | Schematic |
 |---|---|---|---|
-| loop_stability | phase margin over codes -63, 0, 63 | 72.6 to 73.7 degrees | 74.2 to 75.2 degrees |
-| loop_stability | unity-gain frequency | 2.70 to 2.98 MHz | 2.81 to 3.12 MHz |
-| settling | error 1 us after the step | 0.059% | 0.019% |
-| settling | error 2 us after the step | 0.0036% | 0.0038% |
-| fullscale | sink, source after trim (code) | 99.94, 99.17 uA (15) | 99.94, 99.14 uA (15) |
+| loop_stability | phase margin over codes -63, 0, 63 | 73.0 to 73.2 degrees | 74.6 to 74.8 degrees |
+| loop_stability | unity-gain frequency | 2.89 to 2.91 MHz | 3.02 to 3.04 MHz |
+| settling | error 1 us after the step | 0.068% | 0.030% |
+| settling | error 2 us after the step | 0.0016% | 0.0016% |
+| fullscale | sink, source after trim (code) | 99.944, 99.165 uA (15) | 99.948, 99.142 uA (15) |
 
 ## Benches
 

@@ -312,3 +312,32 @@ With the detector in the channel, the long-phase deck stopped at fast_hot 41 us 
 pulse starts, with a time step too small on VMID, at ngspice's default trtol of 7 (make test in a
 clean clone at commit add7bc7). Fix: trtol 1, as in the settling and power-sequence decks; the three
 corners then run, with shifts of 0.001 to 0.006% of full scale.
+
+## Channel bench the critical path of CI
+
+A clean-clone run of `.ci/run` at commit 0d6095a took 28.1 minutes of wall time on 8 cores and 2.58
+CPU-hours, over the 2.5 allowed; the channel bench alone took 72.6 CPU-minutes and, at tt, 26.5
+minutes of wall time, the whole critical path. Two thirds of its time points fall in 185 of the
+search's clocks, at the S_R/S_I hand-overs, where a chain of seven gates (kit buffer, shifter,
+interlock, switch) each takes about 40 points at the trtol of 1 that XSPICE sets for a deck with
+'A' devices. Attempts, each the channel bench at one corner from `signoff sim`:
+
+1. xtrtol 7, 3 and 2 without other change: 7 and 3 stopped at tt and slow_cold 6.3 to 6.7 us in
+   with a time step too small (vmid, then a trim line's buffer) as DVDD rises; 2 ran at tt and
+   slow_cold with 22% fewer points, but stopped at fast_hot at 6.4 us, and settled code 16 at tt
+   where trtol 1 settles 15.
+2. `option trtol=7` issued at a stop after the power-up, then resume: the run kept its trtol of 1
+   (the same 7732 points over 40 us).
+3. chgtol 1e-13 and KLU in place of Sparse: the first stopped at 6.6 us, the second took as long.
+4. A bench source with a corner every 10 ns up to 7.5 us, so that the power-up goes in steps of at
+   most 10 ns, with xtrtol 7: the three corners ran with 39 to 40% fewer points, and so did slow_cold
+   draws 7, 8 and 10, which stop at trtol 1; but slow_cold settled code 16 (0.216%) where trtol 1
+   settles 15 (0.037%), its last decision lying about 0.09% of full scale from its threshold. At
+   reltol 1e-4 with xtrtol 7 slow_cold settled 15 again, but with 57,238 points against 72,043 at
+   trtol 1 and reltol 3e-4.
+5. The same with xtrtol 4: slow_cold settles code 15 (0.0363% against 0.0373% at trtol 1) with 32%
+   fewer points, fast_hot 16 as at trtol 1 (0.1027%) with 29% fewer, and tt 16 (0.163%) with 29%
+   fewer, where trtol 1 and 7 settle 15 (0.095%): there the last trial's balance lies within about
+   0.03% of full scale of the comparator's threshold, and either code meets the stretch limit.
+   Slow_cold draws 7, 8 and 10 run through, settling codes 16, 15 and 17 (0.071, 0.015 and
+   0.037%). This is the setting now.
