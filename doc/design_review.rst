@@ -33,7 +33,7 @@ estimated wire loads. The figures come from the run of `make test` named in the 
      - breaks charge_mismatch
      - Rounding leg of half a step, off while searching and on otherwise
      - channel bench (charge_mismatch_pct, trim_code); model_mc pending
-     - met: @CM@ at the three corners, with the extracted core; model_mc pending
+     - met: 0.036 to 0.163% at the three corners, with the extracted core; model_mc pending
    * - 3
      - At code 0 the residual current charges the electrode between pulses and nothing returns it
        to VMID.
@@ -41,7 +41,7 @@ estimated wire loads. The figures come from the run of `make test` named in the 
      - S_E opens 4 clocks after MAG returns to 0 and S_R takes OUT; S_D shorts ELEC to VMID while EN
        is low
      - channel bench, 50 us at code 0 with EN high, project row idle_electrode_charge
-     - met: @IDLE@ at the three corners
+     - met: at most 0.0059 pC at the three corners
    * - 4
      - At slow_cold a 20 us full-scale phase takes OUT to 0.46 and 2.54 V, close to where the
        output stacks leave saturation.
@@ -55,7 +55,7 @@ estimated wire loads. The figures come from the run of `make test` named in the 
      - breaks the untrimmed figure
      - BYPASS and TRIM_IN pins load a trim and raise READY without a search
      - channel bench runs the untrimmed pulse in bypass at trim 0; logic bench case pending
-     - done (@UNTR@ untrimmed at the three corners); logic bench case pending
+     - done (4.13 to 4.27% untrimmed at the three corners); logic bench case pending
    * - 6
      - Charge counted per phase between code edges includes C times the swing of OUT and the pad,
        and drops the falling tail.
@@ -79,7 +79,7 @@ estimated wire loads. The figures come from the run of `make test` named in the 
      - The PMOS bank mirrors the IBIAS reference directly and the NMOS bank reference is one
        cascoded copy beside it
      - function_train row (codes 63, 32, 16, 8, 1) on the channel bench at tt
-     - met: @TRAIN@ at tt
+     - met: 0.163% (worst at code 63) at tt
    * - 9
      - Small sink-mirror units give 2.8% at 3 sigma on the sink full scale, while large units slow
        the starved input pole.
@@ -94,7 +94,8 @@ estimated wire loads. The figures come from the run of `make test` named in the 
      - degrades margin
      - minutes = 45 on the channel bench; faults aimed at short benches
      - CI wall time and channel CPU time recorded with each landing
-     - recorded: @CI@
+     - recorded: the CI run at commit b6be232 took 21.5 minutes of wall time on 8 cores and
+       2.37 CPU-hours; the channel bench 20.3, 16.3 and 18.0 minutes at tt, slow_cold and fast_hot
    * - 11
      - EN falling while MAG is still non-zero keeps S_E and S_D closed together, driving direct
        current through S_D, or loses the tail of the last phase.
@@ -132,7 +133,8 @@ estimated wire loads. The figures come from the run of `make test` named in the 
      - trim_step bench, rows trim_mean_step and trim_untrimmed_balance at the three corners; channel
        bench residual; doc/channel_mc.md
      - met on the extracted core: mean step 0.250 to 0.252% and untrimmed shortfall 3.95 to
-       4.05% at the three corners; trim codes 11 to 19 over 90 draws
+       4.05% at the three corners; trim codes 11 to 19 over 90 draws; make channel-mc at commit
+       b6be232: charge mismatch 0.009 to 0.156% over 20 draws
    * - 15
      - RECAL seen during a pulse opens S_E and closes S_D on the same clock with the code still up,
        so the phase loses its tail.
@@ -176,6 +178,8 @@ estimated wire loads. The figures come from the run of `make test` named in the 
      - misses the 30-minute aim
      - Each trim bench is one ngspice session that decides the search at stops of its transient, with
        the switch gates at the rails and no shifters; the extracted core is simulated with its
-       parallel units merged
+       parallel units merged; the channel bench takes its power-up in 10 ns steps and the rest at
+       trtol 4
      - CI wall and CPU time in the README
-     - @CI@
+     - met in the CI run at commit b6be232: 21.5 minutes of wall time on 8 cores and 2.37
+       CPU-hours, the channel bench paced through its power-up at XSPICE trtol 4

@@ -23,7 +23,7 @@ switches through level shifters.
 ## Results
 
 All figures below are from one run of `.ci/run` (`make test`, which runs `signoff run` on each
-configuration in signoff/) in a clean clone at commit @COMMIT@ on 2026-12-25, taken from its
+configuration in signoff/) in a clean clone at commit b6be232 on 2026-12-25, taken from its
 table build/signoff/stimcal/spec/table.md and values.csv. In that run every bench that holds the
 cccs simulates its extracted netlist (build/extracted/cccs_merged.spice, the core drawn by
 layout/cccs.py and extracted by Magic through `signoff extract`); the other blocks are their
@@ -33,12 +33,12 @@ cells are; the figures with samples are over the 30 fixed-seed mismatch samples 
 
 | Row | Limit | Figure | Where | Source |
 |---|---|---|---|---|
-| charge_mismatch | at most 0.5% of full scale (stretch 0.3%) | @CM3@ | tt / slow_cold / fast_hot | extracted core in the whole channel, after its own calibration (trim code @CODES@) |
-| charge_mismatch_untrimmed | printed | @UNTR3@ | tt / slow_cold / fast_hot | extracted core in the whole channel, bypass at trim 0 |
+| charge_mismatch | at most 0.5% of full scale (stretch 0.3%) | 0.163 / 0.036 / 0.103% | tt / slow_cold / fast_hot | extracted core in the whole channel, after its own calibration (trim code 16 / 15 / 16) |
+| charge_mismatch_untrimmed | printed | 4.20 / 4.13 / 4.27% | tt / slow_cold / fast_hot | extracted core in the whole channel, bypass at trim 0 |
 | ready_cycles | at most 260 clocks | 249 | each corner | extracted core in the whole channel, reset released with BYPASS low |
-| function_amplitude | at most 2% of full scale | @AMP3@ | tt / slow_cold / fast_hot | extracted core in the whole channel |
-| function_train | at most 0.5% of full scale | @TRAIN@ | tt | extracted core in the whole channel, codes 63, 32, 16, 8, 1 |
-| idle_electrode_charge (project row) | at most 1 pC | @IDLE3@ | tt / slow_cold / fast_hot | extracted core in the whole channel, 50 us at code 0 with EN high |
+| function_amplitude | at most 2% of full scale | 0.817 / 0.827 / 0.799% | tt / slow_cold / fast_hot | extracted core in the whole channel |
+| function_train | at most 0.5% of full scale | 0.163% (worst at code 63) | tt | extracted core in the whole channel, codes 63, 32, 16, 8, 1 |
+| idle_electrode_charge (project row) | at most 1 pC | 0.0059 / 0.0011 / 0.0036 pC | tt / slow_cold / fast_hot | extracted core in the whole channel, 50 us at code 0 with EN high |
 | sink_full_scale | 98 to 102 uA | 99.46 to 100.43 / 99.41 to 100.46 / 99.50 to 100.42 uA | 30 samples at tt / slow_cold / fast_hot | extracted core, schematic DAC and bias |
 | source_full_scale | 98 to 102 uA | 98.76 to 99.65 / 98.73 to 99.65 / 98.79 to 99.64 uA | 30 samples at tt / slow_cold / fast_hot | extracted core, schematic DAC and bias |
 | transfer_error | at most 1.5% of full scale | 0.055 to 0.182 / 0.058 to 0.199 / 0.047 to 0.163% | 30 samples at tt / slow_cold / fast_hot | extracted core, schematic DAC and bias |
@@ -49,7 +49,7 @@ cells are; the figures with samples are over the 30 fixed-seed mismatch samples 
 | compliance | at most 2% | 0.066% (0.5 to 2.5 V) | slow_cold, 3.0 V, -20 C | extracted core |
 | settling_2pct | at most 2% of final value | 0.068 / 0.056 / 0.100% | tt / slow_cold / fast_hot | extracted core |
 | settling_0p1pct | at most 0.1% of final value | 0.0016 / 0.0014 / 0.0023% | tt / slow_cold / fast_hot | extracted core |
-| quiescent_current | at most 300 uA | @QUI@ uA | tt | extracted core in the whole channel |
+| quiescent_current | at most 300 uA | 228.5 uA | tt | extracted core in the whole channel |
 | loop_phase_margin | at least 45 degrees | 73.0 to 73.2 / 74.7 to 74.8 / 71.5 to 71.7 degrees over codes -63, 0, 63 | tt / slow_cold / fast_hot | extracted core |
 | bias_startup | at most 20 us | 3.98 / 3.83 / 4.14 us (1 us ramp), 0 (1 ms ramp) | tt / slow_cold / fast_hot | schematic bias, extracted core |
 | long_phase_shift (project row) | at most 0.2% of full scale | 0.0061 / 0.0011 / 0.0021% | tt / slow_cold / fast_hot | extracted core in the whole channel |
@@ -64,18 +64,25 @@ cells are; the figures with samples are over the 30 fixed-seed mismatch samples 
 
 signoff/cccs.toml passes whole in the same run (SIGNOFF PASS): DRC in the kit's KLayout deck with
 zero errors, LVS in netgen, extraction, and the core's sink gain. Both planted faults are caught:
-the core's capacitor plate via left out (tests/faults/layout_cap_plate_via.patch, caught by LVS) and
+the Via4 array from the core capacitor's bottom plate to the VSS trunk left out
+(tests/faults/layout_cap_plate_via.patch, caught by LVS) and
 the trim legs drawn at twice their width (tests/faults/trim_legs_double_width.patch, caught by
 trim_mean_step at 0.48 to 0.49% a step). The whole list of open rows and parts is signoff/pending,
 which `make test` prints at its end.
 
-@TIME@
+That run of `.ci/run` took 21.5 minutes of wall time on 8 cores and 2.37 CPU-hours (8,461 s user and
+53 s system, from `/usr/bin/time -v`). Each channel bench is one ngspice thread and took 20.3, 16.3
+and 18.0 minutes at tt, slow_cold and fast_hot beside the other runs; the tt run is the critical
+path. The 90 transfer runs took 28.9 CPU-minutes in all, power_sequence 14.2, steer_hold 12.2 and
+long_phase 12.0. The same command at commit 0d6095a, before the channel's power-up was paced and
+its trtol raised to 4, took 28.1 minutes and 2.58 CPU-hours, and the other benches there ran about
+10% faster than in the run above, so the machine's own speed moves these times by about that much.
 
 Two records are made outside CI and name their own runs: doc/crossings.md (`make crossings`, each
 block's shortest bench at the crossings of the specification's ranges, every cell met) and
-doc/channel_mc.md (`make channel-mc`, the whole channel over ten fixed-seed mismatch draws at
-slow_cold and fast_hot: 17 of 20 draws settle with charge mismatch 0.009 to 0.203%; three
-slow_cold draws stop with a time step too small in the power-up and are listed as misses).
+doc/channel_mc.md (`make channel-mc` at commit b6be232, the whole channel over ten fixed-seed
+mismatch draws at slow_cold and fast_hot, with the extracted core: all 20 draws settle, at trim
+codes 13 to 17, with charge mismatch 0.009 to 0.156% and untrimmed figures 3.63 to 4.72%).
 
 ## Blocks
 

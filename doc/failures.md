@@ -301,10 +301,11 @@ the fault sits in the detector's fast latch edges, not in the shifters' footers 
 footers held on stopped as well). The bench now powers AVDD up first, as the detector expects,
 and runs at reltol 3e-4, at which the nominal and the first five sampled runs at slow_cold passed.
 The settling deck brings DVDD up first and runs at trtol 1, and passes at the three corners and at
-every crossing. This is not closed: in make channel-mc, 3 of the 10 draws at slow_cold (samples 7,
-8 and 10) still stop in the power-up, at 1.95 to 2.03 us as AVDD passes about 1.2 V and at 6.4 us
-as DVDD rises, and they stand as misses in doc/channel_mc.md. The nominal runs of the three corners
-pass.
+every crossing. That left 3 of the 10 draws at slow_cold in make channel-mc at commit 97661c1
+(samples 7, 8 and 10) stopping in the power-up, at 1.95 to 2.03 us as AVDD passes about 1.2 V and
+at 6.4 us as DVDD rises. Since the channel bench takes its power-up in steps of at most 10 ns (see
+"Channel bench the critical path of CI" below), all 20 draws of make channel-mc at commit b6be232
+run through and meet the row.
 
 ## Long-phase deck stopping at fast_hot
 
