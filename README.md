@@ -77,6 +77,8 @@ path. The 90 transfer runs took 28.9 CPU-minutes in all, power_sequence 14.2, st
 long_phase 12.0. The same command at commit 0d6095a, before the channel's power-up was paced and
 its trtol raised to 4, took 28.1 minutes and 2.58 CPU-hours, and the other benches there ran about
 10% faster than in the run above, so the machine's own speed moves these times by about that much.
+The same command in a clean clone at commit 3aa04c7, which changed only documents, gave the same
+figures in 16.6 minutes and 1.88 CPU-hours, the channel bench taking 15.7, 13.0 and 13.6 minutes.
 
 Two records are made outside CI and name their own runs: doc/crossings.md (`make crossings`, each
 block's shortest bench at the crossings of the specification's ranges, every cell met) and
