@@ -178,7 +178,7 @@ estimated wire loads. The figures come from the run of `make test` named in the 
      - misses the 30-minute aim
      - Each trim bench is one ngspice session that decides the search at stops of its transient, with
        the switch gates at the rails and no shifters; the extracted core is simulated with its
-       parallel units merged; the channel bench takes its power-up in 10 ns steps and the rest at
+       parallel units merged; the channel bench takes its power-up in steps of at most 10 ns and the rest at
        trtol 4
      - CI wall and CPU time in the README
      - met in the CI run at commit b6be232: 21.5 minutes of wall time on 8 cores and 2.37

@@ -3,6 +3,7 @@
 Run by signoff as a command bench; it writes its deck into $SIGNOFF_DIR around tb/channel.sp."""
 
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -78,7 +79,29 @@ PACE_END_US = 7.5
 PACE_NS = 10
 
 
-def pacing():
+# The pacing runs on 0.5 us past the end of the body's supply ramps, beyond the detector's release
+# (6.73 us at tt, in a 40 us run of the deck with every node saved).
+PACE_AFTER_RAMP_US = 0.5
+SUPPLY_RAMP = re.compile(r"^[VI](?:avdd|dvdd|vmid|bias)\s+\S+\s+\S+\s+pwl\(([^)]*)\)", re.I | re.M)
+
+
+def ramps_end_us(body):
+    """Last corner of the body's supply and bias ramps, in us."""
+    ramps = SUPPLY_RAMP.findall(body)
+    if len(ramps) != 4:
+        raise MeasureError(f"tb/channel.sp should ramp AVDD, DVDD, VMID and IBIAS by PWL; found {len(ramps)}")
+    ends = []
+    for points in ramps:
+        times = points.split()[0::2]
+        if not times or not all(re.fullmatch(r"[0-9.]+(?:e-?[0-9]+)?u?", time) for time in times):
+            raise MeasureError(f"unreadable supply ramp times in tb/channel.sp: {points}")
+        ends.append(max(float(time.rstrip("u")) * (1 if time.endswith("u") else 1e6) for time in times))
+    return max(ends)
+
+
+def pacing(body):
+    if ramps_end_us(body) + PACE_AFTER_RAMP_US > PACE_END_US:
+        raise MeasureError(f"the supply ramps of tb/channel.sp end after the pacing's {PACE_END_US} us")
     corners = [(index * PACE_NS * 1e-9, index % 2) for index in range(int(PACE_END_US * 1000 / PACE_NS) + 1)]
     return ["Vpace pace 0 pwl(" + " ".join(f"{time:.9g} {level}" for time, level in corners) + ")",
             "Rpace pace 0 1meg"]
@@ -102,7 +125,7 @@ def deck(folder, vddl, codes):
         f'.include "{KIT_CELLS}"',
         ".include channel_body.sp",
         *stimulus(events, vddl),
-        *pacing(),
+        *pacing(body),
         # reltol 3e-4: at 1e-3 the run stopped at slow_cold, in all six of the nominal and sampled runs
         # tried, with a time step too small as the DVDD-good detector trips or releases during the DVDD
         # ramp, and at 3e-4 all six passed. At 1e-3 a bypass full-scale pulse had moved by 0.0007% of

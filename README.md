@@ -73,8 +73,8 @@ which `make test` prints at its end.
 That run of `.ci/run` took 21.5 minutes of wall time on 8 cores and 2.37 CPU-hours (8,461 s user and
 53 s system, from `/usr/bin/time -v`). Each channel bench is one ngspice thread and took 20.3, 16.3
 and 18.0 minutes at tt, slow_cold and fast_hot beside the other runs; the tt run is the critical
-path. The 90 transfer runs took 28.9 CPU-minutes in all, power_sequence 14.2, steer_hold 12.2 and
-long_phase 12.0. The same command at commit 0d6095a, before the channel's power-up was paced and
+path. Summed from the run folders' file times, the 90 transfer runs took 28.9 minutes, power_sequence
+14.2, steer_hold 12.2 and long_phase 12.0. The same command at commit 0d6095a, before the channel's power-up was paced and
 its trtol raised to 4, took 28.1 minutes and 2.58 CPU-hours, and the other benches there ran about
 10% faster than in the run above, so the machine's own speed moves these times by about that much.
 The same command in a clean clone at commit 3aa04c7, which changed only documents, gave the same

@@ -323,9 +323,9 @@ search's clocks, at the S_R/S_I hand-overs, where a chain of seven gates (kit bu
 interlock, switch) each takes about 40 points at the trtol of 1 that XSPICE sets for a deck with
 'A' devices. Attempts, each the channel bench at one corner from `signoff sim`:
 
-1. xtrtol 7, 3 and 2 without other change: 7 and 3 stopped at tt and slow_cold 6.3 to 6.7 us in
-   with a time step too small (vmid, then a trim line's buffer) as DVDD rises; 2 ran at tt and
-   slow_cold with 22% fewer points, but stopped at fast_hot at 6.4 us, and settled code 16 at tt
+1. xtrtol 7, 3 and 2 without other change: 7 and 3 stopped in the power-up at tt and slow_cold
+   with a time step too small, 6.3 to 6.7 us in as DVDD rises in the three logs kept (vmid, then a
+   trim line's buffer); 2 ran at tt and slow_cold with 20 and 22% fewer points, but stopped at fast_hot at 6.4 us, and settled code 16 at tt
    where trtol 1 settles 15.
 2. `option trtol=7` issued at a stop after the power-up, then resume: the run kept its trtol of 1
    (the same 7732 points over 40 us).
