@@ -87,7 +87,8 @@ release, as the RTL alone gives.
 
 At reltol 1e-4 the channel bench spent 14 ms of CPU a time point and took 415 points a clock in
 calibration, mostly just after each rising edge; 60 us took 313 s, so the whole record would have
-run past its 45 minutes. The bench now runs at reltol 1e-3: on one full-scale pulse the net charge
+run past its 45 minutes. The bench then ran at reltol 1e-3 (3e-4 since the DVDD-good detector went
+in, below): on one full-scale pulse the net charge
 moved by 0.0007% of full scale against reltol 1e-4, in 2.3 times less CPU time. Raising trtol above
 the 1 that XSPICE sets for code models was faster still, but trtol 5 and 7 stopped the supply ramp
 at slow_cold at 2.17 us, and trtol 3 stopped fast_hot at 70.5 us, each with a time step too small,
