@@ -132,7 +132,9 @@ def control(settings, stop_time, vdd):
                 commands += set_trim_bit(bit, level, vdd)
         elif not first and kind == "trial":
             commands += set_trim_bit(value, 1, vdd)
-        commands.append(f"tran 10n {stop_time:.9g} 0 50n" if first else "resume")
+        # A 200 ns step limit leaves the settled windows as accurate as 50 ns did, with a quarter
+        # less CPU time; every edge is a breakpoint of its own.
+        commands.append(f"tran 10n {stop_time:.9g} 0 200n" if first else "resume")
         first = False
         if kind == "trial":
             # the segment's two settings are the +63 and -63 of this trial in either order
@@ -216,8 +218,13 @@ def simulate(folder, name, segments):
     problems = check_log(log, stops)
     if done.returncode != 0 or problems:
         raise MeasureError(f"ngspice failed in {name} ({problems[:2]}); see {folder / (name + '.log')}")
+    return read_settings(folder / f"{name}.data", settings, vdd)
+
+
+def read_settings(path, settings, vdd):
+    """The settings of a finished session with their mean currents and the trim codes held."""
     columns = ["i(vout)"] + [f"v({line})" for line in TRIM_LINES]
-    data = measure.load_wrdata(folder / f"{name}.data", columns)
+    data = measure.load_wrdata(path, columns)
     for setting in settings:
         start, step = setting["start"], setting["step"]
         setting["current_ua"] = 1e6 * measure.step_means(data["time"], data["i(vout)"], step, 1, setting["settled"], offset=start)[0]
@@ -268,10 +275,14 @@ def transfer_error_pct(currents):
     return worst
 
 
+def transfer_segments():
+    codes = list(range(-FULL_SCALE, FULL_SCALE + 1))
+    return search_segments() + [(("keep", None), [(code, True) for code in codes], NARROW)]
+
+
 def transfer(folder):
     codes = list(range(-FULL_SCALE, FULL_SCALE + 1))
-    segments = search_segments() + [(("keep", None), [(code, True) for code in codes], NARROW)]
-    settings = simulate(folder, "transfer", segments)
+    settings = simulate(folder, "transfer", transfer_segments())
     trim = searched_trim(settings)
     staircase = [setting for setting in settings if setting["rounding"]]
     if [setting["code"] for setting in staircase] != codes:

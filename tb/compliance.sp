@@ -48,6 +48,8 @@ Xchan avdd dvdd 0 ibias vmid elec cmp lo lo lo lo hi hi snk snk snk snk snk snk 
 .save i(Velec) v(elec) v(vmid)
 
 .control
+set wr_singlescale
+set wr_vecnames
 let result = vector(4)
 let sign = 0
 while sign < 2
@@ -59,6 +61,12 @@ while sign < 2
   meas tran wide_high max i(Velec) from=20u to=250u
   meas tran wide_low min i(Velec) from=20u to=250u
   meas tran middle find i(Velec) when v(elec)=v(vmid) td=21u
+  * curves for the datasheet
+  if sign = 0
+    wrdata compliance_sink.data i(Velec) v(elec)
+  else
+    wrdata compliance_source.data i(Velec) v(elec)
+  end
   let result[2*sign] = 100*(high-low)/abs(middle)
   let result[2*sign+1] = 100*(wide_high-wide_low)/abs(middle)
   let sign = sign + 1

@@ -52,7 +52,7 @@ Xchan avdd dvdd 0 ibias vmid elec cmp lo lo lo lo hi hi snk snk snk snk snk snk 
 
 .option method=gear reltol=1e-4 trtol=1
 .save v(etop) v(vmid) v(se) v(snk) v(src)
-.tran 10n 315u 0 20n uic
+.tran 10n 315u 0 50n uic
 .control
 run
 set wr_singlescale

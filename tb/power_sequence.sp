@@ -51,7 +51,7 @@ Xchan avdd dvdd 0 ibias vmid elec cmp lo lo lo lo lo hi lo lo lo lo lo lo n n n 
 * detector tripped. trtol 1 is the channel bench's value.
 .option method=gear reltol=1e-4 trtol=1
 .save v(etop) v(vmid) v(dvdd) v(avdd) v(xchan.hold)
-.tran 100n 1.6m 0 200n uic
+.tran 100n 1.6m 0 500n uic
 
 .control
 run

@@ -63,7 +63,7 @@ SPRE INT PRE PREC 0 preset_sw
 .model preset_sw sw(vt=0.5 vh=0.1 ron=10 roff=1e15)
 
 .save v(INT) v(VMID)
-.tran 1n 37u uic
+.tran 1n 37u 0 10n uic
 
 .control
 run

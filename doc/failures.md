@@ -343,3 +343,17 @@ interlock, switch) each takes about 40 points at the trtol of 1 that XSPICE sets
    0.03% of full scale of the comparator's threshold, and either code meets the stretch limit.
    Slow_cold draws 7, 8 and 10 run through, settling codes 16, 15 and 17 (0.071, 0.015 and
    0.037%). This is the setting now.
+
+## Step limits of the longer decks
+
+With the model's bench added, CI's CPU time would have passed 2.5 hours, so we looked for benches
+whose time goes into steps that measure nothing. The steer-hold deck had no step limit on `.tran 1n
+37u`, so ngspice limited it to its 1 ns print step, 37,000 points a run and two runs a corner. A
+limit of 20 ns stopped the run at tt with a time step too small on vmid 1.37 us into the supply ramp;
+10 ns runs through at the three corners with the same droop (0.023, 0.0212 and 0.026 mV) in 85 s
+at tt against about 200 s. The long-phase deck went from 20 to 50 ns (shift 0.0061, 0.0011 and
+0.0021%, as before), the power-sequence deck from 200 to 500 ns (power-up charge unchanged, the
+charge after the trip 0.055 against 0.052 pC at tt), and the trim benches from 50 to 200 ns (transfer
+error within 0.008% of full scale of the old figure on the draws tried, full scale and trim step
+unchanged). Each was run with `signoff sim` at its corners against the clean-clone values of commit
+e959625.
