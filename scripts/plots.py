@@ -37,19 +37,11 @@ def transfer(spec, out, run):
     folder = spec / "transfer" / "tt_sample_1"
     settings, _ = trim_bench.timeline(trim_bench.transfer_segments())
     settings = trim_bench.read_settings(folder / "transfer.data", settings, SUPPLY["tt"])
-    staircase = [setting for setting in settings if setting["rounding"]]
-    codes = np.array([setting["code"] for setting in staircase])
-    current = np.array([setting["current_ua"] for setting in staircase])
-    if len(codes) != 2 * trim_bench.FULL_SCALE + 1:
-        raise MeasureError(f"{folder}: the staircase holds {len(codes)} codes")
-    zero = current[codes == 0][0]
-    error = np.empty_like(current)
-    for sign in (1, -1):
-        side = np.sign(codes) == sign
-        full = current[codes == sign * trim_bench.FULL_SCALE][0]
-        ideal = zero + (full - zero) * np.abs(codes[side]) / trim_bench.FULL_SCALE
-        error[side] = (current[side] - ideal) / abs(full - zero) * 100
-    error[codes == 0] = 0.0
+    staircase = {setting["code"]: setting["current_ua"] for setting in settings if setting["rounding"]}
+    errors = trim_bench.transfer_errors(staircase)
+    codes = sorted(staircase)
+    current = [staircase[code] for code in codes]
+    error = [errors[code] for code in codes]
     fig, (top, bottom) = figure(2, 5.0)
     top.plot(codes, current, ".", markersize=3)
     top.set_ylabel("output current (uA)")

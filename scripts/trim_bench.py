@@ -259,20 +259,25 @@ def fullscale(folder):
     return {"sink_ua": -sink["current_ua"], "source_ua": source["current_ua"], "trim_code": trim}
 
 
-def transfer_error_pct(currents):
-    """Largest deviation over all codes from the line through code 0 and the full scale of the same sign,
-    in percent of full scale. currents maps every code from -63 to 63 to its output current."""
+def transfer_errors(currents):
+    """Deviation of each code from the line through code 0 and the full scale of the same sign, in
+    percent of full scale. currents maps every code from -63 to 63 to its output current."""
     if sorted(currents) != list(range(-FULL_SCALE, FULL_SCALE + 1)):
         raise MeasureError("the transfer needs every code from -63 to 63")
-    zero, worst = currents[0], 0.0
+    zero, errors = currents[0], {0: 0.0}
     for sign in (1, -1):
         full = currents[sign * FULL_SCALE]
         if full == zero:
             raise MeasureError("the full scale equals the zero-code current")
-        for magnitude in range(1, FULL_SCALE):
+        for magnitude in range(1, FULL_SCALE + 1):
             ideal = zero + (full - zero) * magnitude / FULL_SCALE
-            worst = max(worst, abs(currents[sign * magnitude] - ideal) / abs(full - zero) * 100)
-    return worst
+            errors[sign * magnitude] = (currents[sign * magnitude] - ideal) / abs(full - zero) * 100
+    return errors
+
+
+def transfer_error_pct(currents):
+    """Largest deviation of transfer_errors over all codes."""
+    return max(abs(error) for error in transfer_errors(currents).values())
 
 
 def transfer_segments():

@@ -33,6 +33,16 @@ def test_larger_of_two_bends_wins_in_both_orders():
         assert trim_bench.transfer_error_pct(currents) == pytest.approx(3.0, rel=1e-6)
 
 
+def test_each_code_keeps_the_sign_of_its_error():
+    currents = line()
+    currents[20] += 0.02 * (currents[63] - currents[0])
+    currents[-20] += 0.03 * (currents[-63] - currents[0])
+    errors = trim_bench.transfer_errors(currents)
+    assert errors[20] == pytest.approx(2.0, rel=1e-6)
+    assert errors[-20] == pytest.approx(-3.0, rel=1e-6)
+    assert errors[0] == 0 and errors[63] == pytest.approx(0, abs=1e-9) and len(errors) == 127
+
+
 def test_missing_code_fails():
     currents = line()
     del currents[12]
