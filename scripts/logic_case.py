@@ -15,21 +15,21 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 RTL = [ROOT / "rtl" / "stimcal_ctrl.sv"]
-COUNT = re.compile(r"^sequence_errors = (\d+)$")
 
 
 class CaseError(Exception):
     """A logic bench that could not be run or whose output cannot be read."""
 
 
-def read_output(lines):
+def read_output(lines, count="sequence_errors"):
     """The error count of a bench's output; any other line, or a count that disagrees, is an error."""
+    pattern = re.compile(rf"^{re.escape(count)} = (\d+)$")
     fails, counts = 0, []
     for line in lines:
         if line.startswith("FAIL: "):
             fails += 1
-        elif COUNT.match(line):
-            counts.append(int(COUNT.match(line).group(1)))
+        elif pattern.match(line):
+            counts.append(int(pattern.match(line).group(1)))
         elif line.strip():
             raise CaseError(f"unread line from the bench: '{line}'")
     if len(counts) != 1:
@@ -39,7 +39,7 @@ def read_output(lines):
     return counts[0]
 
 
-def run(bench, folder, rtl=RTL):
+def run(bench, folder, rtl=RTL, plusargs=(), count="sequence_errors"):
     for tool in ("iverilog", "vvp"):
         if not shutil.which(tool):
             raise CaseError(f"{tool} is not on PATH")
@@ -52,15 +52,15 @@ def run(bench, folder, rtl=RTL):
     if built.returncode != 0:
         raise CaseError(f"iverilog failed: {built.stderr.strip()}")
     # the bench bounds itself by a count of clocks, not the runner by seconds
-    done = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True)
+    done = subprocess.run(["vvp", "-n", str(image), *plusargs], capture_output=True, text=True)
     if done.returncode != 0:
-        raise CaseError(f"vvp exited {done.returncode}: {done.stderr.strip()}")
+        raise CaseError(f"vvp exited {done.returncode}: {(done.stdout + done.stderr).strip()[-2000:]}")
     # vvp's own notice of $finish is the only line that is not the bench's
     lines = [line for line in done.stdout.splitlines() if not re.search(r": \$finish called at \d+", line)]
     for line in lines:
         if line.startswith("FAIL"):
             print(line, file=sys.stderr)
-    return read_output(lines)
+    return read_output(lines, count)
 
 
 def main():

@@ -115,6 +115,8 @@ LINE = re.compile(rf"^(ready_cycles|trim_code|pulse_charge) = ({NUMBER})$")
 
 def read_output(lines, pulses):
     """Figures of a model run from the bench's lines; pulses are (code, phase clocks) in order."""
+    if not pulses:
+        raise ModelError("a schedule with no pulses has no charge mismatch")
     found = {"ready_cycles": [], "trim_code": [], "pulse_charge": []}
     ended = False
     for line in lines:
@@ -137,12 +139,16 @@ def read_output(lines, pulses):
     if not 0 <= found["trim_code"][0] <= 31 or found["trim_code"][0] != int(found["trim_code"][0]):
         raise ModelError(f"trim code {found['trim_code'][0]} is not a 5-bit code")
 
-    mismatch = [abs(charge) / (FULL_SCALE_A * phase * CLOCK_S) * 100
-                for charge, (code, phase) in zip(found["pulse_charge"], pulses)]
+    # net charge in % of 100 uA over the pulse's phase, positive when the anodic phase gave more
+    balance = [charge / (FULL_SCALE_A * phase * CLOCK_S) * 100
+               for charge, (code, phase) in zip(found["pulse_charge"], pulses)]
+    worst = max(range(len(balance)), key=lambda index: abs(balance[index]))
     return {
         "trim_code": int(found["trim_code"][0]),
+        "charge_mismatch_pct": abs(balance[worst]),
+        "worst_balance_pct": balance[worst],
+        "worst_code": pulses[worst][0],
         "ready_cycles": int(found["ready_cycles"][0]),
-        "charge_mismatch_pct": max(mismatch),
     }
 
 
@@ -186,8 +192,8 @@ def main():
     parser.add_argument("--schedule", choices=sorted(SCHEDULES), default="channel")
     arguments = parser.parse_args()
     figures = run(arguments.params, arguments.folder, arguments.schedule)
-    for name in ("trim_code", "charge_mismatch_pct", "ready_cycles"):
-        print(f"{name} = {figures[name]:.6g}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
 
 
 if __name__ == "__main__":
