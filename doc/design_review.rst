@@ -7,7 +7,8 @@ reading of the first transistor channel's netlists and of its landed run added s
 We keep each with its failing case, its severity, the fix and the test or run that covers it. The
 status is that of the re-derived channel with the CCCS core drawn and extracted: every bench that
 holds the cccs simulates its extracted netlist, and every other block is its schematic with
-estimated wire loads. The figures come from the run of `make test` named in the README's results.
+estimated wire loads. The figures come from the run of `make test` named in the README's results,
+except those of the logic bench, whose run the README's section on that bench names.
 
 .. list-table::
    :header-rows: 1
@@ -54,8 +55,10 @@ estimated wire loads. The figures come from the run of `make test` named in the 
      - The untrimmed pulse run under reset sees S_E open and a cleared code.
      - breaks the untrimmed figure
      - BYPASS and TRIM_IN pins load a trim and raise READY without a search
-     - channel bench runs the untrimmed pulse in bypass at trim 0; logic bench case pending
-     - done (4.13 to 4.27% untrimmed at the three corners); logic bench case pending
+     - channel bench runs the untrimmed pulse in bypass at trim 0; logic bench, bypass case (TRIM_IN
+       loaded at release and at RECAL, READY in 3 clocks, a full-scale pulse's charge at trim 5)
+     - done (4.13 to 4.27% untrimmed at the three corners); row logic_bench met (0 failures, around
+       the model with design values)
    * - 6
      - Charge counted per phase between code edges includes C times the swing of OUT and the pad,
        and drops the falling tail.
@@ -104,8 +107,9 @@ estimated wire loads. The figures come from the run of `make test` named in the 
        and only then closes S_D; a new code is applied one clock after EN is seen
      - tb/ctrl_en_fall.sv, a directed Icarus bench of the logic (EN falling with MAG held and with
        MAG dropped on the same edge), project row en_fall_sequence; tests/test_ctrl_sequences.py
-       plants two bugs in a copy and sees the bench count them; the case in the logic bench is pending
-     - fixed in the logic, row met (0 errors); logic bench case pending
+       plants two bugs in a copy and sees the bench count them; the logic bench repeats the case
+       around the model and checks that the current has run down as S_E opens
+     - fixed in the logic, rows en_fall_sequence and logic_bench met (0 errors, 0 failures)
    * - 12
      - With 63 units against a 63-unit reference, the sinking full scale sits about 1.5% high
        before trim, and the sink mirror carries 138 uA, so its mismatch is larger than budgeted.
@@ -142,8 +146,8 @@ estimated wire loads. The figures come from the run of `make test` named in the 
      - RECAL drops READY at once; a pulse in progress ends as for EN falling, and the search starts
        after the tail
      - tb/ctrl_mode_change.sv, row mode_change_sequence; tests/test_ctrl_sequences.py plants four
-       bugs in a copy and sees the bench count each; the case in the logic bench is pending
-     - fixed in the logic, row met (0 errors)
+       bugs in a copy and sees the bench count each; the logic bench's case of RECAL during a phase
+     - fixed in the logic, rows mode_change_sequence and logic_bench met (0 errors, 0 failures)
    * - 16
      - With 5 um2 per LSB of leg the carry from 15 to 16 has a 3 sigma error of a third of a step.
      - degrades margin
@@ -159,8 +163,9 @@ estimated wire loads. The figures come from the run of `make test` named in the 
      - breaks charge balance at a mode change
      - A pulse is armed only by an EN rise seen while READY is high
      - tb/ctrl_mode_change.sv, row mode_change_sequence; tests/test_channel_schedule.py plays the
-       channel bench's own schedule into the logic
-     - fixed in the logic, row met (0 errors)
+       channel bench's own schedule into the logic; the logic bench's cases of READY rising with EN
+       high after RECAL and after reset in bypass
+     - fixed in the logic, rows mode_change_sequence and logic_bench met (0 errors, 0 failures)
    * - 18
      - A DVDD-good detector releasing near 0.8 V leaves the shifters with stale states between its
        release and the level where their pull-downs win at slow_cold.

@@ -18,7 +18,6 @@ module stimcal_model (
   localparam real C_ELECTRODE = 100e-9;
 
   // PARAMETERS
-  // Codes of the two current tables, in the order of their parameter names
   localparam int TABLE_CODES = 11;
   localparam int PARAMETERS = 2 + 2 * TABLE_CODES + 5 + 1 + 2 + 2 + 3;
 
@@ -54,10 +53,11 @@ module stimcal_model (
   real v_out, v_int, v_cap;
   real q_electrode = 0;               // charge into the 100 nF since time 0
   real decay_p, decay_n, decay_discharge;
-  real mean_p, mean_n;                // mean over a step of a unit exponential's remaining part
+  real mean_p, mean_n;                // step mean of a unit exponential decay
   bit  beyond_rail = 0;               // OUT has left 0 to AVDD, where these equations no longer hold
 
   // PARAMETER FILE
+  // Codes of the two current tables, in the order of their parameter names
   function automatic int table_code(int index);
     case (index)
       0: return -63;

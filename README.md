@@ -60,7 +60,8 @@ cells are; the figures with samples are over the 30 fixed-seed mismatch samples 
 | kit rules LU.b, wide-metal gaps (project rows) | 0 | 0, 0, 0, 0 | drawn core | layout, scripts/kit_rules.py |
 | en_fall_sequence, mode_change_sequence (project rows) | 0 errors | 0, 0 | RTL | Icarus |
 | model_charge_mismatch, model_agreement | at most 0.5%, at most 1 LSB | not built | | open in signoff/pending |
-| logic_bench, logic_reset, flow_setup_slack, flow_hold_slack, flow_violations | | not built | | open in signoff/pending |
+| logic_bench, logic_reset | 0 failures, 0 unknown outputs | 0, 0 | RTL | Icarus, around the model with design values; not from this run (see Logic bench) |
+| flow_setup_slack, flow_hold_slack, flow_violations | | not built | | open in signoff/pending |
 
 signoff/cccs.toml passes whole in the same run (SIGNOFF PASS): DRC in the kit's KLayout deck with
 zero errors, LVS in netgen, extraction, and the core's sink gain. Both planted faults are caught:
@@ -101,6 +102,7 @@ codes 13 to 17, with charge mismatch 0.009 to 0.156% and untrimmed figures 3.63 
 | spice/stimcal.spice | top level with estimated wire loads and a kit sg13g2_buf_1 on every ctrl output |
 | rtl/stimcal_ctrl.sv | calibration and stimulation control |
 | rtl/stimcal_ctrl_cosim.sv | one-vector wrapper for d_cosim |
+| model/stimcal_model.sv | real-number model of the channel around rtl/stimcal_ctrl.sv |
 
 ## Layout
 
@@ -139,10 +141,11 @@ commit 0d6095a:
 | dvdd_good_block | tb/blocks/dvdd_good.sp | detector with a held-low and a held-high shifter, DVDD up and down at 1 V/ms; trip, release, static current, held outputs, and the lowest DVDD at which a free shifter switches |
 | en_fall | scripts/logic_case.py with tb/ctrl_en_fall.sv | directed Icarus bench of EN falling during a phase |
 | mode_change | scripts/logic_case.py with tb/ctrl_mode_change.sv | directed Icarus bench of RECAL during a phase, held high and during the search, and of READY rising while EN is high |
+| logic | scripts/logic_bench.py with tb/logic_bench.sv and tb/logic_reset.sv | self-checking Icarus bench of the logic around the channel model, and the reset test |
 | kit_rules | scripts/kit_rules.py on build/layout/cccs.gds | our own count on the drawn CCCS core of two kit rules beside the kit's deck: N+ active in PWell farther than 20 um from a contacted substrate tie (LU.b), and gaps beside wide Metal1 to Metal5 and TopMetal2 lines (M1.e, M1.f, Mn.e, Mn.f, TM2.bR) |
 
-Measurement code lives in scripts/ (measure.py, trim_bench.py, kit_rules.py, merge_parallel.py and
-the record tables); tests/ holds its tests, with planted-bug patches in tests/cases/ and the planted
+Measurement code lives in scripts/ (measure.py, trim_bench.py, kit_rules.py, merge_parallel.py,
+model_run.py and the record tables); tests/ holds its tests, with planted-bug patches in tests/cases/ and the planted
 faults of the sign-off in tests/faults/.
 
 ## Pins
@@ -197,6 +200,101 @@ CORNER` and `signoff sim signoff/stimcal.toml power_sequence --corner CORNER`, n
 `make test` run. The power-up charge is almost all taken in the first 5 us, while VMID ramps with
 AVDD and the 1 pF wire and pad estimate on ELEC follows it through the electrode before S_D
 conducts. It is not a wake-up of S_E or of the code.
+
+## Model
+
+model/stimcal_model.sv is a real-number model of the channel with the logic pins as its ports and
+rtl/stimcal_ctrl.sv inside it, unchanged. The switches, the integrator reset and the comparator
+strobe come from the RTL's outputs. The output current, the electrode capacitor and INT advance in
+steps of 10 ns, placed 5 ns away from every clock edge and input change, so each step sees settled
+switches. The equations are these:
+
+- The static output current at code c, trim t and rounding leg r is read from two tables of DC
+  current at trim 0 and trim 31, linear in c between the tables' codes, and mixed by the trim
+  fraction f(t, r), the sum of the set legs and the rounding leg over the full-scale balance at
+  trim 31 less that at trim 0.
+- OUT's voltage away from VMID lowers the current through the output conductance, which scales
+  with |c|.
+- The output current follows its target with one time constant for sourcing and one for sinking,
+  integrated exactly over each step.
+- S_E carries the current into the electrode (10 kohm and 100 nF to VMID), S_D shorts the
+  electrode to VMID through its 10 kohm, S_I carries the current into INT (c_int), S_R returns it
+  to VMID, and the integrator reset holds INT at VMID. Each window adds q_int_window to INT as S_I
+  opens, and the comparator reads 1 on its strobe when INT stands more than cmp_offset above VMID.
+
+The parameters come from a plain text file, one `name value` pair a line in SI units, given as
+`+params=FILE`. The model stops with an error that names the parameter when one is missing,
+repeated, unknown or not a number. Benches reach the model's state by hierarchical names:
+q_electrode (charge into the 100 nF), i_out, v_int, v_cap, the switches s_e, s_r, s_i and s_d,
+int_reset, cmp_strobe, round_on, dac_p, dac_n, and beyond_rail, which is set once OUT has left
+0 to AVDD, where the equations no longer hold.
+
+scripts/model_run.py builds the model in Icarus with a small bench for a schedule, runs it and
+reads the settled trim code and each pulse's net charge, counted on the 100 nF from one clock
+before S_E closes to half a clock after it opens, as the channel bench counts it. Schedule
+`channel` is the channel bench's power-up and one full-scale pulse of 20 us phases; schedule
+`train` adds codes 63, 32, 16, 8 and 1 with 20 us and with 100 us phases.
+
+tests/cases/model_nominal.params holds design values typed from the plan, not figures of a run:
+sink full scale 100 uA, the sourcing half 4% low at trim 0 in balance terms, legs of 0.25% of full
+scale a step doubling, a rounding leg of half a step, 20 Mohm output resistance at full scale,
+0.16 us time constants, 150 pF, and no window charge or comparator offset. With these values the
+search balances exactly at trim 16. The comparator input at that trial is 2e-8 V below VMID, left
+by the output conductance, so 15 and 16 are both correct codes and either leaves the rounding
+leg's half step. The parameters from block benches at each corner are not measured yet.
+
+| Schedule | Trim code | Charge mismatch | Worst pulse | CPU time |
+|---|---|---|---|---|
+| channel | 16 | 0.126% | code 63, 20 us phases | 0.3 s |
+| train | 16 | 0.130% | code 63, 100 us phases | 1.0 s |
+
+These come from the model on design values, by `python3 scripts/model_run.py
+tests/cases/model_nominal.params FOLDER --schedule channel` (and `train`) at commit 8a9e540. The
+CPU time is that of the whole command, Icarus's build included.
+
+## Logic bench
+
+tb/logic_bench.sv runs the logic around the model with the design values of
+tests/cases/model_nominal.params. It computes the trim code from the parameters as the largest
+code whose source is still weak, and the charge of each pulse from the tables. At every clock it
+checks that S_E and S_D are never closed together, that S_I and S_R are never closed together,
+that OUT is on exactly one of S_E, S_R and S_I, that every integration is taken with the rounding
+leg off and that READY is low after RECAL is sampled high. Its cases are these:
+
+- power-up search: READY at 249 clocks of 260, five strobes, the trim code of the parameters, and
+  the net charge of the following full-scale pulse within 0.02% of full scale of the tables' value
+- bypass: TRIM_IN loaded at release, at RECAL and at a RECAL held for 8 clocks, not otherwise, READY
+  in 3 clocks, and the charge of a full-scale pulse at trim 5
+- RECAL at rest, during a phase (the tail kept and the current run down before S_E opens, no pulse
+  while the host goes on) and during the search (a restart from the first bit)
+- READY rising while EN is high, after RECAL and after reset in bypass: nothing until EN falls and
+  rises again
+- EN falling during a phase with MAG held and with MAG dropped
+- code changes between phases: gaps at code 0 shorter and longer than the tail, and a pulse of
+  40 us at -32, 20 us at +16 and 20 us at +63 against its charge from the tables
+- reset asserted during each of these, with every switch and code in its safe state at once
+
+tb/logic_reset.sv starts with every input and the clock unknown, asserts RST_N and starts the
+clock, defines the other inputs, releases reset and runs a search and a pulse. At each clock it
+counts the bits of stimcal_ctrl's outputs and of the model's READY and TRIM that are X or Z. A
+bench that stops at its clock limit or prints no count fails the command.
+
+`signoff sim signoff/stimcal.toml logic --corner tt` at commit 8a9e540 gave 0 failures and 0
+unknown outputs, rows logic_bench and logic_reset met, in 1.9 s. The planted logic fault
+tests/faults/ctrl_round_leg_in_search.patch leaves the rounding leg on through the search. The
+logic bench counts 567 failures with it, every one from the check on integrations. The code stays
+within the tie of the design values (15 or 16), so no code or charge check sees it. The planted
+cases in tests/cases/, each applied to a copy by tests/test_logic_bench.py, are all caught:
+
+| Patch | Slip | Caught by |
+|---|---|---|
+| ctrl_sd_with_se_opening | S_D closes on the edge that opens S_E | S_D as S_E opens (3) |
+| ctrl_bit_kept_when_strong | comparator read with the wrong polarity | trim 0 after the search (1) |
+| ctrl_make_before_break | S_R decoded from the registered S_I | S_I and S_R together, OUT on no switch, trim 31 (1701) |
+| ctrl_sign_swapped | SIGN selects the banks the wrong way round | codes on the wrong bank, charge of the mixed-code pulse (203) |
+| ctrl_bypass_keeps_trim | BYPASS does not load TRIM_IN | trim after each load (8) |
+| ctrl_round_unreset | rounding leg's register not reset | reset test, 8 unknown outputs; logic bench (2) |
+| ctrl_tail_3_clocks, ctrl_sd_on_en_low, ctrl_recal_cuts_tail, ctrl_en_level_arms, ctrl_recal_start_unheld, ctrl_restart_stale_trial | the directed benches' cases | 13, 32, 11, 64, 2 and 1 failures |
 
 ## Building and testing
 
