@@ -249,7 +249,7 @@ leg's half step. The parameters from block benches at each corner are not measur
 | train | 16 | 0.130% | code 63, 100 us phases | 1.0 s |
 
 These come from the model on design values, by `python3 scripts/model_run.py
-tests/cases/model_nominal.params FOLDER --schedule channel` (and `train`) at commit 8a9e540. The
+tests/cases/model_nominal.params FOLDER --schedule channel` (and `train`) at commit 0e0e702. The
 CPU time is that of the whole command, Icarus's build included.
 
 ## Logic bench
@@ -279,8 +279,8 @@ clock, defines the other inputs, releases reset and runs a search and a pulse. A
 counts the bits of stimcal_ctrl's outputs and of the model's READY and TRIM that are X or Z. A
 bench that stops at its clock limit or prints no count fails the command.
 
-`signoff sim signoff/stimcal.toml logic --corner tt` at commit 8a9e540 gave 0 failures and 0
-unknown outputs, rows logic_bench and logic_reset met, in 1.9 s. The planted logic fault
+`signoff sim signoff/stimcal.toml logic --corner tt` at commit 0e0e702 gave 0 failures and 0
+unknown outputs, rows logic_bench and logic_reset met, in 2.1 s of wall time. The planted logic fault
 tests/faults/ctrl_round_leg_in_search.patch leaves the rounding leg on through the search. The
 logic bench counts 567 failures with it, every one from the check on integrations. The code stays
 within the tie of the design values (15 or 16), so no code or charge check sees it. The planted
