@@ -8,7 +8,7 @@ JOBS ?= $(shell nproc)
 KLAYOUT ?= klayout
 KIT_KLAYOUT = $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all rtl layout extract unit channel channel-mc crossings test signoff pending clean
+.PHONY: all rtl layout extract unit channel flow channel-mc crossings test signoff pending clean
 
 all: rtl
 
@@ -40,6 +40,10 @@ unit:
 
 channel: rtl
 	$(SIGNOFF) sim signoff/stimcal.toml channel --corner tt
+
+# The logic through the kit's ORFS flow, with the bench's figures. The whole run stays in build/flow.
+flow:
+	python3 scripts/flow.py --out build/flow
 
 # Records outside CI: the whole channel over ten fixed-seed mismatch draws at slow_cold and at
 # fast_hot. The table is written whatever the run's verdict, so misses are recorded too.
