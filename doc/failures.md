@@ -343,3 +343,17 @@ interlock, switch) each takes about 40 points at the trtol of 1 that XSPICE sets
    0.03% of full scale of the comparator's threshold, and either code meets the stretch limit.
    Slow_cold draws 7, 8 and 10 run through, settling codes 16, 15 and 17 (0.071, 0.015 and
    0.037%). This is the setting now.
+
+## Flow writing into HOME
+
+A trial run of the logic's ORFS flow with HOME set to an empty folder left KLayout's settings
+folder (.klayout) there after the GDS merge step, outside the run folder. scripts/flow.py now
+points HOME at a folder inside the run folder, and a clean-clone run with an empty HOME leaves
+that HOME empty.
+
+## Reset input without an input delay
+
+check_setup on the first routed logic warned that rst_n had no input delay, because it carried
+only its set_max_delay bound. flow/constraint.sdc now gives rst_n an input delay of 0 against clk
+beside the 20 ns bound and the removed hold check, and check_setup is clean. The figures did not
+change.
