@@ -355,5 +355,5 @@ that HOME empty.
 
 check_setup on the first routed logic warned that rst_n had no input delay, because it carried
 only its set_max_delay bound. flow/constraint.sdc now gives rst_n an input delay of 0 against clk
-beside the 20 ns bound and the removed hold check, and check_setup is clean. The figures did not
+beside its 20 ns bound and its false hold path, and check_setup is clean. The figures did not
 change.
