@@ -25,5 +25,5 @@ export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 100
 
 # FILL
-# The kit's decap cells are left out of the fill.
+# Plain fill only, no decap cells
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2

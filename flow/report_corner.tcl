@@ -1,4 +1,4 @@
-# Timing and power of the routed logic with one Liberty corner loaded
+# ROUTED DESIGN AT ONE CORNER
 set results $::env(STIMCAL_RESULTS)
 set report $::env(STIMCAL_REPORT)
 
