@@ -357,3 +357,17 @@ charge after the trip 0.055 against 0.052 pC at tt), and the trim benches from 5
 error within 0.008% of full scale of the old figure on the draws tried, full scale and trim step
 unchanged). Each was run with `signoff sim` at its corners against the clean-clone values of commit
 e959625.
+
+## Flow writing into HOME
+
+A trial run of the logic's ORFS flow with HOME set to an empty folder left KLayout's settings
+folder (.klayout) there after the GDS merge step, outside the run folder. scripts/flow.py now
+points HOME at a folder inside the run folder, and a clean-clone run with an empty HOME leaves
+that HOME empty.
+
+## Reset input without an input delay
+
+check_setup on the first routed logic warned that rst_n had no input delay, because it carried
+only its set_max_delay bound. flow/constraint.sdc now gives rst_n an input delay of 0 against clk
+beside its 20 ns bound and its false hold path, and check_setup is clean. The figures did not
+change.
