@@ -8,7 +8,7 @@ JOBS ?= $(shell nproc)
 KLAYOUT ?= klayout
 KIT_KLAYOUT = $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all rtl layout extract unit channel flow channel-mc crossings test signoff pending clean
+.PHONY: all rtl layout extract unit channel flow channel-mc crossings test signoff pending clean datasheet plots
 
 all: rtl
 
@@ -64,6 +64,15 @@ signoff: rtl layout extract
 pending:
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
+
+# The datasheet's table and curves from the last whole run in build/signoff/stimcal; RUN names it.
+RUN ?= a run at commit $(shell git rev-parse --short HEAD)
+datasheet:
+	python3 scripts/datasheet_table.py build/signoff/stimcal/spec doc/datasheet.md "$(RUN)"
+
+plots:
+	python3 -m pip install --quiet --disable-pip-version-check matplotlib
+	python3 scripts/plots.py build/signoff/stimcal/spec doc "$(RUN)"
 
 test: rtl unit signoff pending
 
