@@ -31,6 +31,9 @@ TRIM_LINES = [f"t{bit}" for bit in range(TRIM_BITS)]
 STOP = re.compile(r"^\d+\s*: condition met: stop\b")
 INTERRUPTED = {"tran simulation interrupted", "simulation interrupted",
                "doAnalyses: Too many iterations without convergence"}
+HELD_AT_MID = ("Vout out vmid 0",)
+MAX_STEP = "50n"
+RELTOL = "1e-4"
 
 
 def levels(code, rounding):
@@ -118,7 +121,7 @@ def set_trim_bit(bit, level, vdd):
     return move_line(f"t{bit}", level, vdd) + move_line(f"tb{bit}", 1 - level, vdd)
 
 
-def control(settings, stop_time, vdd):
+def control(settings, stop_time, vdd, max_step=MAX_STEP):
     """The control script: trim actions at the start of each segment, a stop at each segment's end."""
     starts = [setting for setting in settings if setting["action"]]
     ends = [later["start"] for later in starts[1:]]
@@ -132,7 +135,7 @@ def control(settings, stop_time, vdd):
                 commands += set_trim_bit(bit, level, vdd)
         elif not first and kind == "trial":
             commands += set_trim_bit(value, 1, vdd)
-        commands.append(f"tran 10n {stop_time:.9g} 0 50n" if first else "resume")
+        commands.append(f"tran 10n {stop_time:.9g} 0 {max_step}" if first else "resume")
         first = False
         if kind == "trial":
             # the segment's two settings are the +63 and -63 of this trial in either order
@@ -147,7 +150,9 @@ def control(settings, stop_time, vdd):
     return script + commands
 
 
-def deck(segments, vdd, data):
+def deck(segments, vdd, data, load=HELD_AT_MID, max_step=MAX_STEP, reltol=RELTOL):
+    """The session's deck. load holds the lines that tie OUT down, by default a source holding it at
+    mid-rail, through which i(vout) is the output current."""
     settings, stop_time = timeline(segments)
     lines = [
         "stimcal dac and cccs at mid-rail",
@@ -160,7 +165,7 @@ def deck(segments, vdd, data):
         "Rvmid vmid_src vmid 5",
         "Ibias ibias 0 25u",
         "Ribias ibias 0 1G",
-        "Vout out vmid 0",
+        *load,
         "",
         "* GATE LINES",
         *line_sources(settings, vdd),
@@ -172,10 +177,10 @@ def deck(segments, vdd, data):
         "Cw_x x 0 30f",
         "Cw_y y 0 20f",
         "",
-        ".option reltol=1e-4",
+        f".option reltol={reltol}",
         ".save i(vout) " + " ".join(f"v({name}) v({name[0]}b{name[1:]})" for name in TRIM_LINES),
         ".control",
-        *control(settings, stop_time, vdd),
+        *control(settings, stop_time, vdd, max_step),
         "set wr_singlescale",
         "set wr_vecnames",
         f"wrdata {data} i(vout) v(t0) v(t1) v(t2) v(t3) v(t4)",
@@ -203,19 +208,23 @@ def check_log(text, stops):
     return problems
 
 
-def simulate(folder, name, segments):
-    """Run one session and return its settings with the mean OUT current of each in uA, positive when
-    sourced into OUT, and the trim code on the gate lines at the start of each setting."""
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    text, settings = deck(segments, vdd, f"{name}.data")
+def run_deck(folder, name, text, stops):
+    """Run a deck in batch mode in folder; an exit, a log error or a stop not met raises."""
     (folder / f"{name}.cir").write_text(text)
     done = subprocess.run(["ngspice", "-b", f"{name}.cir"], cwd=folder, capture_output=True, text=True)
     log = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(log)
-    stops = sum(1 for setting in settings if setting["action"]) - 1
     problems = check_log(log, stops)
     if done.returncode != 0 or problems:
         raise MeasureError(f"ngspice failed in {name} ({problems[:2]}); see {folder / (name + '.log')}")
+
+
+def simulate(folder, name, segments, load=HELD_AT_MID, max_step=MAX_STEP, reltol=RELTOL):
+    """Run one session and return its settings with the mean OUT current of each in uA, positive when
+    sourced into OUT, and the trim code on the gate lines at the start of each setting."""
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    text, settings = deck(segments, vdd, f"{name}.data", load, max_step, reltol)
+    run_deck(folder, name, text, sum(1 for setting in settings if setting["action"]) - 1)
     columns = ["i(vout)"] + [f"v({line})" for line in TRIM_LINES]
     data = measure.load_wrdata(folder / f"{name}.data", columns)
     for setting in settings:
