@@ -1,4 +1,5 @@
-"""Channel bench: power-up calibration, calibrated pulse train, idle electrode, untrimmed pulse in bypass.
+"""Channel bench: power-up calibration, calibrated pulse train, idle electrode, untrimmed pulse in bypass,
+then the model on block parameters of the same corner for the trim code agreement.
 
 Run by signoff as a command bench; it writes its deck into $SIGNOFF_DIR around tb/channel.sp."""
 
@@ -9,6 +10,8 @@ import sys
 from pathlib import Path
 
 import measure
+import model_params
+import model_run
 from measure import MeasureError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -199,6 +202,18 @@ def figures(data, vddl, pulses, idle):
     return result
 
 
+def model_agreement(folder, trim_code):
+    """The model on this corner's block parameters, measured into folder/model, against the code that
+    the transistors settled; the error is a magnitude, so a model code on either side counts."""
+    model_folder = folder / "model"
+    model_folder.mkdir(parents=True, exist_ok=True)
+    params = model_params.measure(model_folder)
+    path = model_folder / "model.params"
+    model_params.write(params, path)
+    model = model_run.run(path, model_folder, schedule="channel")
+    return {"model_code_error_lsb": abs(model["trim_code"] - trim_code), "model_trim_code": model["trim_code"]}
+
+
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     vddl = float(os.environ["SIGNOFF_VDDL"])
@@ -208,12 +223,14 @@ def main():
     pulses, idle = deck(folder, vddl, codes)
     simulate(folder)
     data = measure.load_wrdata(folder / "channel.data", SAVED)
-    print("\n".join(measure.figure_lines(figures(data, vddl, pulses, idle))))
+    result = figures(data, vddl, pulses, idle)
+    print("\n".join(measure.figure_lines(result)), flush=True)
+    print("\n".join(measure.figure_lines(model_agreement(folder, result["trim_code"]))))
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (MeasureError, subprocess.CalledProcessError, KeyError) as error:
+    except (MeasureError, model_run.ModelError, subprocess.CalledProcessError, KeyError) as error:
         print(f"channel bench failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -41,6 +41,8 @@ def load_wrdata(path, names, scale="time"):
         matches = [index for index, word in enumerate(header) if word.lower() == name.lower() and index > 0]
         if not matches:
             raise MeasureError(f"{path} has no column {name}")
+        if len(matches) > 1:
+            raise MeasureError(f"{path} has column {name} {len(matches)} times")
         found[name] = data[:, matches[0]]
     if np.any(np.diff(found[scale]) < 0):
         raise MeasureError(f"{path}: the scale runs backwards")

@@ -159,6 +159,9 @@ def fit_tau(time, values, t_step, t_end, fit_from=FIT_FROM, fit_to=FIT_TO):
     swing = final - value_at(time, values, t_step)
     if swing == 0:
         raise MeasureError("the step does not move")
+    drift = values[tail][-1] - values[tail][0]
+    if abs(drift) > fit_to / 10 * abs(swing):
+        raise MeasureError(f"the step still moves by {drift / swing:.2%} of its swing over the last tenth")
     inside = (time > t_step) & (time < t_end)
     moment, left = time[inside], (final - values[inside]) / swing
     start = np.nonzero(left < fit_from)[0]

@@ -45,6 +45,12 @@ def test_load_refuses_short_line_and_missing_column(tmp_path):
         measure.load_wrdata(tmp_path / "x.data", ["v(b)"])
 
 
+def test_load_refuses_a_repeated_column(tmp_path):
+    (tmp_path / "w.data").write_text("time i(vout) i(vout)\n0 1 1\n1e-6 2 2\n")
+    with pytest.raises(MeasureError):
+        measure.load_wrdata(tmp_path / "w.data", ["i(vout)"])
+
+
 # ELECTRODE CHARGE
 
 def capacitor_only(current, start, stop, farad=100e-9, vmid=1.65):
