@@ -343,3 +343,27 @@ interlock, switch) each takes about 40 points at the trtol of 1 that XSPICE sets
    0.03% of full scale of the comparator's threshold, and either code meets the stretch limit.
    Slow_cold draws 7, 8 and 10 run through, settling codes 16, 15 and 17 (0.071, 0.015 and
    0.037%). This is the setting now.
+
+## Model parameters read before the output had settled
+
+The first DC session of scripts/model_params.py held each setting for 1 us, as the transfer
+staircase does. Against the same session with three times the holds and a 20 ns step limit, at tt
+on the extracted core, the settings after a 1 V step of OUT read 13 to 34 nA off and the sinking
+full scale after a trim change 5 to 21 nA off. A trim change at -63 kicks the starved source mirror
+by about 4 uA, and a step of OUT disturbs both mirrors for more than 1 us. Fix: a setting after a
+step of OUT holds 2 us and one after a trim change 1.5 us. Every current now lies within 3.5 nA of
+the long-hold session at tt and 1.9 nA at slow_cold.
+
+## Comparator threshold lost under the tolerance
+
+The DC session runs at reltol 1e-3, where every current stays within 1 nA of 1e-4 for two thirds of
+the CPU time. The comparator session at 1e-3 ended its search at -6.4 mV at tt, where 1e-4 finds
+-0.025 mV: the input pair's difference current lies under the tolerance. The comparator session
+runs at 1e-4.
+
+## DVDD-good detector in the comparator session
+
+With the detector holding the clock's level shifter, as in the comparator block bench, the nine
+decisions took 6.9 s of CPU at tt, and the detector, static while DVDD is up, took more than half of
+it (2.9 s without it, with the same threshold). A model draw must stay near 15 s. The session drives
+the shifter's hold lines at the detector's released levels through 500 ohm.
