@@ -365,6 +365,7 @@ def comparator_deck(vdd, vddl):
         "Vdvdd dvdd 0 {vddl}",
         "Vvmid vmid_src 0 {vdd/2}",
         "Rvmid vmid_src vmid 10",
+        "Cvmid vmid 0 100p",
         "",
         "* CLOCK, RISING AT 0.5 US IN EVERY 1 US PERIOD",
         "Vck dck 0 pulse(0 {vddl} 500n 2n 2n 500n 1u)",

@@ -367,3 +367,10 @@ With the detector holding the clock's level shifter, as in the comparator block 
 decisions took 6.9 s of CPU at tt, and the detector, static while DVDD is up, took more than half of
 it (2.9 s without it, with the same threshold). A model draw must stay near 15 s. The session drives
 the shifter's hold lines at the detector's released levels through 500 ohm.
+
+## Comparator session stopping at a decision
+
+Over 30 draws at each corner of the model_mc bench, the comparator session of tt draw 10 stopped
+with a time step too small on VMID 0.6 ns after the third clock edge. Its VMID source had 10 ohm and
+no decoupling, as in the comparator block bench. Fix: 100 pF at VMID, as the channel bench's source
+has; the same draw then reads -3.075 mV.
