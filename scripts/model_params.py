@@ -385,8 +385,10 @@ def comparator_deck(vdd, vddl):
         "Cout out 0 10f",
         "",
         # At reltol 1e-3 the pair's difference current lies under the tolerance: at tt the search
-        # settled 6.4 mV away from the 1e-4 threshold.
-        ".option reltol=1e-4",
+        # settled 6.4 mV away from the 1e-4 threshold. With the default gmin of 1e-12 one draw in 90
+        # stopped with a time step too small as the latch fired; at 1e-11 all ran, with the same
+        # thresholds.
+        ".option reltol=1e-4 gmin=1e-11",
         ".save v(clk) v(inp) v(inn) v(out) v(avdd)",
         ".control",
         *comparator_control(vddl),

@@ -373,4 +373,8 @@ the shifter's hold lines at the detector's released levels through 500 ohm.
 Over 30 draws at each corner of the model_mc bench, the comparator session of tt draw 10 stopped
 with a time step too small on VMID 0.6 ns after the third clock edge. Its VMID source had 10 ohm and
 no decoupling, as in the comparator block bench. Fix: 100 pF at VMID, as the channel bench's source
-has; the same draw then reads -3.075 mV.
+has; the same draw then reads -3.075 mV. A second run of the 90 draws stopped tt draw 23 the same way
+0.6 ns after the second clock edge. A step limit of 10 ns, a 0.1 ns print step or 5 ns clock edges
+each ran that draw, but the 0.1 ns print step stopped fast_hot draw 25 instead. With gmin raised from
+1e-12 to 1e-11 all 90 comparator sessions run, and the 89 that ran before read the same thresholds
+for the same CPU time.
