@@ -59,7 +59,8 @@ cells are; the figures with samples are over the 30 fixed-seed mismatch samples 
 | dvdd_good release, trip margin, current, held errors (project rows) | at most 1.08 V, at least 0, at most 1 uA, 0 | 0.947 / 1.002 / 0.879 V; 100 / 83 / 130 mV; 0.35 / 0.30 / 0.38 uA; 0 | tt / slow_cold / fast_hot | schematic |
 | kit rules LU.b, wide-metal gaps (project rows) | 0 | 0, 0, 0, 0 | drawn core | layout, scripts/kit_rules.py |
 | en_fall_sequence, mode_change_sequence (project rows) | 0 errors | 0, 0 | RTL | Icarus |
-| model_charge_mismatch, model_agreement | at most 0.5%, at most 1 LSB | not built | | open in signoff/pending |
+| model_charge_mismatch | at most 0.5% of full scale | not in this run | | model on block parameters of each draw, see Parameters from the block benches; open in signoff/pending |
+| model_agreement | at most 1 LSB | not in this run | | the channel bench prints it since the model runs on block parameters |
 | logic_bench, logic_reset | 0 failures, 0 unknown outputs | 0, 0 | RTL | Icarus, around the model with design values; not from this run (see Logic bench) |
 | flow_setup_slack, flow_hold_slack, flow_violations | | not built | | open in signoff/pending |
 
@@ -134,18 +135,19 @@ commit 0d6095a:
 
 | Bench | Files | What it runs |
 |---|---|---|
-| channel | scripts/channel.py around tb/channel.sp | whole channel with ctrl co-simulated (d_cosim, Icarus): reset release with BYPASS low, calibration, the pulse train, 50 us idle at code 0, then RECAL in bypass at trim 0 for the untrimmed pulse |
+| channel | scripts/channel.py around tb/channel.sp | whole channel with ctrl co-simulated (d_cosim, Icarus): reset release with BYPASS low, calibration, the pulse train, 50 us idle at code 0, then RECAL in bypass at trim 0 for the untrimmed pulse; then the model on block parameters of the same corner, for the trim code agreement |
 | fullscale, transfer, trim_step | scripts/trim_bench.py | DAC and CCCS with OUT held at mid-rail and the switch gates at the AVDD rails through 500 ohm, in one ngspice session each: the channel's 5-step trim search decided at stops of the transient, then the full scales or the 127-code staircase; trim_step takes the full-scale balance at trims 0, 15, 16 and 31 |
 | compliance, settling, quiescent, loop_stability, steer_hold, startup, long_phase | tb/*.sp | plain ngspice decks; settling adds scripts/settling_post.py, long_phase scripts/long_phase_post.py |
 | power_sequence | tb/power_sequence.sp | AVDD, VMID and IBIAS from 0 V with the logic pins at reset levels, DVDD 100 us later, then a sourcing full-scale phase while DVDD falls at 1 V/ms; a second pass with DVDD up and the pins returned to reset at the trip |
 | dvdd_good_block | tb/blocks/dvdd_good.sp | detector with a held-low and a held-high shifter, DVDD up and down at 1 V/ms; trip, release, static current, held outputs, and the lowest DVDD at which a free shifter switches |
 | en_fall | scripts/logic_case.py with tb/ctrl_en_fall.sv | directed Icarus bench of EN falling during a phase |
 | mode_change | scripts/logic_case.py with tb/ctrl_mode_change.sv | directed Icarus bench of RECAL during a phase, held high and during the search, and of READY rising while EN is high |
+| model_mc | scripts/model_mc.py with scripts/model_params.py and scripts/model_run.py | the model's parameters from the DAC, CCCS, steer, integrator and comparator at this corner and mismatch draw, then the model over its calibration and the train of codes 63, 32, 16, 8 and 1 with 20 us and 100 us phases |
 | logic | scripts/logic_bench.py with tb/logic_bench.sv and tb/logic_reset.sv | self-checking Icarus bench of the logic around the channel model, and the reset test |
 | kit_rules | scripts/kit_rules.py on build/layout/cccs.gds | our own count on the drawn CCCS core of two kit rules beside the kit's deck: N+ active in PWell farther than 20 um from a contacted substrate tie (LU.b), and gaps beside wide Metal1 to Metal5 and TopMetal2 lines (M1.e, M1.f, Mn.e, Mn.f, TM2.bR) |
 
 Measurement code lives in scripts/ (measure.py, trim_bench.py, kit_rules.py, merge_parallel.py,
-model_run.py and the record tables); tests/ holds its tests, with planted-bug patches in tests/cases/ and the planted
+model_params.py, model_run.py and the record tables); tests/ holds its tests, with planted-bug patches in tests/cases/ and the planted
 faults of the sign-off in tests/faults/.
 
 ## Pins
@@ -241,7 +243,7 @@ scale a step doubling, a rounding leg of half a step, 20 Mohm output resistance 
 0.16 us time constants, 150 pF, and no window charge or comparator offset. With these values the
 search balances exactly at trim 16. The comparator input at that trial is 2e-8 V below VMID, left
 by the output conductance, so 15 and 16 are both correct codes and either leaves the rounding
-leg's half step. The parameters from block benches at each corner are not measured yet.
+leg's half step. The benches measure the parameters of each corner and draw (below).
 
 | Schedule | Trim code | Charge mismatch | Worst pulse | CPU time |
 |---|---|---|---|---|
@@ -251,6 +253,56 @@ leg's half step. The parameters from block benches at each corner are not measur
 These come from the model on design values, by `python3 scripts/model_run.py
 tests/cases/model_nominal.params FOLDER --schedule channel` (and `train`) at commit 0e0e702. The
 CPU time is that of the whole command, Icarus's build included.
+
+### Parameters from the block benches
+
+scripts/model_params.py measures every parameter of the file at the corner and mismatch draw of
+its run, in four ngspice sessions through the blocks that signoff supplies, and writes the file.
+Each session is one transient. DC settings are steps of it, as in the trim benches, and the
+comparator's search is decided at stops.
+
+| Session | Blocks and bench | Parameters |
+|---|---|---|
+| dc | bias, dac and cccs, OUT held by a source, switch gates at the AVDD rails through 500 ohm | the eleven table codes at trims 0 and 31, the full-scale balance at trims 1, 2, 4, 8 and 16 and with the rounding leg, and ±63 at trim 16 with the rounding leg and OUT 1 V either side of VMID: 38 settings of 1 to 2 us |
+| settling | bias, dac and cccs into 10 kohm and 100 nF | tau_p63, tau_n63 at trim 16 with the rounding leg, by a straight line through the logarithm of the remaining step where 20% to 0.2% of it remains |
+| integrator | steer and integrator, a bench current into OUT | c_int, the charge of two windows at ±100 uA over the change of INT, and q_int_window, the change over one window at code 0 |
+| comparator | comparator clocked through a kit buffer and a level shifter | cmp_offset, by nine decisions of a successive approximation over ±12.8 mV, to 0.05 mV |
+
+The model_mc bench runs the sessions into params/ of its run folder, then the model over the train
+schedule. The channel bench runs them into model/ after its transistor run, runs the model over the
+channel schedule and prints model_code_error_lsb, the magnitude of the difference between the two
+settled trim codes, with model_trim_code.
+
+Parameters and model figures without mismatch, by `signoff sim signoff/stimcal.toml model_mc
+--corner tt,slow_cold,fast_hot --samples 0` at commit b286596, with the extracted core and the
+other blocks' schematics:
+
+| Parameter | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| iout_t0_p63, iout_t0_n63 (uA) | 95.971, -99.973 | 96.008, -99.958 | 95.940, -99.987 |
+| iout_t31_p63, iout_t31_n63 (uA) | 102.312, -98.533 | 102.318, -98.524 | 102.293, -98.543 |
+| iout_t0_0, iout_t31_0 (uA) | -1.805, 1.705 | -1.776, 1.710 | -1.831, 1.693 |
+| leg_0 to leg_4 (uA) | 0.265, 0.502, 1.003, 2.006, 4.011 | 0.267, 0.499, 0.997, 1.995, 3.989 | 0.262, 0.504, 1.006, 2.012, 4.021 |
+| round_leg (uA) | 0.146 | 0.153 | 0.136 |
+| gout_p63, gout_n63 (nS) | 16.6, 42.0 | 13.4, 33.6 | 22.5, 57.3 |
+| tau_p63, tau_n63 (us) | 0.142, 0.108 | 0.138, 0.098 | 0.151, 0.123 |
+| c_int (pF) | 150.6 | 165.6 | 135.6 |
+| q_int_window (fC) | -0.002 | -0.004 | 0.044 |
+| cmp_offset (mV) | -0.025 | -0.025 | -0.025 |
+| model trim code | 15 | 15 | 16 |
+| model charge mismatch, worst pulse | 0.228%, code 63 | 0.217%, code 63 | 0.124%, code 63 |
+
+measure() takes 10.2, 12.8 and 10.5 s of CPU at tt, slow_cold and fast_hot, and the whole model_mc
+command 11.0, 12.9 and 11.9 s; the DC session takes about 40% of it.
+
+Over the 30 fixed-seed draws of each corner (`signoff sim signoff/stimcal.toml model_mc --corner
+tt,slow_cold,fast_hot --samples 30 --out OUT` at commit b286596), every draw runs and the model
+settles codes 11 to 19. The charge mismatch spans 0.081 to 0.746%, and draws 8 and 14 miss 0.5% at
+every corner (0.52 to 0.75%), all at code 1. Those draws need little trim (11 to 14), and there the
+code-0 residue of the output, which the full-scale search does not null, unbalances both phases of
+a code-1 pulse alike: in tt draw 8 the residue is -0.33 uA at trim 11, 0.68% of full scale over a
+pulse. The comparator's offset over the draws has a standard deviation of 2.4 to 3.4 mV, against
+the plan's 4.5 mV at 3 sigma.
 
 ## Logic bench
 
