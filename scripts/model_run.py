@@ -9,6 +9,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 SOURCES = [ROOT / "rtl" / "stimcal_ctrl.sv", ROOT / "model" / "stimcal_model.sv"]
+FULL_SCALE = 63
 FULL_SCALE_A = 100e-6
 CLOCK_S = 1e-6
 
@@ -142,14 +143,24 @@ def read_output(lines, pulses):
     # net charge in % of 100 uA over the pulse's phase, positive when the anodic phase gave more
     balance = [charge / (FULL_SCALE_A * phase * CLOCK_S) * 100
                for charge, (code, phase) in zip(found["pulse_charge"], pulses)]
-    worst = max(range(len(balance)), key=lambda index: abs(balance[index]))
-    return {
+    full = [index for index, (code, _) in enumerate(pulses) if code == FULL_SCALE]
+    lower = [index for index, (code, _) in enumerate(pulses) if code != FULL_SCALE]
+    if not full:
+        raise ModelError("the schedule has no full-scale pulse")
+    worst = max(full, key=lambda index: abs(balance[index]))
+    figures = {
         "trim_code": int(found["trim_code"][0]),
         "charge_mismatch_pct": abs(balance[worst]),
         "worst_balance_pct": balance[worst],
-        "worst_code": pulses[worst][0],
         "ready_cycles": int(found["ready_cycles"][0]),
     }
+
+    # the lower codes of the train, apart from the full-scale row
+    if lower:
+        worst = max(lower, key=lambda index: abs(balance[index]))
+        figures["train_balance_pct"] = abs(balance[worst])
+        figures["train_worst_code"] = pulses[worst][0]
+    return figures
 
 
 def run(params_path, folder, schedule="channel"):

@@ -43,9 +43,18 @@ def test_charge_in_percent_of_full_scale_over_the_phase():
     assert figures["worst_balance_pct"] == pytest.approx(0.1, rel=1e-9)
     assert figures["trim_code"] == 16
     assert figures["ready_cycles"] == 249
-    figures = model_run.read_output(output([-10e-12]), [(32, 100)])
+    figures = model_run.read_output(output([-10e-12]), [(63, 100)])
     assert figures["charge_mismatch_pct"] == pytest.approx(0.1, rel=1e-9)
     assert figures["worst_balance_pct"] == pytest.approx(-0.1, rel=1e-9)
+    assert "train_balance_pct" not in figures
+
+
+def test_lower_codes_are_a_figure_of_their_own():
+    # -10 pC over 100 us at code 32 is 0.1%, kept apart from the 0.05% of the full-scale pulse
+    figures = model_run.read_output(output([1e-12, -10e-12]), [(63, 20), (32, 100)])
+    assert figures["charge_mismatch_pct"] == pytest.approx(0.05, rel=1e-9)
+    assert figures["train_balance_pct"] == pytest.approx(0.1, rel=1e-9)
+    assert figures["train_worst_code"] == 32
 
 
 @pytest.mark.parametrize("order", [1, -1])
@@ -55,7 +64,8 @@ def test_worst_pulse_in_either_order(order):
     pulses = [(63, 20), (63, 100), (8, 20)][::order]
     figures = model_run.read_output(output(charges), pulses)
     assert figures["charge_mismatch_pct"] == pytest.approx(0.2, rel=1e-9)
-    assert figures["worst_code"] == 63
+    assert figures["train_balance_pct"] == pytest.approx(0.05, rel=1e-9)
+    assert figures["train_worst_code"] == 8
 
 
 @pytest.mark.parametrize("order", [1, -1])
@@ -64,6 +74,7 @@ def test_worst_pulse_of_either_sign(order):
     figures = model_run.read_output(output(charges), [(63, 20), (16, 20)][::order])
     assert figures["charge_mismatch_pct"] == pytest.approx(0.2, rel=1e-9)
     assert figures["worst_balance_pct"] == pytest.approx(-0.2, rel=1e-9)
+    assert figures["train_balance_pct"] == pytest.approx(0.15, rel=1e-9)
 
 
 @pytest.mark.parametrize("lines", [
@@ -87,6 +98,8 @@ def test_pulse_count_must_match_the_schedule():
         model_run.read_output(output([2e-12]), [(63, 20), (32, 20)])
     with pytest.raises(ModelError):
         model_run.read_output(output([2e-12, 1e-12]), [(63, 20)])
+    with pytest.raises(ModelError, match="full-scale"):
+        model_run.read_output(output([2e-12]), [(32, 20)])
     with pytest.raises(ModelError):
         model_run.read_output(output([]), [])
 
@@ -142,8 +155,9 @@ def test_worst_pulse_of_the_train(tmp_path):
                       iout_t31_p1="1.5873e-06", iout_t31_p16="2.53968e-05", iout_t31_p32="5.07937e-05",
                       leg_0=0, leg_1=0, leg_2=0, leg_3=0, leg_4=0, round_leg=0, gout_p63=0, gout_n63=0)
     figures = model_run.run(path, tmp_path, "train")
-    assert figures["worst_code"] == 8
-    assert figures["charge_mismatch_pct"] == pytest.approx(1.0, abs=0.001)
+    assert figures["train_worst_code"] == 8
+    assert figures["train_balance_pct"] == pytest.approx(1.0, abs=0.001)
+    assert figures["charge_mismatch_pct"] < 0.001
     assert model_run.run(path, tmp_path, "channel")["charge_mismatch_pct"] < 0.001
 
 

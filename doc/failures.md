@@ -371,3 +371,38 @@ check_setup on the first routed logic warned that rst_n had no input delay, beca
 only its set_max_delay bound. flow/constraint.sdc now gives rst_n an input delay of 0 against clk
 beside its 20 ns bound and its false hold path, and check_setup is clean. The figures did not
 change.
+
+## Model parameters read before the output had settled
+
+The first DC session of scripts/model_params.py held each setting for 1 us, as the transfer
+staircase does. Against the same session with three times the holds and a 20 ns step limit, at tt
+on the extracted core, the settings after a 1 V step of OUT read 13 to 34 nA off and the sinking
+full scale after a trim change 5 to 21 nA off. A trim change at -63 kicks the starved source mirror
+by about 4 uA, and a step of OUT disturbs both mirrors for more than 1 us. Fix: a setting after a
+step of OUT holds 2 us and one after a trim change 1.5 us. Every current now lies within 3.5 nA of
+the long-hold session at tt and 1.9 nA at slow_cold.
+
+## Comparator threshold lost under the tolerance
+
+The DC session runs at reltol 1e-3, where every current stays within 1 nA of 1e-4 for two thirds of
+the CPU time. The comparator session at 1e-3 ended its search at -6.4 mV at tt, where 1e-4 finds
+-0.025 mV: the input pair's difference current lies under the tolerance. The comparator session
+runs at 1e-4.
+
+## DVDD-good detector in the comparator session
+
+With the detector holding the clock's level shifter, as in the comparator block bench, the nine
+decisions took 6.9 s of CPU at tt, and the detector, static while DVDD is up, took more than half of
+it (2.9 s without it, with the same threshold). A model draw must stay near 15 s. The session drives
+the shifter's hold lines at the detector's released levels through 500 ohm.
+
+## Comparator session stopping at a decision
+
+Over 30 draws at each corner of the model_mc bench, the comparator session of tt draw 10 stopped
+with a time step too small on VMID 0.6 ns after the third clock edge. Its VMID source had 10 ohm and
+no decoupling, as in the comparator block bench. Fix: 100 pF at VMID, as the channel bench's source
+has; the same draw then reads -3.075 mV. A second run of the 90 draws stopped tt draw 23 the same way
+0.6 ns after the second clock edge. A step limit of 10 ns, a 0.1 ns print step or 5 ns clock edges
+each ran that draw, but the 0.1 ns print step stopped fast_hot draw 25 instead. With gmin raised from
+1e-12 to 1e-11 all 90 comparator sessions run, and the 89 that ran before read the same thresholds
+for the same CPU time.
