@@ -30,6 +30,7 @@ OUT_EDGE = 10e-9
 # At reltol 1e-3 the session takes two thirds of the CPU time of 1e-4, and every current stays within
 # 1 nA of it.
 DC_RELTOL = "1e-3"
+SESSION_MAX_STEP = "50n"
 
 
 def dc_plan():
@@ -93,7 +94,9 @@ def dc_currents(folder):
     segments = dc_segments(plan)
     settings, _ = trim_bench.timeline(segments)
     load = out_source(settings, [entry[3] for entry in plan])
-    settings = trim_bench.simulate(folder, "dc", segments, load, reltol=DC_RELTOL)
+    # Some stops of this session fall where no line changes, and ngspice steps over them at the
+    # trim benches' 200 ns limit.
+    settings = trim_bench.simulate(folder, "dc", segments, load, max_step=SESSION_MAX_STEP, reltol=DC_RELTOL)
     if len(settings) != len(plan):
         raise MeasureError(f"the DC session ran {len(settings)} settings of {len(plan)}")
     currents = {}
@@ -182,8 +185,7 @@ def fit_tau(time, values, t_step, t_end, fit_from=FIT_FROM, fit_to=FIT_TO):
 def settling(folder):
     segments = [(("set", SETTLE_TRIM), [(0, True)], (0.5e-6, 0.25e-6)),
                 (("keep", None), [(63, True), (0, True), (-63, True)], SETTLE_STEP)]
-    # the fit needs points through the first microsecond of each step, finer than the DC holds need
-    settings = trim_bench.simulate(folder, "settling", segments, ELECTRODE, max_step="50n")
+    settings = trim_bench.simulate(folder, "settling", segments, ELECTRODE, max_step=SESSION_MAX_STEP)
     data = load_wrdata(folder / "settling.data", ["i(vout)"])
     taus = {}
     for setting in settings:
