@@ -1,22 +1,22 @@
 .subckt bias AVDD VSS IBIAS PG PC NDAC ISRC ISNK ITAIL ICASN ICASP
 
 * PMOS REFERENCE
-XMPR ref_mid IBIAS AVDD AVDD sg13_hv_pmos w=127u l=6u ng=127 $ 63.5 DAC units of 12 um2 as 127 fingers, gm/Id 6.5 per volt
-XMPRC IBIAS PC ref_mid AVDD sg13_hv_pmos w=127u l=1u ng=127 $ same current density as the bank cascodes, so equal Vsd on the mirror devices
+XMPR ref_mid IBIAS AVDD AVDD sg13_hv_pmos w=254u l=12u ng=254 $ 63.5 DAC units of 48 um2 as 254 fingers, gm/Id 6.5 per volt
+XMPRC IBIAS PC ref_mid AVDD sg13_hv_pmos w=254u l=1u ng=254 $ same current density as the bank cascodes, so equal Vsd on the mirror devices
 XRG IBIAS PG VSS rppd w=1u l=10u $ 2.6 kohm, ties the bank gate line to the diode node; it carries no DC current
 
 * CASCODE GATE
 XMPG PC PC AVDD AVDD sg13_hv_pmos w=1u l=8u $ weak diode at 1 uA, leaves 0.44 to 0.53 V on the mirror devices over the corners
 
 * PMOS COPIES
-* Copies count whole 1 um fingers (half DAC units) of the reference, so their ratios hold at every corner.
-* The 5 uA copies round 25.4 fingers down to 25 and land 1.6% low.
-XMPN ndac_mid PG AVDD AVDD sg13_hv_pmos w=127u l=6u ng=127 $ replica of the reference, 25 uA for the NMOS bank diode
-XMPNC NDAC PC ndac_mid AVDD sg13_hv_pmos w=127u l=1u ng=127 $ replica of the reference cascode
-XMPA icasn_mid PG AVDD AVDD sg13_hv_pmos w=25u l=6u ng=25 $ 25 fingers, 4.9 uA
-XMPAC ICASN PC icasn_mid AVDD sg13_hv_pmos w=25u l=1u ng=25 $ cascode at the reference density
-XMPF feed_mid PG AVDD AVDD sg13_hv_pmos w=20u l=6u ng=20 $ 20 fingers, 4 uA into the NMOS diode, which slews the copies' gates on NB within the start-up time
-XMPFC NB PC feed_mid AVDD sg13_hv_pmos w=20u l=1u ng=20 $ cascode at the reference density
+* Copies count whole 1 um fingers (quarter DAC units) of the reference, so their ratios hold at every corner.
+* The 5 uA copies round 50.8 fingers down to 50 and land 1.6% low.
+XMPN ndac_mid PG AVDD AVDD sg13_hv_pmos w=254u l=12u ng=254 $ replica of the reference, 25 uA for the NMOS bank diode
+XMPNC NDAC PC ndac_mid AVDD sg13_hv_pmos w=254u l=1u ng=254 $ replica of the reference cascode
+XMPA icasn_mid PG AVDD AVDD sg13_hv_pmos w=50u l=12u ng=50 $ 50 fingers, 4.9 uA
+XMPAC ICASN PC icasn_mid AVDD sg13_hv_pmos w=50u l=1u ng=50 $ cascode at the reference density
+XMPF feed_mid PG AVDD AVDD sg13_hv_pmos w=40u l=12u ng=40 $ 40 fingers, 4 uA into the NMOS diode, which slews the copies' gates on NB within the start-up time
+XMPFC NB PC feed_mid AVDD sg13_hv_pmos w=40u l=1u ng=40 $ cascode at the reference density
 
 * INPUT-CELL SOURCE
 * ISRC sits one body-affected Vgs above VMID, 0.29 V from AVDD at slow_cold and less while AVDD
@@ -45,7 +45,7 @@ XMNGL pc_low NB VSS VSS sg13_hv_nmos w=5u l=10u ng=5 $ lower half of the stack
 * XMSP is a copy of the reference rather than a long pull-up to VSS. At l = 50 um (past the kit's
 * 10 um) its channel pulled su to -0.37 V as AVDD crossed its threshold, and the start-up then fired
 * late and abruptly, near AVDD = 1.1 V.
-XMSP su PG AVDD AVDD sg13_hv_pmos w=1u l=6u $ one reference finger, 0.2 uA at every corner; fully on while the pin sink holds PG low
+XMSP su PG AVDD AVDD sg13_hv_pmos w=2u l=12u ng=2 $ two reference fingers, 0.2 uA at every corner; fully on while the pin sink holds PG low
 XMSN su NB VSS VSS sg13_hv_nmos w=2u l=1u $ at working NB it holds su within 4 mV of VSS against XMSP, so XMSS is off
 XMSS PC su VSS VSS sg13_hv_nmos w=1u l=1u $ start-up pull-down on the cascode gate
 

@@ -406,3 +406,22 @@ has; the same draw then reads -3.075 mV. A second run of the 90 draws stopped tt
 each ran that draw, but the 0.1 ns print step stopped fast_hot draw 25 instead. With gmin raised from
 1e-12 to 1e-11 all 90 comparator sessions run, and the 89 that ran before read the same thresholds
 for the same CPU time.
+
+## Lower codes out of balance over mismatch draws
+
+The model over 30 fixed-seed draws at each corner (`signoff sim signoff/stimcal.toml model_mc
+--corner tt,slow_cold,fast_hot --samples 30`) met 0.5% on every full-scale pulse (at most 0.37%),
+but the pulses at codes 32 to 1 missed it in draws 8 and 14 of every corner, up to 0.75% at tt draw
+8, all at code 1. The balance of a low-code pulse is about twice the output current at code 0 that
+is left at the trim code the full-scale search keeps (0.12 uA standard deviation over the draws).
+That residue comes from the full-scale mismatch of the PMOS bank against the NMOS bank, which
+the search makes up by trim while code 0 carries no DAC current (case 8 of the design review). With
+DAC units of 12 um2 (PMOS) and 40 um2 (NMOS) and a reference of the same density, one bank's full
+scale against the other's had a standard deviation of about 0.25%.
+
+Attempt 1: every DAC unit, the PMOS reference, its replica for the NMOS bank and the NMOS reference
+at four times the gate area (twice W and twice L, so the same overdrive), the copies from PG at the
+new length and the cascodes at the same density. Over the same 30 draws at tt the worst low-code
+pulse went from 0.75% to 0.45% with no draw above 0.5%, and over slow_cold and fast_hot it is at most
+0.39%; the full-scale worst is 0.37% and 0.33%. At tt the bias start-up takes 4.69 us against 3.98,
+settling, phase margin, quiescent current and the trim step are unchanged. This is the design now.
