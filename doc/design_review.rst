@@ -4,6 +4,7 @@ Design review
 The design review of the plan found ten faults (1 to 10), each worked as a concrete case by
 reading and hand calculation. A second reading of the plan added three cases (11 to 13), and a
 reading of the first transistor channel's netlists and of its landed run added six more (14 to 19).
+The model's runs over the mismatch draws added two (20 and 21).
 We keep each with its failing case, its severity, the fix and the test or run that covers it. The
 status is that of the re-derived channel with the CCCS core drawn and extracted: every bench that
 holds the cccs simulates its extracted netlist, and every other block is its schematic with
@@ -188,3 +189,23 @@ except those of the logic bench, whose run the README's section on that bench na
      - CI wall and CPU time in the README
      - met in the CI run at commit b6be232: 21.5 minutes of wall time on 8 cores and 2.37
        CPU-hours, the channel bench paced through its power-up at XSPICE trtol 4
+   * - 20
+     - Over 30 fixed-seed draws a corner, the model's pulses at code 1 missed 0.5% in draws 8 and
+       14 of every corner (up to 0.75%): the code-0 current left at the searched trim, which follows
+       one DAC bank's full-scale mismatch against the other's, unbalances both phases alike.
+     - breaks the balance of the lower codes in a few draws in a hundred
+     - DAC units, the PMOS reference, its replica for the NMOS bank and the NMOS reference at four
+       times the gate area, at the same overdrive
+     - model_mc bench, project rows model_train_balance (30 draws a corner) and
+       model_train_balance_nominal; doc/failures.md, "Lower codes out of balance over mismatch draws"
+     - STATUS_20
+   * - 21
+     - The comparator's offset over the draws has a standard deviation of 2.4 to 3.4 mV, not the
+       1.5 mV that the budget's 4.5 mV at 3 sigma assumes, so its share of the residual is about
+       0.2% of full scale at 3 sigma rather than 0.09%.
+     - erodes the stretch margin
+     - none yet: the full-scale row keeps its margin with this offset; a larger input pair was not
+       tried
+     - model_mc bench, cmp_offset of each draw; model_charge_mismatch and its stretch row
+     - STATUS_21
+

@@ -132,9 +132,10 @@ def deck(folder, vddl, codes):
         # reltol 3e-4: at 1e-3 the run stopped at slow_cold, in all six of the nominal and sampled runs
         # tried, with a time step too small as the DVDD-good detector trips or releases during the DVDD
         # ramp, and at 3e-4 all six passed. At 1e-3 a bypass full-scale pulse had moved by 0.0007% of
-        # full scale against 1e-4. xtrtol 4 in place of the 1 that XSPICE sets takes a third fewer
-        # time points; at 7 the slow_cold search settled one code higher than at 1 and 4.
-        ".option method=gear reltol=3e-4 xtrtol=4",
+        # full scale against 1e-4. xtrtol 2 in place of the 1 that XSPICE sets takes about a fifth
+        # fewer time points; at 4 the fast_hot search stopped with a time step too small on vmid
+        # once the DAC was enlarged, and at 7 the slow_cold search settled one code higher than at 1.
+        ".option method=gear reltol=3e-4 xtrtol=2",
         ".save " + " ".join(SAVED),
         ".control",
         f"tran 10n {stop_us}u 0 100n uic",

@@ -93,7 +93,7 @@ codes 13 to 17, with charge mismatch 0.009 to 0.156% and untrimmed figures 3.63 
 | File | Block |
 |---|---|
 | spice/bias.spice | IBIAS PMOS reference of 63.5 DAC units, current copies, a low-overdrive source for the input cell, start-up branch |
-| spice/dac.spice | two 6-bit binary-weighted banks of cascoded unit cells, steered to X or VMID (typed out by scripts/gen_dac.py) |
+| spice/dac.spice | two 6-bit binary-weighted banks of cascoded unit cells (48 um2 PMOS, 160 um2 NMOS a unit), steered to X or VMID (typed out by scripts/gen_dac.py) |
 | spice/cccs.spice | translinear input cell, high-swing cascode mirrors 25 : 100 and 25 : 97.74, trim legs of 0.25% of full-scale balance a step and a half-step rounding leg, loop amplifier (drawn, layout/cccs.py) |
 | spice/steer.spice | transmission gates S_E, S_R, S_I, S_D and the break-before-make interlock |
 | spice/integrator.spice | 150 pF cap_cmim with its reset gate to VMID |
@@ -143,6 +143,8 @@ commit 0d6095a:
 | en_fall | scripts/logic_case.py with tb/ctrl_en_fall.sv | directed Icarus bench of EN falling during a phase |
 | mode_change | scripts/logic_case.py with tb/ctrl_mode_change.sv | directed Icarus bench of RECAL during a phase, held high and during the search, and of READY rising while EN is high |
 | model_mc | scripts/model_mc.py with scripts/model_params.py and scripts/model_run.py | the model's parameters from the DAC, CCCS, steer, integrator and comparator at this corner and mismatch draw, then the model over its calibration and the train of codes 63, 32, 16, 8 and 1 with 20 us and 100 us phases |
+| model_mc | scripts/model_mc.py with scripts/model_params.py and scripts/model_run.py | the model's block benches at the run's corner and mismatch draw, then the model over the long train |
+| flow | scripts/flow.py with flow/ | the logic through the kit's stock ORFS flow, timed at the slow and fast Liberty corners with a 5% derate |
 | logic | scripts/logic_bench.py with tb/logic_bench.sv and tb/logic_reset.sv | self-checking Icarus bench of the logic around the channel model, and the reset test |
 | kit_rules | scripts/kit_rules.py on build/layout/cccs.gds | our own count on the drawn CCCS core of two kit rules beside the kit's deck: N+ active in PWell farther than 20 um from a contacted substrate tie (LU.b), and gaps beside wide Metal1 to Metal5 and TopMetal2 lines (M1.e, M1.f, Mn.e, Mn.f, TM2.bR) |
 
@@ -152,24 +154,7 @@ faults of the sign-off in tests/faults/.
 
 ## Pins
 
-| Pin | Level | Function |
-|---|---|---|
-| AVDD, DVDD, VSS | 3.3 V, 1.2 V, 0 V | supplies |
-| IBIAS | current | 25 uA drawn out of the pin by the bench |
-| VMID | AVDD/2 | electrode return, integrator reset level, comparator and loop reference |
-| ELEC | 0.4 V to AVDD − 0.4 V | electrode drive |
-| CLK | DVDD | 1 MHz clock |
-| RST_N | DVDD | asynchronous reset; calibration starts on its synchronised release |
-| RECAL | DVDD | a high level sampled on CLK drops READY and restarts calibration once released |
-| BYPASS, TRIM_IN[4:0] | DVDD | high at release or RECAL: TRIM_IN is loaded and READY rises without a search |
-| EN | DVDD | brackets a pulse, which only an EN rise seen while READY is high arms; while low, ELEC is shorted to VMID through S_D |
-| SIGN, MAG[5:0] | DVDD | registered code, SIGN = 1 sources into ELEC, MAG 63 is full scale |
-| READY, TRIM[4:0] | DVDD | trim code set, trim code in use |
-
-When EN falls, ctrl forces the code to 0, keeps S_E closed for the 4-clock tail of the phase, opens
-S_E and only then closes S_D. A code is taken one clock after EN is seen high. RECAL ends a pulse
-in progress in the same way before the search or the bypass load starts. An EN that was already high
-when READY rose arms nothing, and S_D stays closed until EN has fallen and risen again.
+The pins, their levels and the pulse sequencing are in the datasheet, doc/datasheet.md.
 
 ## DVDD-good detection
 
@@ -235,7 +220,10 @@ scripts/model_run.py builds the model in Icarus with a small bench for a schedul
 reads the settled trim code and each pulse's net charge, counted on the 100 nF from one clock
 before S_E closes to half a clock after it opens, as the channel bench counts it. Schedule
 `channel` is the channel bench's power-up and one full-scale pulse of 20 us phases; schedule
-`train` adds codes 63, 32, 16, 8 and 1 with 20 us and with 100 us phases.
+`train` adds codes 63, 32, 16, 8 and 1 with 20 us and with 100 us phases. charge_mismatch_pct is the
+worst full-scale pulse, the figure of the locked rows model_charge_mismatch and its stretch row,
+pulse, and train_balance_pct the worst pulse at codes 32 to 1, the figure of the project rows
+model_train_balance (30 draws a corner) and model_train_balance_nominal.
 
 tests/cases/model_nominal.params holds design values typed from the plan, not figures of a run:
 sink full scale 100 uA, the sourcing half 4% low at trim 0 in balance terms, legs of 0.25% of full
@@ -273,36 +261,19 @@ schedule. The channel bench runs them into model/ after its transistor run, runs
 channel schedule and prints model_code_error_lsb, the magnitude of the difference between the two
 settled trim codes, with model_trim_code.
 
-Parameters and model figures without mismatch, by `signoff sim signoff/stimcal.toml model_mc
---corner tt,slow_cold,fast_hot --samples 0` at commit b286596, with the extracted core and the
-other blocks' schematics:
+The parameters without mismatch at each corner, from the same run as the figures, are tabled in
+the datasheet (doc/datasheet.md, generated by scripts/datasheet_table.py from the model_mc run
+folders). measure() takes about 10 to 13 s of CPU a draw and the whole model_mc command 11 to 13 s;
+the DC session takes about 40% of it.
 
-| Parameter | tt | slow_cold | fast_hot |
-|---|---|---|---|
-| iout_t0_p63, iout_t0_n63 (uA) | 95.971, -99.973 | 96.008, -99.958 | 95.940, -99.987 |
-| iout_t31_p63, iout_t31_n63 (uA) | 102.312, -98.533 | 102.318, -98.524 | 102.293, -98.543 |
-| iout_t0_0, iout_t31_0 (uA) | -1.805, 1.705 | -1.776, 1.710 | -1.831, 1.693 |
-| leg_0 to leg_4 (uA) | 0.265, 0.502, 1.003, 2.006, 4.011 | 0.267, 0.499, 0.997, 1.995, 3.989 | 0.262, 0.504, 1.006, 2.012, 4.021 |
-| round_leg (uA) | 0.146 | 0.153 | 0.136 |
-| gout_p63, gout_n63 (nS) | 16.6, 42.0 | 13.4, 33.6 | 22.5, 57.3 |
-| tau_p63, tau_n63 (us) | 0.142, 0.108 | 0.138, 0.098 | 0.151, 0.123 |
-| c_int (pF) | 150.6 | 165.6 | 135.6 |
-| q_int_window (fC) | -0.002 | -0.004 | 0.044 |
-| cmp_offset (mV) | -0.025 | -0.025 | -0.025 |
-| model trim code | 15 | 15 | 16 |
-| model charge mismatch, worst pulse | 0.228%, code 63 | 0.217%, code 63 | 0.124%, code 63 |
-
-measure() takes 10.2, 12.8 and 10.5 s of CPU at tt, slow_cold and fast_hot, and the whole model_mc
-command 11.0, 12.9 and 11.9 s; the DC session takes about 40% of it.
-
-Over the 30 fixed-seed draws of each corner (`signoff sim signoff/stimcal.toml model_mc --corner
-tt,slow_cold,fast_hot --samples 30 --out OUT` at commit b286596), every draw runs and the model
-settles codes 11 to 19. The charge mismatch spans 0.081 to 0.746%, and draws 8 and 14 miss 0.5% at
-every corner (0.52 to 0.75%), all at code 1. Those draws need little trim (11 to 14), and there the
-code-0 residue of the output, which the full-scale search does not null, unbalances both phases of
-a code-1 pulse alike: in tt draw 8 the residue is -0.33 uA at trim 11, 0.68% of full scale over a
-pulse. The comparator's offset over the draws has a standard deviation of 2.4 to 3.4 mV, against
-the plan's 4.5 mV at 3 sigma.
+Over the 30 fixed-seed draws of each corner, the first model_mc runs (at commit b286596, before the
+DAC was enlarged) met 0.5% on every full-scale pulse but missed it at code 1 in draws 8 and 14 of
+every corner, up to 0.75%. The balance of a low-code pulse is about twice the code-0 current left at
+the trim that the full-scale search keeps, which follows the mismatch of one DAC bank's full scale
+against the other's (case 8 of doc/design_review.rst). The DAC units and references now have four
+times the gate area; doc/failures.md, "Lower codes out of balance over mismatch draws", records the
+runs, and the results above give the figures of the CI run. The comparator's offset over the draws
+has a standard deviation of 2.4 to 3.4 mV, against the plan's 4.5 mV at 3 sigma (case 21).
 
 ## Logic bench
 

@@ -104,7 +104,9 @@ outputs and decoupling on VMID each left several of the 17 failing. Trapezoidal 
 all 17, but plain it rings by 3.5 uA peak to peak on the output held by a voltage source and moved
 the source full scale by 0.025 uA. The trim benches now integrate by the trapezoidal rule damped
 with xmu 0.49: all 17 run, and on two samples the full-scale currents stay within 0.001 uA of gear
-and the transfer error within 0.002% of full scale.
+and the transfer error within 0.002% of full scale. That fix held until the trim benches were
+rewritten to drive the switch gates at the AVDD rails through 500 ohm without the kit buffers (see
+"Trim searches as one process a trial"); since then they run with gear, as the other decks do.
 
 ## Steer-hold deck with an operating point found by source stepping
 
@@ -425,3 +427,11 @@ new length and the cascodes at the same density. Over the same 30 draws at tt th
 pulse went from 0.75% to 0.45% with no draw above 0.5%, and over slow_cold and fast_hot it is at most
 0.39%; the full-scale worst is 0.37% and 0.33%. At tt the bias start-up takes 4.69 us against 3.98,
 settling, phase margin, quiescent current and the trim step are unchanged. This is the design now.
+
+## Channel search stopping at fast_hot after the DAC was enlarged
+
+The first clean-clone CI run with the DAC at four times its gate area (commit 96ca2c7) stopped the
+channel bench at fast_hot 82.5 us into the search with a time step too small on vmid; tt and
+slow_cold ran through at trim 16 and 15 as before. The same deck, run on its own, went through with
+XSPICE trtol 1 (1288 s of CPU), with reltol 1e-4 at trtol 4 (1198 s) and with trtol 2 (1114 s), each
+settling trim 16 with a charge mismatch of 0.102%. The bench now runs at trtol 2.
