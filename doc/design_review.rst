@@ -8,8 +8,8 @@ The model's runs over the mismatch draws added two (20 and 21).
 We keep each with its failing case, its severity, the fix and the test or run that covers it. The
 status is that of the re-derived channel with the CCCS core drawn and extracted: every bench that
 holds the cccs simulates its extracted netlist, and every other block is its schematic with
-estimated wire loads. The figures come from the run of `make test` named in the README's results,
-except those of the logic bench, whose run the README's section on that bench names.
+estimated wire loads. The figures come from the run of `make test` named in the README's results
+(commit 5b45ba6).
 
 .. list-table::
    :header-rows: 1
@@ -34,8 +34,9 @@ except those of the logic bench, whose run the README's section on that bench na
        step moves the balance 0.31 to 0.35% of full scale.
      - breaks charge_mismatch
      - Rounding leg of half a step, off while searching and on otherwise
-     - channel bench (charge_mismatch_pct, trim_code); model_mc pending
-     - met: 0.036 to 0.163% at the three corners, with the extracted core; model_mc pending
+     - channel bench (charge_mismatch_pct, trim_code); model_mc bench over 30 draws a corner
+     - met: 0.035 to 0.163% at the three corners, with the extracted core; the model 0.042 to
+       0.371% over 90 draws
    * - 3
      - At code 0 the residual current charges the electrode between pulses and nothing returns it
        to VMID.
@@ -82,8 +83,9 @@ except those of the logic bench, whose run the README's section on that bench na
      - breaks function_train if the mismatch exceeds 0.3%
      - The PMOS bank mirrors the IBIAS reference directly and the NMOS bank reference is one
        cascoded copy beside it
-     - function_train row (codes 63, 32, 16, 8, 1) on the channel bench at tt
-     - met: 0.163% (worst at code 63) at tt
+     - function_train row (codes 63, 32, 16, 8, 1) on the channel bench at tt; model_mc long train at
+       codes 63 to 1 over 30 draws a corner, project rows model_train_balance and its nominal row
+     - met: 0.163% (worst at code 63) at tt; the model's draws are case 20
    * - 9
      - Small sink-mirror units give 2.8% at 3 sigma on the sink full scale, while large units slow
        the starved input pole.
@@ -91,15 +93,16 @@ except those of the logic bench, whose run the README's section on that bench na
      - I_Q = 20 uA, units of 68 um2 (sink) and 35 um2 (source), PMOS reference mirrored by the bank
        directly
      - fullscale bench, 30 samples at three corners; settling deck at three corners
-     - met on the extracted core (sink 99.41 to 100.46 uA over 90 samples, settling 0.0014 to
+     - met on the extracted core (sink 99.44 to 100.3 uA over 90 samples, settling 0.0015 to
        0.0023% at 2 us)
    * - 10
      - The CPU budget left out fault re-runs and the channel bench's time-out.
      - degrades margin
      - minutes = 45 on the channel bench; faults aimed at short benches
      - CI wall time and channel CPU time recorded with each landing
-     - recorded: the CI run at commit b6be232 took 21.5 minutes of wall time on 8 cores and
-       2.37 CPU-hours; the channel bench 20.3, 16.3 and 18.0 minutes at tt, slow_cold and fast_hot
+     - recorded: the CI run at commit 5b45ba6 took 21.3 minutes of wall time on 8 cores and
+       2.19 CPU-hours; the channel bench 19.8, 16.9 and 17.9 minutes at tt, slow_cold and fast_hot;
+       the model's fault reruns only its nominal row at three corners, and the faults check took 27 s
    * - 11
      - EN falling while MAG is still non-zero keeps S_E and S_D closed together, driving direct
        current through S_D, or loses the tail of the last phase.
@@ -138,7 +141,7 @@ except those of the logic bench, whose run the README's section on that bench na
      - trim_step bench, rows trim_mean_step and trim_untrimmed_balance at the three corners; channel
        bench residual; doc/channel_mc.md
      - met on the extracted core: mean step 0.250 to 0.252% and untrimmed shortfall 3.95 to
-       4.05% at the three corners; trim codes 11 to 19 over 90 draws; make channel-mc at commit
+       4.05% at the three corners; trim codes 11 to 18 over 90 draws; make channel-mc at commit
        b6be232: charge mismatch 0.009 to 0.156% over 20 draws
    * - 15
      - RECAL seen during a pulse opens S_E and closes S_D on the same clock with the code still up,
@@ -187,8 +190,9 @@ except those of the logic bench, whose run the README's section on that bench na
        parallel units merged; the channel bench takes its power-up in steps of at most 10 ns and the rest at
        trtol 4
      - CI wall and CPU time in the README
-     - met in the CI run at commit b6be232: 21.5 minutes of wall time on 8 cores and 2.37
-       CPU-hours, the channel bench paced through its power-up at XSPICE trtol 4
+     - met in the CI run at commit 5b45ba6, with the model, the flow and the logic bench added: 21.3
+       minutes of wall time on 8 cores and 2.19 CPU-hours, the channel bench paced through its
+       power-up at XSPICE trtol 2, step limits on the longer decks
    * - 20
      - Over 30 fixed-seed draws a corner, the model's pulses at code 1 missed 0.5% in draws 8 and
        14 of every corner (up to 0.75%): the code-0 current left at the searched trim, which follows
@@ -198,7 +202,8 @@ except those of the logic bench, whose run the README's section on that bench na
        times the gate area, at the same overdrive
      - model_mc bench, project rows model_train_balance (30 draws a corner) and
        model_train_balance_nominal; doc/failures.md, "Lower codes out of balance over mismatch draws"
-     - STATUS_20
+     - met in the CI run at commit 5b45ba6: lower codes 0.039 to 0.450% over 90 draws, 0.102 to
+       0.159% at nominal; full-scale pulses 0.042 to 0.371%
    * - 21
      - The comparator's offset over the draws has a standard deviation of 2.4 to 3.4 mV, not the
        1.5 mV that the budget's 4.5 mV at 3 sigma assumes, so its share of the residual is about
@@ -207,5 +212,6 @@ except those of the logic bench, whose run the README's section on that bench na
      - none yet: the full-scale row keeps its margin with this offset; a larger input pair was not
        tried
      - model_mc bench, cmp_offset of each draw; model_charge_mismatch and its stretch row
-     - STATUS_21
+     - open as a budget line: model_charge_mismatch met (at most 0.371%), its stretch row missed in 5
+       of 90 draws
 

@@ -156,9 +156,12 @@ def table(spec_dir, run, configs=CONFIGS):
             raise TableError(f"the run has no value of row {name}")
         least, typical, greatest = spread(values[name])
         bench = rows[name]["figure"].split(".")[0]
+        origin = source(spec_dir, bench)
+        if name == "model_agreement":
+            origin = "model against " + origin
         unit = values[name][0][2]
         lines.append(f"| {parameter} | {conditions} | {number(least)} | {number(typical)} | {number(greatest)} | "
-                     f"{unit} | {limit(rows[name])} | {source(spec_dir, bench)} |")
+                     f"{unit} | {limit(rows[name])} | {origin} |")
     return "\n".join(lines + ["", END])
 
 

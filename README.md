@@ -22,71 +22,56 @@ switches through level shifters.
 
 ## Results
 
-All figures below are from one run of `.ci/run` (`make test`, which runs `signoff run` on each
-configuration in signoff/) in a clean clone at commit b6be232 on 2026-12-25, taken from its
-table build/signoff/stimcal/spec/table.md and values.csv. In that run every bench that holds the
-cccs simulates its extracted netlist (build/extracted/cccs_merged.spice, the core drawn by
-layout/cccs.py and extracted by Magic through `signoff extract`); the other blocks are their
-schematics with estimated wire loads. The Source column says which. signoff's own table says "met
-on the schematic" for every transistor row, because it counts a row as extracted only when all its
-cells are; the figures with samples are over the 30 fixed-seed mismatch samples of each corner.
+Every figure of the channel is in its datasheet, doc/datasheet.md, with its least, typical and
+greatest value over the corners and draws and what was simulated for it. They come from one run of
+`.ci/run` (`make test`, which runs `signoff run` on each configuration in signoff/) in a clean clone
+at commit 5b45ba6 on 2026-12-25, with an empty HOME. Both configurations end SIGNOFF PASS, and
+signoff/pending is empty. In that run every bench that holds the cccs simulates its extracted
+netlist (build/extracted/cccs_merged.spice, the core drawn by layout/cccs.py and extracted by Magic
+through `signoff extract`), and the other blocks are their schematics with estimated wire loads.
+signoff's own table says "met on the schematic" for every transistor row, because it counts a row as
+extracted only when all its cells are.
 
 | Row | Limit | Figure | Where | Source |
 |---|---|---|---|---|
-| charge_mismatch | at most 0.5% of full scale (stretch 0.3%) | 0.163 / 0.036 / 0.103% | tt / slow_cold / fast_hot | extracted core in the whole channel, after its own calibration (trim code 16 / 15 / 16) |
-| charge_mismatch_untrimmed | printed | 4.20 / 4.13 / 4.27% | tt / slow_cold / fast_hot | extracted core in the whole channel, bypass at trim 0 |
-| ready_cycles | at most 260 clocks | 249 | each corner | extracted core in the whole channel, reset released with BYPASS low |
-| function_amplitude | at most 2% of full scale | 0.817 / 0.827 / 0.799% | tt / slow_cold / fast_hot | extracted core in the whole channel |
-| function_train | at most 0.5% of full scale | 0.163% (worst at code 63) | tt | extracted core in the whole channel, codes 63, 32, 16, 8, 1 |
-| idle_electrode_charge (project row) | at most 1 pC | 0.0059 / 0.0011 / 0.0036 pC | tt / slow_cold / fast_hot | extracted core in the whole channel, 50 us at code 0 with EN high |
-| sink_full_scale | 98 to 102 uA | 99.46 to 100.43 / 99.41 to 100.46 / 99.50 to 100.42 uA | 30 samples at tt / slow_cold / fast_hot | extracted core, schematic DAC and bias |
-| source_full_scale | 98 to 102 uA | 98.76 to 99.65 / 98.73 to 99.65 / 98.79 to 99.64 uA | 30 samples at tt / slow_cold / fast_hot | extracted core, schematic DAC and bias |
-| transfer_error | at most 1.5% of full scale | 0.055 to 0.182 / 0.058 to 0.199 / 0.047 to 0.163% | 30 samples at tt / slow_cold / fast_hot | extracted core, schematic DAC and bias |
-| fullscale_trim_code (project row) | 1 to 30 | 12 to 19 / 11 to 19 / 12 to 19 | 30 samples at tt / slow_cold / fast_hot | extracted core, schematic DAC and bias |
-| trim_mean_step (project row) | 0.225 to 0.275% of full scale | 0.2510 / 0.2498 / 0.2515% | tt / slow_cold / fast_hot | extracted core |
-| trim_untrimmed_balance (project row) | 3 to 5% low | 4.00 / 3.95 / 4.05% | tt / slow_cold / fast_hot | extracted core |
-| trim_carry_step (printed) | no limit | 0.238 / 0.233 / 0.243% | tt / slow_cold / fast_hot | extracted core |
-| compliance | at most 2% | 0.066% (0.5 to 2.5 V) | slow_cold, 3.0 V, -20 C | extracted core |
-| settling_2pct | at most 2% of final value | 0.068 / 0.056 / 0.100% | tt / slow_cold / fast_hot | extracted core |
-| settling_0p1pct | at most 0.1% of final value | 0.0016 / 0.0014 / 0.0023% | tt / slow_cold / fast_hot | extracted core |
-| quiescent_current | at most 300 uA | 228.5 uA | tt | extracted core in the whole channel |
-| loop_phase_margin | at least 45 degrees | 73.0 to 73.2 / 74.7 to 74.8 / 71.5 to 71.7 degrees over codes -63, 0, 63 | tt / slow_cold / fast_hot | extracted core |
-| bias_startup | at most 20 us | 3.98 / 3.83 / 4.14 us (1 us ramp), 0 (1 ms ramp) | tt / slow_cold / fast_hot | schematic bias, extracted core |
-| long_phase_shift (project row) | at most 0.2% of full scale | 0.0061 / 0.0011 / 0.0021% | tt / slow_cold / fast_hot | extracted core in the whole channel |
-| steer_hold (project row) | at most 0.3 mV | 0.023 / 0.021 / 0.026 mV | tt / slow_cold / fast_hot | schematic |
-| power_up_charge (project row) | at most 1 pC | 0.82 / 0.89 / 0.73 pC | tt / slow_cold / fast_hot | extracted core in the whole channel |
-| dvdd_fall_charge (project row) | at most 10 pC | 0.052 / 0.042 / 0.027 pC | tt / slow_cold / fast_hot | extracted core in the whole channel |
-| dvdd_good release, trip margin, current, held errors (project rows) | at most 1.08 V, at least 0, at most 1 uA, 0 | 0.947 / 1.002 / 0.879 V; 100 / 83 / 130 mV; 0.35 / 0.30 / 0.38 uA; 0 | tt / slow_cold / fast_hot | schematic |
-| kit rules LU.b, wide-metal gaps (project rows) | 0 | 0, 0, 0, 0 | drawn core | layout, scripts/kit_rules.py |
-| en_fall_sequence, mode_change_sequence (project rows) | 0 errors | 0, 0 | RTL | Icarus |
-| model_charge_mismatch | at most 0.5% of full scale | not in this run | | model on block parameters of each draw, see Parameters from the block benches; open in signoff/pending |
-| model_agreement | at most 1 LSB | not in this run | | the channel bench prints it since the model runs on block parameters |
-| logic_bench, logic_reset | 0 failures, 0 unknown outputs | 0, 0 | RTL | Icarus, around the model with design values; not from this run (see Logic bench) |
-| flow_setup_slack, flow_hold_slack, flow_violations | | not built | | open in signoff/pending |
+| charge_mismatch | at most 0.5% of full scale (stretch 0.3%) | 0.163 / 0.035 / 0.102% (trim 16 / 15 / 16) | tt / slow_cold / fast_hot | whole channel after its own calibration |
+| charge_mismatch_untrimmed | printed | 4.20 / 4.12 / 4.27% | tt / slow_cold / fast_hot | whole channel, bypass at trim 0 |
+| model_charge_mismatch | at most 0.5% (stretch 0.3%) | 0.065 to 0.371 / 0.070 to 0.329 / 0.042 to 0.294% | 30 draws a corner | model with this draw's block parameters; the stretch is missed in 5 of 90 draws |
+| model_train_balance (project row) | at most 0.5% | 0.063 to 0.450 / 0.045 to 0.388 / 0.039 to 0.325% | 30 draws a corner | model, codes 32 to 1 |
+| model_agreement | at most 1 LSB | 1 / 0 / 0 (model 15 / 15 / 16) | tt / slow_cold / fast_hot | model against the whole channel |
+| sink_full_scale | 98 to 102 uA | 99.44 to 100.3 uA | 90 draws | extracted core, schematic DAC and bias |
+| source_full_scale | 98 to 102 uA | 98.90 to 99.55 uA | 90 draws | extracted core, schematic DAC and bias |
+| transfer_error | at most 1.5% of full scale | 0.025 to 0.101% | 90 draws | extracted core, schematic DAC and bias |
+| compliance | at most 2% | 0.066% | slow_cold, 3.0 V, -20 C | extracted core in the whole channel |
+| settling_2pct, settling_0p1pct | at most 2%, 0.1% | 0.055 to 0.098%, 0.0015 to 0.0023% | three corners | extracted core |
+| ready_cycles | at most 260 clocks | 249 | three corners | whole channel |
+| quiescent_current | at most 300 uA | 228.5 uA | tt | whole channel |
+| function_amplitude, function_train | at most 2%, 0.5% | 0.80 to 0.83%, 0.163% at tt | | whole channel |
+| loop_phase_margin, bias_startup | at least 45 degrees, at most 20 us | 71.3 to 74.8 degrees, 4.61 to 4.88 us | three corners | extracted core; schematic bias |
+| logic_bench, logic_reset | 0, 0 | 0 failures, 0 unknown outputs | RTL | logic bench around the model |
+| flow_setup_slack, flow_hold_slack, flow_violations | at least 0, at least 0, 0 | 19.64 ns, 0.124 ns, 0 | slow and fast Liberty, 5% derate | routed logic |
 
-signoff/cccs.toml passes whole in the same run (SIGNOFF PASS): DRC in the kit's KLayout deck with
-zero errors, LVS in netgen, extraction, and the core's sink gain. Both planted faults are caught:
-the Via4 array from the core capacitor's bottom plate to the VSS trunk left out
-(tests/faults/layout_cap_plate_via.patch, caught by LVS) and
-the trim legs drawn at twice their width (tests/faults/trim_legs_double_width.patch, caught by
-trim_mean_step at 0.48 to 0.49% a step). The whole list of open rows and parts is signoff/pending,
-which `make test` prints at its end.
+The project rows (trim step, DVDD-good detection, power sequencing, idle charge, long phases, steer
+hold, the kit-rule counts and the directed logic benches) are all met and are in the datasheet or in
+the run's table. The four planted faults are caught in the same run: the Via4 array from the core
+capacitor's bottom plate left out (tests/faults/layout_cap_plate_via.patch, LVS in signoff/cccs.toml),
+the trim legs drawn at twice their width (tests/faults/trim_legs_double_width.patch, trim_mean_step),
+one unit dropped from the NMOS bank's MSB (tests/faults/dac_msb_short_unit.patch,
+model_train_balance_nominal through the model's parameter benches) and the rounding leg left on
+through the search (tests/faults/ctrl_round_leg_in_search.patch, logic_bench).
 
-That run of `.ci/run` took 21.5 minutes of wall time on 8 cores and 2.37 CPU-hours (8,461 s user and
-53 s system, from `/usr/bin/time -v`). Each channel bench is one ngspice thread and took 20.3, 16.3
-and 18.0 minutes at tt, slow_cold and fast_hot beside the other runs; the tt run is the critical
-path. Summed from the run folders' file times, the 90 transfer runs took 28.9 minutes, power_sequence
-14.2, steer_hold 12.2 and long_phase 12.0. The same command at commit 0d6095a, before the channel's power-up was paced and
-its trtol raised to 4, took 28.1 minutes and 2.58 CPU-hours, and the other benches there ran about
-10% faster than in the run above, so the machine's own speed moves these times by about that much.
-The same command in a clean clone at commit 3aa04c7, which changed only documents, gave the same
-figures in 16.6 minutes and 1.88 CPU-hours, the channel bench taking 15.7, 13.0 and 13.6 minutes.
+That run took 21.3 minutes of wall time on 8 cores and 2.19 CPU-hours (7,819 s user and 83 s system,
+from `/usr/bin/time -v`). The channel bench, one ngspice thread a corner, took 19.8, 16.9 and 17.9
+minutes at tt, slow_cold and fast_hot, and the tt run is the critical path. Summed from the run
+folders' file times, the 93 model_mc runs took 20.0 minutes and the 90 transfer runs 19.8. Earlier
+clean-clone runs of the same benches moved by 10 to 25% with the machine's load, so the margin to
+2.5 CPU-hours is thin on a slow day; on a 2-core machine the run needs about 66 to 80 minutes.
 
-Two records are made outside CI and name their own runs: doc/crossings.md (`make crossings`, each
-block's shortest bench at the crossings of the specification's ranges, every cell met) and
-doc/channel_mc.md (`make channel-mc` at commit b6be232, the whole channel over ten fixed-seed
-mismatch draws at slow_cold and fast_hot, with the extracted core: all 20 draws settle, at trim
-codes 13 to 17, with charge mismatch 0.009 to 0.156% and untrimmed figures 3.63 to 4.72%).
+Two records are made outside CI and name their own runs, both before the DAC was enlarged (commit
+bea57f6): doc/crossings.md (`make crossings`, each block's shortest bench at the crossings of the
+specification's ranges, every cell met) and doc/channel_mc.md (`make channel-mc` at commit b6be232,
+the whole channel over ten fixed-seed mismatch draws at slow_cold and fast_hot: all 20 draws settle,
+at trim codes 13 to 17, with charge mismatch 0.009 to 0.156%). They were not run again here.
 
 ## Blocks
 
@@ -382,8 +367,9 @@ The bench took 2 min 20 s of wall time and 166.8 s of CPU (146.4 s user, 20.4 s 
 ## Building and testing
 
 The project needs these tools on PATH: ngspice (45, with the IHP OSDI models of the PDK under
-$PDK_ROOT), KLayout (with the PDK's PCells under $PDK_ROOT), Icarus Verilog, Python 3 with NumPy and pytest, and `signoff`, the sign-off command of
-this machine. `signoff` runs every bench at the corners and mismatch samples of the configuration
+$PDK_ROOT), KLayout (with the PDK's PCells under $PDK_ROOT), Icarus Verilog, OpenROAD and Yosys with
+the ORFS flow under $FLOW_HOME, Python 3 with NumPy and pytest (and matplotlib for `make plots`), and
+`signoff`, the sign-off command of this machine. `signoff` runs every bench at the corners and mismatch samples of the configuration
 and holds each figure to its row. Its last line is the verdict, and only SIGNOFF PASS is signed
 off. While rows stand in signoff/pending, the verdict is SIGNOFF OPEN.
 
@@ -395,6 +381,9 @@ off. While rows stand in signoff/pending, the verdict is SIGNOFF OPEN.
 | `make crossings` | records, outside CI: each block's shortest bench once at every crossing of the ranges, tabled into doc/crossings.md |
 | `make channel-mc` | records, outside CI: the whole channel over ten fixed-seed mismatch draws at slow_cold and fast_hot, tabled into doc/channel_mc.md |
 | `make channel` | runs the channel bench at tt and prints its figures |
+| `make flow` | the logic through the ORFS flow into build/flow, with the flow bench's figures |
+| `make datasheet RUN="..."` | renews the generated tables of doc/datasheet.md from build/signoff/stimcal; RUN names the run |
+| `make plots RUN="..."` | installs matplotlib and redraws the datasheet's curves from the same run folders |
 | `make unit` | the project's own tests of its measurement code |
 
 The test command is `make test`, and `.ci/run` installs what it needs and runs it.
