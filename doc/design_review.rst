@@ -188,7 +188,7 @@ estimated wire loads. The figures come from the run of `make test` named in the 
      - Each trim bench is one ngspice session that decides the search at stops of its transient, with
        the switch gates at the rails and no shifters; the extracted core is simulated with its
        parallel units merged; the channel bench takes its power-up in steps of at most 10 ns and the rest at
-       trtol 4
+       trtol 2
      - CI wall and CPU time in the README
      - met in the CI run at commit 5b45ba6, with the model, the flow and the logic bench added: 21.3
        minutes of wall time on 8 cores and 2.19 CPU-hours, the channel bench paced through its

@@ -44,6 +44,16 @@ def timing(pulses):
     return events, now
 
 
+def played(events, stop_us):
+    """Lines of an initial block that set each pin at its time in us and wait out the schedule."""
+    lines, now = [], 0
+    for time_us, pin, value in sorted(events, key=lambda event: event[0]):
+        at = round(time_us * 1000)
+        lines.append(f"    #{at - now} {pin} = {value};")
+        now = at
+    return lines + [f"    #{round(stop_us * 1000) - now};"]
+
+
 def bench(events, stop_us):
     """An Icarus bench that plays the events into the model and prints the settled trim code and
     the net electrode charge of every pulse, counted from one clock before S_E closes to half a
@@ -99,13 +109,8 @@ def bench(events, stop_us):
         "",
         "  initial begin",
     ]
-    now = 0
-    for time_us, pin, value in sorted(events, key=lambda event: event[0]):
-        at = round(time_us * 1000)
-        lines.append(f"    #{at - now} {pin} = {value};")
-        now = at
-    lines += [f"    #{round(stop_us * 1000) - now};", '    $display("end of schedule");', "    $finish;",
-              "  end", "", "endmodule"]
+    lines += played(events, stop_us)
+    lines += ['    $display("end of schedule");', "    $finish;", "  end", "", "endmodule"]
     return "\n".join(lines) + "\n"
 
 

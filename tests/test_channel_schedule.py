@@ -12,6 +12,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "scripts"))
 import channel  # noqa: E402
+import model_run  # noqa: E402
 
 # the trial code at which the modelled source stops being weak, as at tt in the channel bench
 BALANCED_TRIM = 16
@@ -39,12 +40,7 @@ def bench(events, stop_us):
         '  always @(dac_p or dac_n) $display("code %0d %0d %0d", $time, dac_p, dac_n);',
         "  initial begin",
     ]
-    now = 0
-    for time_us, pin, value in sorted(events, key=lambda event: event[0]):
-        at = round(time_us * 1000)
-        lines.append(f"    #{at - now} {pin} = {value};")
-        now = at
-    lines += [f"    #{round(stop_us * 1000) - now} $finish;", "  end", "endmodule"]
+    lines += model_run.played(events, stop_us) + ["    $finish;", "  end", "endmodule"]
     return "\n".join(lines) + "\n"
 
 

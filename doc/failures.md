@@ -344,7 +344,8 @@ interlock, switch) each takes about 40 points at the trtol of 1 that XSPICE sets
    fewer, where trtol 1 and 7 settle 15 (0.095%): there the last trial's balance lies within about
    0.03% of full scale of the comparator's threshold, and either code meets the stretch limit.
    Slow_cold draws 7, 8 and 10 run through, settling codes 16, 15 and 17 (0.071, 0.015 and
-   0.037%). This is the setting now.
+   0.037%). This was the setting until the DAC was enlarged (see "Channel search stopping at
+   fast_hot after the DAC was enlarged"); the bench now runs at trtol 2.
 
 ## Step limits of the longer decks
 
