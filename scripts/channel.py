@@ -10,7 +10,7 @@ import sys
 from pathlib import Path
 
 import measure
-import model_params
+import model_mc
 import model_run
 from measure import MeasureError
 
@@ -206,12 +206,7 @@ def figures(data, vddl, pulses, idle):
 def model_agreement(folder, trim_code):
     """The model on this corner's block parameters, measured into folder/model, against the code that
     the transistors settled; the error is a magnitude, so a model code on either side counts."""
-    model_folder = folder / "model"
-    model_folder.mkdir(parents=True, exist_ok=True)
-    params = model_params.measure(model_folder)
-    path = model_folder / "model.params"
-    model_params.write(params, path)
-    model = model_run.run(path, model_folder, schedule="channel")
+    model = model_mc.run_model(folder / "model", "channel")
     return {"model_code_error_lsb": abs(model["trim_code"] - trim_code), "model_trim_code": model["trim_code"]}
 
 

@@ -169,7 +169,7 @@ def parameter_table(spec_dir, run):
     """The model's parameters from the model_mc runs without mismatch, one column a corner."""
     found = {}
     for corner in CORNERS:
-        path = Path(spec_dir, "model_mc", corner, "params", "model.params")
+        path = Path(spec_dir, "model_mc", corner, "model", "model.params")
         if not path.is_file():
             raise TableError(f"no parameter file {path}")
         try:

@@ -8,12 +8,19 @@ import model_run
 from measure import MeasureError
 
 
+def run_model(folder, schedule):
+    """The block benches of this corner and draw into folder, then the model on their parameters."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    params = model_params.measure(folder)
+    path = folder / "model.params"
+    model_params.write(params, path)
+    return model_run.run(path, folder, schedule=schedule)
+
+
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
-    params = model_params.measure(folder / "params")
-    path = folder / "params" / "model.params"
-    model_params.write(params, path)
-    figures = model_run.run(path, folder / "model", schedule="train")
+    figures = run_model(folder / "model", "train")
     print("\n".join(measure.figure_lines(figures)))
 
 

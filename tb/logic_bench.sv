@@ -245,6 +245,16 @@ module logic_bench;
 
   // The end of a phase seen at the last rising edge: code 0 at once, S_E closed for the tail with
   // the current run down, S_E opens, then S_D closes a clock later
+  // EN raised, then a full-scale code of the given sign held for 10 clocks of its phase
+  task automatic full_scale_phase(logic anodic);
+    @(negedge clk);
+    en = 1;
+    @(negedge clk);
+    sign = anodic;
+    mag  = 63;
+    repeat (10) @(negedge clk);
+  endtask
+
   task automatic expect_tail(string cause);
     @(negedge clk);
     expect_code({"one clock after ", cause}, 0, 0);
@@ -374,12 +384,7 @@ module logic_bench;
     // RECAL DURING A PHASE
     // The pulse ends as for EN falling before the search starts; the host goes on with its
     // pulse through the search and the electrode sees nothing of it.
-    @(negedge clk);
-    en = 1;
-    @(negedge clk);
-    sign = 0;
-    mag  = 63;
-    repeat (10) @(negedge clk);
+    full_scale_phase(0);
     raise_recal(1);
     mark = clocks + 1;
     expect_tail("RECAL in a phase");
@@ -425,24 +430,14 @@ module logic_bench;
     expect_number("trim found after RECAL in the search", trim, found);
 
     // EN FALLING DURING A PHASE, MAG HELD
-    @(negedge clk);
-    en = 1;
-    @(negedge clk);
-    sign = 0;
-    mag  = 63;
-    repeat (10) @(negedge clk);
+    full_scale_phase(0);
     en = 0;
     expect_tail("EN falling with MAG held");
     expect_no_pulse("with MAG held after EN fell", 5);
     mag = 0;
 
     // EN FALLING DURING A PHASE, MAG DROPPED
-    @(negedge clk);
-    en = 1;
-    @(negedge clk);
-    sign = 1;
-    mag  = 63;
-    repeat (10) @(negedge clk);
+    full_scale_phase(1);
     en  = 0;
     mag = 0;
     expect_tail("EN falling with MAG dropped");

@@ -20,7 +20,7 @@ def test_nominal_parameter_file_reads_as_the_benches_write_it():
 def test_code_error_counts_a_model_code_on_either_side(tmp_path, monkeypatch):
     assert shutil.which("iverilog") and shutil.which("vvp"), "the model runs in Icarus"
     # the design values settle the model at code 16; the transistor codes are made up
-    monkeypatch.setattr(channel.model_params, "measure", lambda folder: model_params.read(NOMINAL))
+    monkeypatch.setattr(model_params, "measure", lambda folder: model_params.read(NOMINAL))
     for transistors, error in ((14, 2), (15, 1), (16, 0), (17, 1), (19, 3)):
         figures = channel.model_agreement(tmp_path / str(transistors), transistors)
         assert figures == {"model_code_error_lsb": error, "model_trim_code": 16}
@@ -30,6 +30,6 @@ def test_code_error_counts_a_model_code_on_either_side(tmp_path, monkeypatch):
 def test_agreement_fails_when_the_parameters_cannot_be_measured(tmp_path, monkeypatch):
     def fail(folder):
         raise MeasureError("ngspice failed in dc")
-    monkeypatch.setattr(channel.model_params, "measure", fail)
+    monkeypatch.setattr(model_params, "measure", fail)
     with pytest.raises(MeasureError):
         channel.model_agreement(tmp_path, 16)

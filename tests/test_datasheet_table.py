@@ -87,13 +87,13 @@ def test_markers_are_required_once():
 def test_parameter_table_per_corner(tmp_path):
     nominal = (Path(__file__).resolve().parent / "cases" / "model_nominal.params").read_text()
     for corner in datasheet_table.CORNERS:
-        folder = tmp_path / "model_mc" / corner / "params"
+        folder = tmp_path / "model_mc" / corner / "model"
         folder.mkdir(parents=True)
         text = nominal if corner != "fast_hot" else nominal.replace("\ncmp_offset 0\n", "\ncmp_offset 0.002\n")
         (folder / "model.params").write_text(text)
     lines = datasheet_table.parameter_table(tmp_path, "a run").splitlines()
     offset = next(line for line in lines if line.startswith("| Comparator offset"))
     assert offset.endswith("| 0 | 0 | 2 |")
-    (tmp_path / "model_mc" / "tt" / "params" / "model.params").write_text("c_int 150e-12\n")
+    (tmp_path / "model_mc" / "tt" / "model" / "model.params").write_text("c_int 150e-12\n")
     with pytest.raises(TableError):
         datasheet_table.parameter_table(tmp_path, "a run")

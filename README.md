@@ -241,9 +241,9 @@ comparator's search is decided at stops.
 | integrator | steer and integrator, a bench current into OUT | c_int, the charge of two windows at ±100 uA over the change of INT, and q_int_window, the change over one window at code 0 |
 | comparator | comparator clocked through a kit buffer and a level shifter | cmp_offset, by nine decisions of a successive approximation over ±12.8 mV, to 0.05 mV |
 
-The model_mc bench runs the sessions into params/ of its run folder, then the model over the train
-schedule. The channel bench runs them into model/ after its transistor run, runs the model over the
-channel schedule and prints model_code_error_lsb, the magnitude of the difference between the two
+The model_mc bench runs the sessions and then the model over the train schedule in model/ of its
+run folder (scripts/model_mc.py, run_model). The channel bench does the same after its transistor
+run, with the channel schedule, and prints model_code_error_lsb, the magnitude of the difference between the two
 settled trim codes, with model_trim_code.
 
 The parameters without mismatch at each corner, from the same run as the figures, are tabled in
