@@ -22,6 +22,14 @@ NAMES = ("avdd", "vmid",
          "gout_p63", "gout_n63", "tau_p63", "tau_n63", "c_int", "q_int_window", "cmp_offset")
 
 
+# CHAIN SESSIONS
+# Every session expands the channel's analog chain first, as the channel deck does, so that a mismatch
+# draw of a session is the draw of the channel of the same corner and seed (trim_bench). The switch
+# lines are held as in calibration rest unless a session says otherwise.
+REST = {"se": 0, "sr": 1, "si": 0, "sd": 1, "irst": 1, "cclk": 0}
+OUT_HELD = {**REST, "sr": 0}
+INTO_ELECTRODE = {**REST, "se": 1, "sr": 0, "sd": 0}
+
 # DC SESSION
 # Each setting is (trim, code, rounding, OUT less VMID in V). The order keeps every change of code
 # within half the full scale, and the trims at each full scale are taken in a row.
@@ -96,7 +104,8 @@ def dc_currents(folder):
     load = out_source(settings, [entry[3] for entry in plan])
     # Some stops of this session fall where no line changes, and ngspice steps over them at the
     # trim benches' 200 ns limit.
-    settings = trim_bench.simulate(folder, "dc", segments, load, max_step=SESSION_MAX_STEP, reltol=DC_RELTOL)
+    settings = trim_bench.simulate(folder, "dc", segments, load, max_step=SESSION_MAX_STEP, reltol=DC_RELTOL,
+                                   chain=OUT_HELD)
     if len(settings) != len(plan):
         raise MeasureError(f"the DC session ran {len(settings)} settings of {len(plan)}")
     currents = {}
@@ -141,11 +150,11 @@ def dc_parameters(currents):
 
 
 # SETTLING SESSION
-# The electrode starts discharged, as S_D leaves it; the ammeter Vout carries the output current.
+# The output runs into the electrode through S_E, as in a pulse. The electrode starts discharged, as
+# S_D leaves it; the ammeter Vout at the pin carries the output current.
 SETTLE_TRIM = 16
 SETTLE_STEP = (3e-6, 2.5e-6)
-ELECTRODE = ("Vout out elec 0", "Relec elec etop 10k", "Celec etop vmid 100n", ".ic v(etop)={vdd/2}",
-             "Cw_out out 0 150f")
+ELECTRODE = ("Vout elec eload 0", "Relec eload etop 10k", "Celec etop vmid 100n", ".ic v(etop)={vdd/2}")
 # The time constant is fitted where the step has 20% to 0.2% of its swing left.
 FIT_FROM = 0.2
 FIT_TO = 0.002
@@ -185,7 +194,8 @@ def fit_tau(time, values, t_step, t_end, fit_from=FIT_FROM, fit_to=FIT_TO):
 def settling(folder):
     segments = [(("set", SETTLE_TRIM), [(0, True)], (0.5e-6, 0.25e-6)),
                 (("keep", None), [(63, True), (0, True), (-63, True)], SETTLE_STEP)]
-    settings = trim_bench.simulate(folder, "settling", segments, ELECTRODE, max_step=SESSION_MAX_STEP)
+    settings = trim_bench.simulate(folder, "settling", segments, ELECTRODE, max_step=SESSION_MAX_STEP,
+                                   chain=INTO_ELECTRODE)
     data = load_wrdata(folder / "settling.data", ["i(vout)"])
     taus = {}
     for setting in settings:
@@ -200,7 +210,7 @@ def settling(folder):
 
 
 # INTEGRATOR SESSION
-# Steer and integrator with the gate lines at the AVDD rails through 500 ohm, as the trim benches
+# The chain up to the steer, its switch lines at the AVDD rails through 500 ohm, as the trim benches
 # drive them. A bench current into OUT stands for the CCCS, with 100 Mohm beside it; Vin measures what
 # reaches OUT. Times in us: the reset opens at 1, a window at code 0 runs from 2 to 3, and two windows
 # at +100 uA and -100 uA from 4 to 5 and from 6 to 7.
@@ -214,6 +224,27 @@ CHARGE_MARGIN = 0.05
 # The change of the code-0 window is read 0.1 us before it closes and 0.5 us after it has opened again.
 WINDOW_READ = (0.1, 0.5)
 GATE_OHMS = 500
+
+
+def chain_head(title):
+    """Title, models and cells, and the supplies of a chain session."""
+    kit_cells = Path(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
+    return [
+        title,
+        f'.include "{os.environ["SIGNOFF_HEADER"]}"',
+        f'.include "{os.environ["SIGNOFF_NETLIST"]}"',
+        f'.include "{kit_cells}"',
+        "",
+        "* SUPPLIES AND BENCH SOURCES",
+        "Vavdd avdd 0 {vdd}",
+        "Vdvdd dvdd 0 {vddl}",
+        "Vvmid vmid_src 0 {vdd/2}",
+        "Rvmid vmid_src vmid 5",
+        "Cvmid vmid 0 100p",
+        "Ibias ibias 0 25u",
+        "Ribias ibias 0 1G",
+        "Ccmp cmp 0 10f",
+    ]
 
 
 def gate_line(name, points, vdd):
@@ -237,32 +268,16 @@ def integrator_deck(vdd):
             feed += [((start + FEED_MARGIN) * 1e-6, 0.0), ((start + FEED_MARGIN) * 1e-6 + OUT_EDGE, current),
                      ((end - FEED_MARGIN) * 1e-6, current), ((end - FEED_MARGIN) * 1e-6 + OUT_EDGE, 0.0)]
     lines = [
-        "stimcal steer and integrator, charge into INT",
-        f'.include "{os.environ["SIGNOFF_HEADER"]}"',
-        f'.include "{os.environ["SIGNOFF_NETLIST"]}"',
-        "",
-        "* SUPPLIES AND BENCH SOURCES",
-        "Vavdd avdd 0 {vdd}",
-        "Vvmid vmid_src 0 {vdd/2}",
-        "Rvmid vmid_src vmid 5",
-        "Cvmid vmid 0 100p",
+        *chain_head("stimcal analog chain, charge into INT"),
         f"Iin vmid feed {trim_bench.pwl(feed, 1.0)}",
         "Rfeed feed vmid 100Meg",
         "Vin feed out 0",
         "",
         "* GATE LINES",
-        *gate_line("rst", edges([(0.0, 1), (RESET_OPEN, 0)]), vdd),
+        *gate_line("irst", edges([(0.0, 1), (RESET_OPEN, 0)]), vdd),
         *gate_line("sr", edges(resting), vdd),
         *gate_line("si", edges(integrating), vdd),
-        *gate_line("se", [(0.0, 0)], vdd),
-        *gate_line("sd", [(0.0, 1)], vdd),
-        "",
-        "* STEER AND INTEGRATOR",
-        "Xsteer avdd 0 out elec vmid int se sr si sd steer",
-        "Xint int vmid rst avdd 0 integrator",
-        "Cw_out out 0 150f",
-        "Cw_int int 0 100f",
-        "Cw_elec elec 0 1p",
+        *trim_bench.chain_fixture({"se": 0, "sd": 1, "cclk": 0}, ("irst", "sr", "si"), "steer"),
         "",
         ".option reltol=1e-4",
         ".save v(int) v(vmid) i(vin)",
@@ -313,16 +328,17 @@ def integrator_figures(data):
 def integrator(folder):
     vdd = float(os.environ["SIGNOFF_VDD"])
     trim_bench.run_deck(folder, "integrator", integrator_deck(vdd), 0)
-    return integrator_figures(load_wrdata(folder / "integrator.data", ["v(int)", "v(vmid)", "i(vin)"]))
+    data = load_wrdata(folder / "integrator.data", ["v(int)", "v(vmid)", "i(vin)"])
+    return integrator_figures(data)
 
 
 # COMPARATOR SESSION
-# The comparator is clocked as in its block bench, through a kit buffer and a level shifter, with its
-# inputs through 100 ohm into 150 pF each. INN sits at VMID, and INP steps by successive approximation:
-# after each decision the control script halves the interval that holds the threshold and moves INP
-# to its middle, about 60 ns after the clock has fallen.
-# The shifter's hold lines sit at the levels that the DVDD-good detector drives with DVDD up, through
-# 500 ohm. The detector itself, static here, took more than half the CPU time of the session.
+# The chain's first block, the comparator, reads INT against VMID, clocked as in its block bench through
+# a kit buffer and a level shifter, whose hold lines sit at the levels that the DVDD-good detector
+# drives with DVDD up, through 500 ohm. INT is driven through 100 ohm into 150 pF, as the integrator
+# holds it, and INN is VMID itself, as in the channel. INT steps by successive approximation: after each decision the control
+# script halves the interval that holds the threshold and moves INT to its middle, about 60 ns after
+# the clock has fallen.
 CMP_RANGE = 12.8e-3
 CMP_DECISIONS = 9
 CMP_RESOLUTION = 0.1e-3
@@ -330,6 +346,7 @@ CLOCK = 1e-6
 CLOCK_RISE = 0.5e-6
 CMP_STOP = 1.05e-6
 CMP_READ = 1.04e-6
+CMP_SAVED = ("v(cclk)", "v(int)", "v(vmid)", "v(cmp)", "v(avdd)")
 
 
 def comparator_control(vddl):
@@ -340,7 +357,7 @@ def comparator_control(vddl):
             script += [f"let floor_v = {-CMP_RANGE:g}", f"let ceiling_v = {CMP_RANGE:g}", "let trial_v = 0"]
         script += [
             "let now = time[length(time)-1]",
-            f"if v(out)[length(time)-1] > {vddl / 2:g}",
+            f"if v(cmp)[length(time)-1] > {vddl / 2:g}",
             "  let ceiling_v = trial_v",
             "else",
             "  let floor_v = trial_v",
@@ -356,48 +373,33 @@ def comparator_control(vddl):
 
 
 def comparator_deck(vdd, vddl):
-    kit_cells = Path(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
     lines = [
-        "stimcal comparator threshold by successive approximation",
-        f'.include "{os.environ["SIGNOFF_HEADER"]}"',
-        f'.include "{os.environ["SIGNOFF_NETLIST"]}"',
-        f'.include "{kit_cells}"',
-        "",
-        "* SUPPLIES AND MID-RAIL",
-        "Vavdd avdd 0 {vdd}",
-        "Vdvdd dvdd 0 {vddl}",
-        "Vvmid vmid_src 0 {vdd/2}",
-        "Rvmid vmid_src vmid 10",
-        "Cvmid vmid 0 100p",
+        *chain_head("stimcal analog chain, comparator threshold by successive approximation"),
+        *trim_bench.chain_fixture({}, ("cclk",), "comparator"),
         "",
         "* CLOCK, RISING AT 0.5 US IN EVERY 1 US PERIOD",
         "Vck dck 0 pulse(0 {vddl} 500n 2n 2n 500n 1u)",
         "Xbck lck dck dvdd 0 sg13g2_buf_1",
         *gate_line("hold", [(0.0, 0)], vdd),
         *gate_line("holdb", [(0.0, 1)], vdd),
-        "Xuck lck clk clkb hold 0 holdb avdd dvdd 0 level_up",
+        "Xuck lck cclk cclkb hold 0 holdb avdd dvdd 0 level_up",
         "",
         "* INPUTS",
-        "Vd dp vmid pwl(0 0)",
-        "Rp dp inp 100",
-        "Cp inp 0 150p",
-        "Rn vmid inn 100",
-        "Cn inn 0 150p",
-        "",
-        "Xcmp inp inn clk out avdd dvdd 0 comparator",
-        "Cout out 0 10f",
+        "Vd dint vmid pwl(0 0)",
+        "Rd dint int 100",
+        "Cd int 0 150p",
         "",
         # At reltol 1e-3 the pair's difference current lies under the tolerance: at tt the search
         # settled 6.4 mV away from the 1e-4 threshold. With the default gmin of 1e-12 one draw in 90
         # stopped with a time step too small as the latch fired; at 1e-11 all ran, with the same
         # thresholds.
         ".option reltol=1e-4 gmin=1e-11",
-        ".save v(clk) v(inp) v(inn) v(out) v(avdd)",
+        ".save " + " ".join(CMP_SAVED),
         ".control",
         *comparator_control(vddl),
         "set wr_singlescale",
         "set wr_vecnames",
-        "wrdata comparator.data v(clk) v(inp) v(inn) v(out) v(avdd)",
+        "wrdata comparator.data " + " ".join(CMP_SAVED),
         ".endc",
         ".end",
     ]
@@ -423,13 +425,13 @@ def comparator_trials(data, vddl):
     """(INP less INN before each clock edge, decision) for each clock period of the run."""
     time = data["time"]
     clock_level = float(np.mean(data["v(avdd)"])) / 2
-    across = data["v(inp)"] - data["v(inn)"]
+    across = data["v(int)"] - data["v(vmid)"]
     trials = []
     for cycle in range(CMP_DECISIONS):
         start = cycle * CLOCK
-        edge = first_crossing(time, data["v(clk)"], clock_level, True, after=start + CLOCK_RISE - 0.1e-6,
+        edge = first_crossing(time, data["v(cclk)"], clock_level, True, after=start + CLOCK_RISE - 0.1e-6,
                               before=start + CLOCK_RISE + 0.1e-6)
-        out = value_at(time, data["v(out)"], start + CMP_READ)
+        out = value_at(time, data["v(cmp)"], start + CMP_READ)
         if 0.2 * vddl < out < 0.8 * vddl:
             raise MeasureError(f"no decision by {start + CMP_READ:g} s: OUT at {out:g} V")
         trials.append((value_at(time, across, edge - 10e-9), out > vddl / 2))
@@ -439,7 +441,7 @@ def comparator_trials(data, vddl):
 def comparator_offset(folder):
     vdd, vddl = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_VDDL"])
     trim_bench.run_deck(folder, "comparator", comparator_deck(vdd, vddl), CMP_DECISIONS - 1)
-    data = load_wrdata(folder / "comparator.data", ["v(clk)", "v(inp)", "v(inn)", "v(out)", "v(avdd)"])
+    data = load_wrdata(folder / "comparator.data", list(CMP_SAVED))
     return threshold(comparator_trials(data, vddl))
 
 

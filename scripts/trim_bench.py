@@ -152,17 +152,107 @@ def control(settings, stop_time, vdd, max_step=MAX_STEP):
     return script + commands
 
 
-def deck(segments, vdd, data, load=HELD_AT_MID, max_step=MAX_STEP, reltol=RELTOL):
+# CHAIN SESSIONS
+# A session that must describe the same chip as the channel deck expands the first blocks of the
+# channel's analog chain, up to the last one it needs, as the top level writes them: ngspice draws each
+# device's mismatch as it expands the netlist, in order, from the seed, and the chain is the first
+# thing that the channel deck expands. The lines are copied with the wire loads of their nets, and
+# every bench element is an ideal source or a plain element, which draws nothing. The shifted gate nets
+# take the names that the block benches give them (hp0 as p0, hp0b as pb0), so the sessions drive them
+# as the trim benches do.
+TOP_LEVEL = ROOT / "spice" / "stimcal.spice"
+CHAIN = ("comparator", "integrator", "steer", "bias", "dac", "cccs")
+SWITCH_LINES = ("se", "sr", "si", "sd", "irst", "cclk")
+
+
+def chain_net(net):
+    """Session name of a net of the top level: ground for VSS, and block-bench names for the shifted
+    code, trim and rounding lines."""
+    word = net.lower()
+    if word == "vss":
+        return "0"
+    match = re.fullmatch(r"h([pn]\d|t\d|rnd)(b?)", word)
+    if match and match.group(2):
+        return "rndb" if match.group(1) == "rnd" else f"{match.group(1)[0]}b{match.group(1)[1:]}"
+    if match or re.fullmatch(r"h(se|sr|si|sd|irst|cclk)", word):
+        return word[1:]
+    return word
+
+
+def chain_lines(last=CHAIN[-1], top=None):
+    """The analog chain's instance lines up to the block last, and the wire loads of their nets, with
+    nets renamed by chain_net. The chain must hold the first instances of the top level, in the order
+    of CHAIN."""
+    if last not in CHAIN:
+        raise MeasureError(f"{last} is no block of the analog chain")
+    text = TOP_LEVEL.read_text() if top is None else top
+    body = text.split(".subckt stimcal", 1)[-1].split(".ends", 1)[0]
+    words = [line.split() for line in body.splitlines() if line.split() and not line.lstrip().startswith("*")]
+    instances = [line for line in words if line[0][0] in "xX"]
+    cells = [line[-1].lower() for line in instances[:len(CHAIN)]]
+    if cells != list(CHAIN):
+        raise MeasureError(f"the top level's first instances are {cells}, not the analog chain {list(CHAIN)}")
+    count = CHAIN.index(last) + 1
+    nets = {net.lower() for line in instances[:count] for net in line[1:-1]}
+    loads = [line for line in words if line[0].lower().startswith("cw_") and line[1].lower() in nets]
+    if not loads:
+        raise MeasureError("the top level has no wire loads on the chain")
+    return [" ".join([line[0], *map(chain_net, line[1:-1]), line[-1]]) for line in instances[:count]] + \
+           [" ".join([line[0], *map(chain_net, line[1:3]), *line[3:]]) for line in loads]
+
+
+def chain_fixture(held, driven=(), last=CHAIN[-1]):
+    """The chain up to the block last, with its switch lines held at the AVDD rails through the
+    shifters' output resistance: held gives each switch line of those blocks that driven does not name
+    its level."""
+    chain = chain_lines(last)
+    used = [name for name in SWITCH_LINES if any(name in line.split()[1:-1] for line in chain)]
+    if sorted([*held, *driven]) != sorted(used):
+        raise MeasureError(f"the switch lines held {sorted(held)} and driven {sorted(driven)} are not {sorted(used)}")
+    lines = ["", "* SWITCH LINES HELD"]
+    for name in held:
+        lines += [f"V{name} d_{name} 0 {{{held[name]}*vdd}}", f"R{name} d_{name} {name} {LINE_OHMS}"]
+    return lines + ["", "* ANALOG CHAIN OF THE CHANNEL, EXPANDED FIRST", *chain]
+
+
+def held_gates(code=0, trim=0, rounding=False):
+    """Code, trim and rounding lines held at one setting, as the trim benches drive them."""
+    lines = []
+    for name, level in {**levels(code, rounding), **trim_levels(trim)}.items():
+        lines += [f"V{name} d_{name} 0 {{{level}*vdd}}", f"R{name} d_{name} {name} {LINE_OHMS}",
+                  f"V{complement(name)} d_{complement(name)} 0 {{{1 - level}*vdd}}",
+                  f"R{complement(name)} d_{complement(name)} {complement(name)} {LINE_OHMS}"]
+    return lines
+
+
+def complement(name):
+    return "rndb" if name == "rnd" else f"{name[0]}b{name[1:]}"
+
+
+def blocks_fixture():
+    return ["",
+            "* BIAS, DAC AND CCCS",
+            "Xbias avdd 0 ibias pg pc ndac isrc isnk itail icasn icasp bias",
+            "Xdac avdd 0 pg pc ndac x vmid p0 p1 p2 p3 p4 p5 pb0 pb1 pb2 pb3 pb4 pb5 n0 n1 n2 n3 n4 n5 nb0 nb1 nb2 nb3 nb4 nb5 dac",
+            "Xcccs avdd 0 x vmid out y y isrc isnk itail icasn icasp t0 t1 t2 t3 t4 tb0 tb1 tb2 tb3 tb4 rnd rndb cccs",
+            "Cw_x x 0 30f",
+            "Cw_y y 0 20f"]
+
+
+def deck(segments, vdd, data, load=HELD_AT_MID, max_step=MAX_STEP, reltol=RELTOL, chain=None):
     """The session's deck. load holds the lines that tie OUT down, by default a source holding it at
-    mid-rail, through which i(vout) is the output current."""
+    mid-rail, through which i(vout) is the output current. With chain, the levels of the switch lines,
+    the session runs on the channel's analog chain in place of bias, DAC and CCCS alone."""
     settings, stop_time = timeline(segments)
+    supplies = [] if chain is None else ["Vdvdd dvdd 0 {vddl}", "Cvmid vmid 0 100p", "Ccmp cmp 0 10f"]
     lines = [
-        "stimcal dac and cccs at mid-rail",
+        "stimcal dac and cccs at mid-rail" if chain is None else "stimcal analog chain, output current",
         f'.include "{os.environ["SIGNOFF_HEADER"]}"',
         f'.include "{os.environ["SIGNOFF_NETLIST"]}"',
         "",
         "* SUPPLIES AND BENCH SOURCES",
         "Vavdd avdd 0 {vdd}",
+        *supplies,
         "Vvmid vmid_src 0 {vdd/2}",
         "Rvmid vmid_src vmid 5",
         "Ibias ibias 0 25u",
@@ -171,13 +261,7 @@ def deck(segments, vdd, data, load=HELD_AT_MID, max_step=MAX_STEP, reltol=RELTOL
         "",
         "* GATE LINES",
         *line_sources(settings, vdd),
-        "",
-        "* BIAS, DAC AND CCCS",
-        "Xbias avdd 0 ibias pg pc ndac isrc isnk itail icasn icasp bias",
-        "Xdac avdd 0 pg pc ndac x vmid p0 p1 p2 p3 p4 p5 pb0 pb1 pb2 pb3 pb4 pb5 n0 n1 n2 n3 n4 n5 nb0 nb1 nb2 nb3 nb4 nb5 dac",
-        "Xcccs avdd 0 x vmid out y y isrc isnk itail icasn icasp t0 t1 t2 t3 t4 tb0 tb1 tb2 tb3 tb4 rnd rndb cccs",
-        "Cw_x x 0 30f",
-        "Cw_y y 0 20f",
+        *(blocks_fixture() if chain is None else chain_fixture(chain)),
         "",
         f".option reltol={reltol}",
         ".save i(vout) " + " ".join(f"v({name}) v({name[0]}b{name[1:]})" for name in TRIM_LINES),
@@ -221,11 +305,11 @@ def run_deck(folder, name, text, stops):
         raise MeasureError(f"ngspice failed in {name} ({problems[:2]}); see {folder / (name + '.log')}")
 
 
-def simulate(folder, name, segments, load=HELD_AT_MID, max_step=MAX_STEP, reltol=RELTOL):
+def simulate(folder, name, segments, load=HELD_AT_MID, max_step=MAX_STEP, reltol=RELTOL, chain=None):
     """Run one session and return its settings with the mean OUT current of each in uA, positive when
     sourced into OUT, and the trim code on the gate lines at the start of each setting."""
     vdd = float(os.environ["SIGNOFF_VDD"])
-    text, settings = deck(segments, vdd, f"{name}.data", load, max_step, reltol)
+    text, settings = deck(segments, vdd, f"{name}.data", load, max_step, reltol, chain)
     run_deck(folder, name, text, sum(1 for setting in settings if setting["action"]) - 1)
     return read_settings(folder / f"{name}.data", settings, vdd)
 

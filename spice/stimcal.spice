@@ -1,5 +1,16 @@
 .subckt stimcal AVDD DVDD VSS IBIAS VMID ELEC CMP T0 T1 T2 T3 T4 RND P0 P1 P2 P3 P4 P5 N0 N1 N2 N3 N4 N5 SE SR SI SD IRST CCLK
 
+* ANALOG CHAIN
+* The chain comes first and in this order, because ngspice draws mismatch device by device as it
+* expands the netlist. The model's parameter sessions expand the chain's first blocks, up to the last
+* one that each needs, and so draw the same devices as a deck of the whole channel.
+Xcmp int VMID hcclk CMP AVDD DVDD VSS comparator
+Xint int VMID hirst AVDD VSS integrator
+Xsteer AVDD VSS out ELEC VMID int hse hsr hsi hsd steer
+Xbias AVDD VSS IBIAS pg pc ndac isrc isnk itail icasn icasp bias
+Xdac AVDD VSS pg pc ndac x VMID hp0 hp1 hp2 hp3 hp4 hp5 hp0b hp1b hp2b hp3b hp4b hp5b hn0 hn1 hn2 hn3 hn4 hn5 hn0b hn1b hn2b hn3b hn4b hn5b dac
+Xcccs AVDD VSS x VMID out y y isrc isnk itail icasn icasp ht0 ht1 ht2 ht3 ht4 ht0b ht1b ht2b ht3b ht4b hrnd hrndb cccs
+
 * LOGIC DRIVERS
 * Each ctrl output leaves the logic through a kit buffer on DVDD, so the shifters see a real driver.
 XBT0 bt0 T0 DVDD VSS sg13g2_buf_1
@@ -57,14 +68,6 @@ XLSI bsi hsi hsib hold VSS holdb AVDD DVDD VSS level_up
 XLSD bsd hsd hsdb VSS hold holdb AVDD DVDD VSS level_up
 XLIRST birst hirst hirstb VSS hold holdb AVDD DVDD VSS level_up
 XLCCLK bcclk hcclk hcclkb hold VSS holdb AVDD DVDD VSS level_up
-
-* ANALOG CHAIN
-Xbias AVDD VSS IBIAS pg pc ndac isrc isnk itail icasn icasp bias
-Xdac AVDD VSS pg pc ndac x VMID hp0 hp1 hp2 hp3 hp4 hp5 hp0b hp1b hp2b hp3b hp4b hp5b hn0 hn1 hn2 hn3 hn4 hn5 hn0b hn1b hn2b hn3b hn4b hn5b dac
-Xcccs AVDD VSS x VMID out y y isrc isnk itail icasn icasp ht0 ht1 ht2 ht3 ht4 ht0b ht1b ht2b ht3b ht4b hrnd hrndb cccs
-Xsteer AVDD VSS out ELEC VMID int hse hsr hsi hsd steer
-Xint int VMID hirst AVDD VSS integrator
-Xcmp int VMID hcclk CMP AVDD DVDD VSS comparator
 
 * WIRE LOADS
 * Estimates for the routing of the channel; the ELEC figure includes the pad.

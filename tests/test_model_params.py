@@ -204,11 +204,12 @@ def test_reader_refuses_a_missing_repeated_garbled_or_unknown_parameter(tmp_path
 
 
 # STAND-IN BLOCKS
-# The sessions run through ngspice on stand-in blocks with known figures. The DAC sets X to the
-# signed code in volts; the CCCS follows X through a 1 kohm and LAG first-order filter and sources
-# (96 + 0.3 trim + 0.15 rounding) uA at +63 against (100.1 - 0.05 trim) uA sunk at -63, less
-# 20 nS and 40 nS times the code's share of full scale times OUT less VMID. The comparator reads 1
-# above THRESHOLD while its clock is high and holds its decision while the clock is low.
+# The sessions run through ngspice on stand-in blocks with known figures, instantiated by the chain
+# lines of the channel's own top level. The DAC sets X to the signed code in volts; the CCCS follows X
+# through a 1 kohm and LAG first-order filter and sources (96 + 0.3 trim + 0.15 rounding) uA at +63
+# against (100.1 - 0.05 trim) uA sunk at -63, less 20 nS and 40 nS times the code's share of full
+# scale times OUT less VMID. The comparator reads 1 above THRESHOLD while its clock is high and holds
+# its decision while the clock is low. The steer and integrator are plain switches and 150 pF.
 
 CHANNEL = """.subckt bias AVDD VSS IBIAS PG PC NDAC ISRC ISNK ITAIL ICASN ICASP
 .ends bias
@@ -235,6 +236,18 @@ Strack D OUT CLK VSS track
 .model track sw vt=1.65 vh=0.1 ron=1k roff=1e15
 Chold OUT VSS 1p
 .ends comparator
+.subckt steer AVDD VSS OUT ELEC VMID INT SE SR SI SD
+Se OUT ELEC SE VSS gate
+Sr OUT VMID SR VSS gate
+Si OUT INT SI VSS gate
+Sd ELEC VMID SD VSS gate
+.model gate sw vt=1.65 vh=0.1 ron=10 roff=1e15
+.ends steer
+.subckt integrator INT VMID RST AVDD VSS
+Cint INT VSS 150p
+Sreset INT VMID RST VSS reset
+.model reset sw vt=1.65 vh=0.1 ron=100 roff=1e15
+.ends integrator
 """
 
 KIT_BUFFER = """.subckt sg13g2_buf_1 X A VDD VSS

@@ -150,3 +150,56 @@ def test_missing_netlist_fails(stand_in, monkeypatch):
     monkeypatch.setenv("SIGNOFF_NETLIST", str(folder / "none.spice"))
     with pytest.raises(MeasureError):
         trim_bench.trim_step(folder)
+
+
+# CHAIN SESSIONS
+
+TOP = """.subckt stimcal AVDD DVDD VSS IBIAS VMID ELEC CMP
+* ANALOG CHAIN
+Xcmp int VMID hcclk CMP AVDD DVDD VSS comparator
+Xint int VMID hirst AVDD VSS integrator
+Xsteer AVDD VSS out ELEC VMID int hse hsr hsi hsd steer
+Xbias AVDD VSS IBIAS pg pc ndac isrc isnk itail icasn icasp bias
+Xdac AVDD VSS pg pc ndac x VMID hp0 hp0b hn5b dac
+Xcccs AVDD VSS x VMID out y y isrc ht3 ht3b hrnd hrndb cccs
+XBT0 bt0 T0 DVDD VSS sg13g2_buf_1
+Cw_x x VSS 30f
+Cw_int int VSS 100f
+Cw_hold hold VSS 200f
+.ends stimcal
+"""
+
+
+def test_chain_nets_take_the_block_bench_names():
+    names = [trim_bench.chain_net(net) for net in "VSS hp0 hp0b hn5b ht3b hrnd hrndb hse hcclk x".split()]
+    assert names == ["0", "p0", "pb0", "nb5", "tb3", "rnd", "rndb", "se", "cclk", "x"]
+
+
+def test_chain_stops_at_the_last_block_with_the_loads_of_its_nets():
+    lines = trim_bench.chain_lines("integrator", TOP)
+    assert lines == ["Xcmp int vmid cclk cmp avdd dvdd 0 comparator", "Xint int vmid irst avdd 0 integrator",
+                     "Cw_int int 0 100f"]
+    whole = trim_bench.chain_lines(top=TOP)
+    assert whole[5] == "Xcccs avdd 0 x vmid out y y isrc t3 tb3 rnd rndb cccs"
+    assert "Cw_x x 0 30f" in whole and not any("hold" in line for line in whole)
+
+
+def test_chain_out_of_order_or_not_first_fails():
+    swapped = TOP.replace("Xcmp int VMID hcclk CMP AVDD DVDD VSS comparator\nXint int VMID hirst AVDD VSS integrator",
+                          "Xint int VMID hirst AVDD VSS integrator\nXcmp int VMID hcclk CMP AVDD DVDD VSS comparator")
+    behind = TOP.replace("* ANALOG CHAIN", "XBT1 bt1 T1 DVDD VSS sg13g2_buf_1")
+    for top in (swapped, behind):
+        with pytest.raises(MeasureError):
+            trim_bench.chain_lines(top=top)
+    with pytest.raises(MeasureError):
+        trim_bench.chain_lines("level_up", TOP)
+
+
+def test_chain_fixture_holds_exactly_the_switch_lines_of_its_blocks():
+    lines = trim_bench.chain_fixture({"cclk": 0, "irst": 1}, ("sr", "si", "se", "sd"), "steer")
+    assert "Virst d_irst 0 {1*vdd}" in lines and "Vcclk d_cclk 0 {0*vdd}" in lines
+    assert lines.index("Xcmp int vmid cclk cmp avdd dvdd 0 comparator") > lines.index("Rirst d_irst irst 500")
+    with pytest.raises(MeasureError):
+        trim_bench.chain_fixture({"cclk": 0}, (), "steer")
+    with pytest.raises(MeasureError):
+        trim_bench.chain_fixture({"cclk": 0, "irst": 1}, (), "comparator")
