@@ -46,10 +46,11 @@ flow:
 	python3 scripts/flow.py --out build/flow
 
 # Records outside CI: the whole channel over ten fixed-seed mismatch draws at slow_cold and at
-# fast_hot. The table is written whatever the run's verdict, so misses are recorded too.
+# fast_hot, with the model of each draw and the same-draw check. The table is written whatever the
+# run's verdict, so misses are recorded too.
 channel-mc: rtl layout extract
-	-$(SIGNOFF) sim -j $(JOBS) signoff/records/channel_mc.toml channel --corner slow_cold,fast_hot --samples 10 --out build/signoff/channel_mc
-	python3 scripts/channel_mc_table.py build/signoff/channel_mc/spec/channel doc/channel_mc.md "make channel-mc at commit $$(git rev-parse --short HEAD)"
+	-$(SIGNOFF) sim -j $(JOBS) signoff/records/channel_mc.toml channel same_draw --corner slow_cold,fast_hot --samples 10 --out build/signoff/channel_mc
+	python3 scripts/channel_mc_table.py build/signoff/channel_mc/spec/channel build/signoff/channel_mc/spec/same_draw doc/channel_mc.md "make channel-mc at commit $$(git rev-parse --short HEAD)"
 
 # Records outside CI: each block's shortest bench once at every crossing of the ranges.
 CROSSING_BENCHES := trim_step loop_stability settling compliance steer_hold startup comparator level_up integrator dvdd_good_block power_sequence

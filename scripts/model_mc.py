@@ -18,9 +18,16 @@ def run_model(folder, schedule):
     return model_run.run(path, folder, schedule=schedule)
 
 
+def offset_figures(params_path):
+    """The comparator offset of the draw in mV, signed for its spread over draws and as a magnitude."""
+    offset = model_params.read(params_path)["cmp_offset"] * 1e3
+    return {"cmp_offset_mv": offset, "cmp_offset_magnitude_mv": abs(offset)}
+
+
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     figures = run_model(folder / "model", "train")
+    figures.update(offset_figures(folder / "model" / "model.params"))
     print("\n".join(measure.figure_lines(figures)))
 
 

@@ -96,16 +96,22 @@ def out_source(settings, offsets):
     return [f"Vout out vmid {trim_bench.pwl(points, 1.0)}"]
 
 
-def dc_currents(folder):
-    """Output current in A of every setting of the plan, keyed by the setting."""
+def dc_session():
+    """Segments, OUT source and deck options of the DC session."""
     plan = dc_plan()
     segments = dc_segments(plan)
     settings, _ = trim_bench.timeline(segments)
     load = out_source(settings, [entry[3] for entry in plan])
     # Some stops of this session fall where no line changes, and ngspice steps over them at the
     # trim benches' 200 ns limit.
-    settings = trim_bench.simulate(folder, "dc", segments, load, max_step=SESSION_MAX_STEP, reltol=DC_RELTOL,
-                                   chain=OUT_HELD)
+    return segments, load, {"max_step": SESSION_MAX_STEP, "reltol": DC_RELTOL, "chain": OUT_HELD}
+
+
+def dc_currents(folder):
+    """Output current in A of every setting of the plan, keyed by the setting."""
+    plan = dc_plan()
+    segments, load, options = dc_session()
+    settings = trim_bench.simulate(folder, "dc", segments, load, **options)
     if len(settings) != len(plan):
         raise MeasureError(f"the DC session ran {len(settings)} settings of {len(plan)}")
     currents = {}
@@ -191,11 +197,16 @@ def fit_tau(time, values, t_step, t_end, fit_from=FIT_FROM, fit_to=FIT_TO):
     return -1 / slope
 
 
-def settling(folder):
+def settling_session():
+    """Segments, electrode and deck options of the settling session."""
     segments = [(("set", SETTLE_TRIM), [(0, True)], (0.5e-6, 0.25e-6)),
                 (("keep", None), [(63, True), (0, True), (-63, True)], SETTLE_STEP)]
-    settings = trim_bench.simulate(folder, "settling", segments, ELECTRODE, max_step=SESSION_MAX_STEP,
-                                   chain=INTO_ELECTRODE)
+    return segments, ELECTRODE, {"max_step": SESSION_MAX_STEP, "chain": INTO_ELECTRODE}
+
+
+def settling(folder):
+    segments, load, options = settling_session()
+    settings = trim_bench.simulate(folder, "settling", segments, load, **options)
     data = load_wrdata(folder / "settling.data", ["i(vout)"])
     taus = {}
     for setting in settings:
@@ -226,7 +237,10 @@ WINDOW_READ = (0.1, 0.5)
 GATE_OHMS = 500
 
 
-def chain_head(title):
+RETURN = ("Vvmid vmid_src 0 {vdd/2}", "Rvmid vmid_src vmid 5", "Cvmid vmid 0 100p")
+
+
+def chain_head(title, mid_rail=RETURN):
     """Title, models and cells, and the supplies of a chain session."""
     kit_cells = Path(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
     return [
@@ -238,9 +252,7 @@ def chain_head(title):
         "* SUPPLIES AND BENCH SOURCES",
         "Vavdd avdd 0 {vdd}",
         "Vdvdd dvdd 0 {vddl}",
-        "Vvmid vmid_src 0 {vdd/2}",
-        "Rvmid vmid_src vmid 5",
-        "Cvmid vmid 0 100p",
+        *mid_rail,
         "Ibias ibias 0 25u",
         "Ribias ibias 0 1G",
         "Ccmp cmp 0 10f",
@@ -335,10 +347,13 @@ def integrator(folder):
 # COMPARATOR SESSION
 # The chain's first block, the comparator, reads INT against VMID, clocked as in its block bench through
 # a kit buffer and a level shifter, whose hold lines sit at the levels that the DVDD-good detector
-# drives with DVDD up, through 500 ohm. INT is driven through 100 ohm into 150 pF, as the integrator
-# holds it, and INN is VMID itself, as in the channel. INT steps by successive approximation: after each decision the control
-# script halves the interval that holds the threshold and moves INT to its middle, about 60 ns after
-# the clock has fallen.
+# drives with DVDD up, through 500 ohm. INT and VMID each reach it through 100 ohm into 150 pF from the
+# bench's mid-rail. With VMID straight from the 5 ohm return, one fast_hot draw stopped with a time
+# step too small on VMID as the latch fired.
+# INT steps by successive approximation: after each decision the control script halves the interval
+# that holds the threshold and moves INT to its middle, about 60 ns after the clock has fallen.
+COMPARATOR_RETURN = ("Vvmid vmid_src 0 {vdd/2}", "Rvmid vmid_src vref 10", "Cvref vref 0 100p",
+                     "Rn vref vmid 100", "Cn vmid 0 150p")
 CMP_RANGE = 12.8e-3
 CMP_DECISIONS = 9
 CMP_RESOLUTION = 0.1e-3
@@ -374,7 +389,7 @@ def comparator_control(vddl):
 
 def comparator_deck(vdd, vddl):
     lines = [
-        *chain_head("stimcal analog chain, comparator threshold by successive approximation"),
+        *chain_head("stimcal analog chain, comparator threshold by successive approximation", COMPARATOR_RETURN),
         *trim_bench.chain_fixture({}, ("cclk",), "comparator"),
         "",
         "* CLOCK, RISING AT 0.5 US IN EVERY 1 US PERIOD",
@@ -385,7 +400,7 @@ def comparator_deck(vdd, vddl):
         "Xuck lck cclk cclkb hold 0 holdb avdd dvdd 0 level_up",
         "",
         "* INPUTS",
-        "Vd dint vmid pwl(0 0)",
+        "Vd dint vref pwl(0 0)",
         "Rd dint int 100",
         "Cd int 0 150p",
         "",
