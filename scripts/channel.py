@@ -183,7 +183,7 @@ def figures(data, vddl, pulses, idle):
     bits = [data[f"v(tr{bit})"] for bit in range(5)]
     result["trim_code"] = measure.decode_bits(time, bits, vddl / 2, ready_at + CLOCK / 2)
 
-    train = []
+    train, lower = [], []
     for code, start, kind in pulses:
         charge, cathodic, anodic = pulse_figures(data, vddl, start)
         mismatch = abs(charge) / FULL_SCALE_PC * 100
@@ -191,6 +191,8 @@ def figures(data, vddl, pulses, idle):
             result["untrimmed_charge_mismatch_pct"] = mismatch
             continue
         train.append(mismatch)
+        if code != 63:
+            lower.append(mismatch)
         if code == 63:
             result["charge_mismatch_pct"] = mismatch
             result["cathodic_ua"] = -cathodic
@@ -198,6 +200,7 @@ def figures(data, vddl, pulses, idle):
             result["amplitude_error_pct"] = max(abs(-cathodic - 100), abs(anodic - 100))
     if len(train) > 1:
         result["train_balance_pct"] = max(train)
+        result["lower_codes_balance_pct"] = max(lower)
     result["idle_charge_pc"] = abs(measure.net_charge_pc(time, data["v(etop)"], data["v(vmid)"], ELECTRODE_F,
                                                          idle * 1e-6, (idle + IDLE_CLOCKS) * 1e-6))
     return result

@@ -127,8 +127,8 @@ commit 0d6095a:
 | dvdd_good_block | tb/blocks/dvdd_good.sp | detector with a held-low and a held-high shifter, DVDD up and down at 1 V/ms; trip, release, static current, held outputs, and the lowest DVDD at which a free shifter switches |
 | en_fall | scripts/logic_case.py with tb/ctrl_en_fall.sv | directed Icarus bench of EN falling during a phase |
 | mode_change | scripts/logic_case.py with tb/ctrl_mode_change.sv | directed Icarus bench of RECAL during a phase, held high and during the search, and of READY rising while EN is high |
-| model_mc | scripts/model_mc.py with scripts/model_params.py and scripts/model_run.py | the model's parameters from the DAC, CCCS, steer, integrator and comparator at this corner and mismatch draw, then the model over its calibration and the train of codes 63, 32, 16, 8 and 1 with 20 us and 100 us phases |
-| model_mc | scripts/model_mc.py with scripts/model_params.py and scripts/model_run.py | the model's block benches at the run's corner and mismatch draw, then the model over the long train |
+| model_mc | scripts/model_mc.py with scripts/model_params.py and scripts/model_run.py | the model's parameters from sessions on the channel's analog chain at this corner and mismatch draw, then the model over its calibration and the train of codes 63, 32, 16, 8 and 1 with 20 us and 100 us phases; the comparator offset of the draw |
+| same_draw | scripts/same_draw.py | the threshold shift that ngspice draws for every transistor of the analog chain, read in the channel deck and in each parameter session of the same corner and seed |
 | flow | scripts/flow.py with flow/ | the logic through the kit's stock ORFS flow, timed at the slow and fast Liberty corners with a 5% derate |
 | logic | scripts/logic_bench.py with tb/logic_bench.sv and tb/logic_reset.sv | self-checking Icarus bench of the logic around the channel model, and the reset test |
 | kit_rules | scripts/kit_rules.py on build/layout/cccs.gds | our own count on the drawn CCCS core of two kit rules beside the kit's deck: N+ active in PWell farther than 20 um from a contacted substrate tie (LU.b), and gaps beside wide Metal1 to Metal5 and TopMetal2 lines (M1.e, M1.f, Mn.e, Mn.f, TM2.bR) |
