@@ -174,6 +174,7 @@ def draw_row(spec, y0, trunk_x, spans, well_continues):
     is_p = blocks[0]["kind"] == "p"
     tap_y = y0 + 0.7
     strap = (tap_y - 0.4, tap_y + 1.1)
+    spec["strap"] = strap
     lane_below = {net: strap[1] + 0.5 + LANE / 2 + i * LANE_PITCH for i, net in enumerate(below)}
     active_y = (max(lane_below.values()) if below else strap[1]) + LANE / 2 + 0.6
     tallest = max(item["w"] for item in blocks)
@@ -501,19 +502,34 @@ spans = {is_p: (-1.0, max(arrange(spec)[-1]["x2"] for spec in rows
 y = 0.0
 for index, spec in enumerate(rows):
     continues = supply_well(spec) and index + 1 < len(rows) and supply_well(rows[index + 1])
+    spec["bottom"] = y
     y = draw_row(spec, y, trunk_x, spans, continues)
+    spec["top"] = y
 
 # CAPACITOR
-# XCC lies over the sink mirror, its bottom plate on the VSS trunk, its top plate reaching the
-# Y trunk through a TopMetal1 tab and a Metal5 island clear of the plate.
+# XCC lies right of the sink cascode, input cell and amplifier rows, between the two mirror arrays
+# and over no device, so it sits on neither mirror's centroid. Its bottom plate drops through a
+# Metal4 pad onto the VSS tap strap of the amplifier row, and its top plate reaches the Y trunk
+# through a TopMetal1 tab and a Metal5 island clear of the plate.
 w, l = SIZES["XCC"][1], SIZES["XCC"][2]
-xv, xy = trunk_x["VSS"], trunk_x["Y"]
-cap_x, cap_y = xv - 2.0, 3.0
+window = (rows[len(sink) - 1]["top"], next(spec for spec in rows if source_cascode_out in spec["blocks"])["bottom"])
+beside = [spec for spec in rows if window[0] <= spec["bottom"] < window[1]]
+left = max(item["x"] + block_width(item) for spec in beside for item in spec["blocks"])
+right = top.dbbox().right
+cap_x, cap_y = (left + right - w) / 2, (window[0] + window[1] - l) / 2
+assert left + 5.0 < cap_x - 0.6 and cap_x + w + 0.6 < right and window[0] < cap_y - 0.6 < cap_y + l + 0.6 < window[1]
 place("cmim", cap_x, cap_y, w=micron(w), l=micron(l))
-box("m4", xv - 0.8, cap_y + 2.0, xv + 0.8, cap_y + 6.0)
-via_fill("via4", xv - 0.8, cap_y + 2.0, xv + 0.8, cap_y + 6.0)
-via_fill("via3", xv - 0.8, cap_y + 2.0, xv + 0.8, cap_y + 6.0)
-trunk_y["VSS"].append(cap_y + 4.0)
+
+strap = next(spec for spec in rows if amplifier in spec["blocks"])["strap"]
+xp = cap_x + 2.0
+assert cap_y + 1.0 < strap[0] and strap[1] < cap_y + l - 1.0 and xp + 1.0 < spans[False][1]
+box("m4", xp - 0.8, strap[0], xp + 0.8, strap[1])
+via_fill("via4", xp - 0.8, strap[0], xp + 0.8, strap[1])
+via_fill("via3", xp - 0.8, strap[0], xp + 0.8, strap[1])
+box("m3", xp - 0.8, strap[0], xp + 0.8, strap[1])
+via_fill("via2", xp - 0.8, strap[0] + 0.1, xp + 0.8, strap[1] - 0.1)
+
+xy = trunk_x["Y"]
 tab = (cap_y + l / 2 - 1.5, cap_y + l / 2 + 1.5)
 box("topmetal1", xy - 1.5, tab[0], cap_x + 2.0, tab[1])
 box("m5", xy - 1.0, tab[0] + 0.25, xy + 1.0, tab[1] - 0.25)
