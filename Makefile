@@ -8,7 +8,7 @@ JOBS ?= $(shell nproc)
 KLAYOUT ?= klayout
 KIT_KLAYOUT = $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all rtl layout extract unit channel flow channel-mc crossings test signoff pending clean datasheet plots
+.PHONY: all rtl layout extract unit channel flow channel-mc crossings test signoff pending clean datasheet plots balance-budget
 
 all: rtl
 
@@ -73,6 +73,17 @@ datasheet:
 plots:
 	python3 -m pip install --quiet --disable-pip-version-check matplotlib
 	python3 scripts/plots.py build/signoff/stimcal/spec doc "$(RUN)"
+
+# The charge mismatch of the worst model_mc draws split into its terms, in doc/balance_budget.md.
+# The draws run once into build/signoff/mc, about 14 CPU-s each; remove that folder to run them again.
+MC_RUN := build/signoff/mc
+MC_ARGUMENTS := sim signoff/stimcal.toml model_mc --corner tt,slow_cold,fast_hot --samples 30 -j 2 --out $(MC_RUN)
+BUDGET_RUN ?= \`signoff $(MC_ARGUMENTS)\` at commit $(shell git rev-parse --short HEAD)
+$(MC_RUN)/spec/values.csv: | build/extracted/cccs_merged.spice
+	-$(SIGNOFF) $(MC_ARGUMENTS)
+
+balance-budget: $(MC_RUN)/spec/values.csv
+	python3 scripts/balance_budget.py $(MC_RUN)/spec/model_mc doc/balance_budget.md "$(BUDGET_RUN)"
 
 test: rtl unit signoff pending
 
