@@ -76,14 +76,15 @@ plots:
 
 # The charge mismatch of the worst model_mc draws split into its terms, in doc/balance_budget.md.
 # The draws run once into build/signoff/mc, about 14 CPU-s each; remove that folder to run them again.
+# MC_COMMIT names the commit at which they ran.
 MC_RUN := build/signoff/mc
 MC_ARGUMENTS := sim signoff/stimcal.toml model_mc --corner tt,slow_cold,fast_hot --samples 30 -j 2 --out $(MC_RUN)
-BUDGET_RUN ?= \`signoff $(MC_ARGUMENTS)\` at commit $(shell git rev-parse --short HEAD)
+MC_COMMIT ?= $(shell git rev-parse --short HEAD)
 $(MC_RUN)/spec/values.csv: | build/extracted/cccs_merged.spice
 	-$(SIGNOFF) $(MC_ARGUMENTS)
 
 balance-budget: $(MC_RUN)/spec/values.csv
-	python3 scripts/balance_budget.py $(MC_RUN)/spec/model_mc doc/balance_budget.md "$(BUDGET_RUN)"
+	python3 scripts/balance_budget.py $(MC_RUN)/spec/model_mc doc/balance_budget.md "signoff $(MC_ARGUMENTS)" $(MC_COMMIT)
 
 test: rtl unit signoff pending
 

@@ -142,3 +142,20 @@ def test_table_markers(tmp_path):
         balance_budget.insert("no markers here", "block")
     text = f"head\n{balance_budget.BEGIN}\nold\n{balance_budget.END}\ntail\n"
     assert balance_budget.insert(text, "new") == "head\nnew\ntail\n"
+
+
+def test_table_counts_the_draws_that_meet_the_stretch_figure():
+    # 0.3% meets the stretch figure and 0.31% does not, at either place in the list
+    def draw(corner, sample, value):
+        return {"corner": corner, "sample": sample, "mismatch": value, "code": 16, "pulse": 20,
+                "balances": {20: -value, 100: 0.0}, "left": (0.0, 16),
+                "shares": {name: (0.0, 16) for name, _, _ in balance_budget.TERMS}}
+    draws = [draw("tt", 1, 0.31), draw("tt", 2, 0.3), draw("tt", 3, 0.1), draw("fast_hot", 1, 0.05),
+             draw("fast_hot", 2, 0.4)]
+    for listed in (draws, draws[::-1]):
+        text = balance_budget.table(listed, [draws[0]], "signoff sim", "abc1234")
+        assert "| tt | 3 | 2 | 0.310 | 0.300 |" in text
+        assert "| fast_hot | 2 | 1 | 0.400 | 0.225 |" in text
+        assert text.index("| tt |") < text.index("| fast_hot |")
+        assert "| tt | 1 | 16 | 20 us | -0.310 |" in text
+        assert "at commit abc1234" in text
