@@ -56,7 +56,7 @@ def equal_settling(params, trim_code):
     return dict(params, tau_p63=mean, tau_n63=mean)
 
 
-# The six terms of the budget, and the settling of the two halves, which takes most of what the six leave
+# The six terms of the budget, and the settling of the two halves, which takes what the six leave
 TERMS = (
     ("quantisation", "Trim quantisation", on_balance),
     ("comparator", "Comparator offset", lambda params, code: dict(params, cmp_offset=0.0)),
