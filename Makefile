@@ -18,22 +18,31 @@ build/rtl/ctrl.vvp: $(RTL)
 	mkdir -p build/rtl
 	iverilog -g2012 -Wall -o $@ $(RTL)
 
-# The core's layout and its picture; the GDS stays in build/.
-layout: build/layout/cccs.gds doc/cccs_layout.png
+# The core's and the DAC's layouts and their pictures; the GDS stays in build/.
+layout: build/layout/cccs.gds doc/cccs_layout.png build/layout/dac.gds doc/dac_layout.png
 
 build/layout/cccs.gds: layout/cccs.py
 	mkdir -p build/layout
 	KLAYOUT_PATH=$(KIT_KLAYOUT) $(KLAYOUT) -zz -r layout/cccs.py -rd gds=$@
 
-doc/cccs_layout.png: build/layout/cccs.gds layout/picture.py
-	$(KLAYOUT) -zz -r layout/picture.py -rd gds=build/layout/cccs.gds -rd png=$@
+build/layout/dac.gds: layout/dac.py layout/rows.py
+	mkdir -p build/layout
+	KLAYOUT_PATH=$(KIT_KLAYOUT) $(KLAYOUT) -zz -r layout/dac.py -rd gds=$@
 
-# Magic's extraction of the core through signoff, with its parallel units merged for the benches.
-extract: build/extracted/cccs_merged.spice
+doc/%_layout.png: build/layout/%.gds layout/picture.py
+	$(KLAYOUT) -zz -r layout/picture.py -rd gds=$< -rd png=$@
+
+# Magic's extraction of each drawn block through signoff, with its parallel units merged for the
+# benches.
+extract: build/extracted/cccs_merged.spice build/extracted/dac_merged.spice
 
 build/extracted/cccs_merged.spice: build/layout/cccs.gds spice/cccs.spice scripts/merge_parallel.py
 	$(SIGNOFF) extract signoff/cccs.toml cccs
 	python3 scripts/merge_parallel.py build/extracted/cccs.spice $@
+
+build/extracted/dac_merged.spice: build/layout/dac.gds spice/dac.spice scripts/merge_parallel.py
+	$(SIGNOFF) extract signoff/dac.toml dac
+	python3 scripts/merge_parallel.py build/extracted/dac.spice $@
 
 unit:
 	python3 -m pytest -q tests

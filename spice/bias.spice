@@ -1,18 +1,12 @@
-.subckt bias AVDD VSS IBIAS PG PC NDAC ISRC ISNK ITAIL ICASN ICASP
-
-* PMOS REFERENCE
-XMPR ref_mid IBIAS AVDD AVDD sg13_hv_pmos w=254u l=12u ng=254 $ 63.5 DAC units of 48 um2 as 254 fingers, gm/Id 6.5 per volt
-XMPRC IBIAS PC ref_mid AVDD sg13_hv_pmos w=254u l=1u ng=254 $ same current density as the bank cascodes, so equal Vsd on the mirror devices
-XRG IBIAS PG VSS rppd w=1u l=10u $ 2.6 kohm, ties the bank gate line to the diode node; it carries no DC current
+.subckt bias AVDD VSS PG PC ISRC ISNK ITAIL ICASN ICASP
 
 * CASCODE GATE
 XMPG PC PC AVDD AVDD sg13_hv_pmos w=1u l=8u $ weak diode at 1 uA, leaves 0.44 to 0.53 V on the mirror devices over the corners
 
 * PMOS COPIES
-* Copies count whole 1 um fingers (quarter DAC units) of the reference, so their ratios hold at every corner.
-* The 5 uA copies round 50.8 fingers down to 50 and land 1.6% low.
-XMPN ndac_mid PG AVDD AVDD sg13_hv_pmos w=254u l=12u ng=254 $ replica of the reference, 25 uA for the NMOS bank diode
-XMPNC NDAC PC ndac_mid AVDD sg13_hv_pmos w=254u l=1u ng=254 $ replica of the reference cascode
+* The reference (254 fingers at 25 uA) and its replica for the NMOS bank are drawn in the dac, where
+* PG comes from. Copies count whole 1 um fingers (quarter DAC units) of the reference, so their ratios
+* hold at every corner. The 5 uA copies round 50.8 fingers down to 50 and land 1.6% low.
 XMPA icasn_mid PG AVDD AVDD sg13_hv_pmos w=50u l=12u ng=50 $ 50 fingers, 4.9 uA
 XMPAC ICASN PC icasn_mid AVDD sg13_hv_pmos w=50u l=1u ng=50 $ cascode at the reference density
 XMPF feed_mid PG AVDD AVDD sg13_hv_pmos w=40u l=12u ng=40 $ 40 fingers, 4 uA into the NMOS diode, which slews the copies' gates on NB within the start-up time

@@ -59,8 +59,8 @@ XLIRST birst hirst hirstb VSS hold holdb AVDD DVDD VSS level_up
 XLCCLK bcclk hcclk hcclkb hold VSS holdb AVDD DVDD VSS level_up
 
 * ANALOG CHAIN
-Xbias AVDD VSS IBIAS pg pc ndac isrc isnk itail icasn icasp bias
-Xdac AVDD VSS pg pc ndac x VMID hp0 hp1 hp2 hp3 hp4 hp5 hp0b hp1b hp2b hp3b hp4b hp5b hn0 hn1 hn2 hn3 hn4 hn5 hn0b hn1b hn2b hn3b hn4b hn5b dac
+Xbias AVDD VSS pg pc isrc isnk itail icasn icasp bias
+Xdac AVDD VSS IBIAS pg pc x VMID hp0 hp1 hp2 hp3 hp4 hp5 hp0b hp1b hp2b hp3b hp4b hp5b hn0 hn1 hn2 hn3 hn4 hn5 hn0b hn1b hn2b hn3b hn4b hn5b dac
 Xcccs AVDD VSS x VMID out y y isrc isnk itail icasn icasp ht0 ht1 ht2 ht3 ht4 ht0b ht1b ht2b ht3b ht4b hrnd hrndb cccs
 Xsteer AVDD VSS out ELEC VMID int hse hsr hsi hsd steer
 Xint int VMID hirst AVDD VSS integrator
@@ -75,7 +75,6 @@ Cw_elec ELEC VSS 1p
 Cw_int int VSS 100f
 Cw_pg pg VSS 50f
 Cw_pc pc VSS 50f
-Cw_ndac ndac VSS 30f
 Cw_isrc isrc VSS 30f
 Cw_isnk isnk VSS 30f
 Cw_itail itail VSS 30f

@@ -45,8 +45,8 @@ Xt4 t4 tb4 gate_line level={floor((trim)/16)-2*floor((trim)/32)}
 Xrnd rnd rndb gate_line level={rnd}
 
 * BIAS AND DAC
-Xbias avdd 0 ibias pg pc ndac isrc isnk itail icasn icasp bias
-Xdac avdd 0 pg pc ndac x vmid p0 p1 p2 p3 p4 p5 pb0 pb1 pb2 pb3 pb4 pb5 n0 n1 n2 n3 n4 n5 nb0 nb1 nb2 nb3 nb4 nb5 dac
+Xbias avdd 0 pg pc isrc isnk itail icasn icasp bias
+Xdac avdd 0 ibias pg pc x vmid p0 p1 p2 p3 p4 p5 pb0 pb1 pb2 pb3 pb4 pb5 n0 n1 n2 n3 n4 n5 nb0 nb1 nb2 nb3 nb4 nb5 dac
 Cw_x x 0 30f
 Cw_y y 0 20f
 

@@ -10,9 +10,11 @@ stimcal bias start-up into the dac and cccs, AVDD ramped from 0 V in ramp_us wit
 .param ramp_us=1
 
 * SUPPLIES AND MID-RAIL
-* The DAC takes AVDD through its own ammeter, which reads the PMOS bank's supply current.
+* The DAC takes AVDD and VSS through ammeters of its own. The first reads the PMOS reference, its
+* replica and the PMOS bank, the second the NMOS reference and bank.
 Vavdd avdd 0 pwl(0 0 {ramp_us*1u} {vdd})
 Vdac_supply avdd avdd_dac 0
+Vdac_ground vss_dac 0 0
 Evmid vmid_src 0 avdd 0 0.5
 Rvmid vmid_src vmid 5
 Cvmid vmid 0 100p
@@ -26,8 +28,7 @@ XPADVSS avdd ibias 0 diodevss_2kv
 XPADVDD avdd ibias 0 diodevdd_2kv
 
 * BIAS AND AMMETERS
-Xbias avdd 0 ibias pg pc ndac_out isrc_out isnk_out itail_out icasn_out icasp_out bias
-Vndac ndac_out ndac 0
+Xbias avdd 0 pg pc isrc_out isnk_out itail_out icasn_out icasp_out bias
 Visrc isrc_out isrc 0
 Visnk isnk_out isnk 0
 Vitail itail_out itail 0
@@ -37,7 +38,7 @@ Vicasp icasp_out icasp 0
 * DAC AT CODE 0
 * Switch gates as ctrl's reset state leaves them: every bit of both banks steered to VMID. Each line
 * sits at a rail through 1 kohm, about the on-resistance of a level shifter's output driver.
-Xdac avdd_dac 0 pg pc ndac x vmid p0 p1 p2 p3 p4 p5 pb0 pb1 pb2 pb3 pb4 pb5 n0 n1 n2 n3 n4 n5 nb0 nb1 nb2 nb3 nb4 nb5 dac
+Xdac avdd_dac vss_dac ibias pg pc x vmid p0 p1 p2 p3 p4 p5 pb0 pb1 pb2 pb3 pb4 pb5 n0 n1 n2 n3 n4 n5 nb0 nb1 nb2 nb3 nb4 nb5 dac
 Rp0 p0 0 1k
 Rp1 p1 0 1k
 Rp2 p2 0 1k
@@ -86,7 +87,6 @@ Cw_y y 0 20f
 Cw_out out 0 150f
 Cw_pg pg 0 50f
 Cw_pc pc 0 50f
-Cw_ndac ndac 0 30f
 Cw_isrc isrc 0 30f
 Cw_isnk isnk 0 30f
 Cw_itail itail 0 30f
@@ -97,7 +97,7 @@ Cw_icasp icasp 0 30f
 * The run goes on 60 us past the end of the ramp, three times the limit, and the final value of
 * each current is its mean over the last 10 us. No operating point: everything starts from 0 V.
 .option method=gear reltol=1e-4
-.save v(avdd) i(Vndac) i(Visrc) i(Visnk) i(Vitail) i(Vicasn) i(Vicasp) i(Vdac_supply)
+.save v(avdd) i(Visrc) i(Visnk) i(Vitail) i(Vicasn) i(Vicasp) i(Vdac_supply) i(Vdac_ground)
 .tran 10n {ramp_us*1u + 60u} 0 50n uic
 
 * SETTLING TIME
@@ -124,7 +124,7 @@ if t90 < 0
   let failed = 1
 end
 let latest = 0
-foreach ammeter vndac visrc visnk vitail vicasn vicasp vdac_supply
+foreach ammeter visrc visnk vitail vicasn vicasp vdac_supply vdac_ground
   let final = 0
   meas tran final avg i($ammeter) from=$&tail_time to=$&end_time
   if abs(final) < 1n

@@ -12,9 +12,9 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-AMMETERS = ("vndac", "visrc", "visnk", "vitail", "vicasn", "vicasp", "vdac_supply")
-FINALS = {"vndac": 25e-6, "visrc": 20e-6, "visnk": -20e-6, "vitail": -10e-6, "vicasn": 5e-6,
-          "vicasp": -5e-6, "vdac_supply": 25e-6}
+AMMETERS = ("visrc", "visnk", "vitail", "vicasn", "vicasp", "vdac_supply", "vdac_ground")
+FINALS = {"vdac_ground": 75e-6, "visrc": 20e-6, "visnk": -20e-6, "vitail": -10e-6, "vicasn": 5e-6,
+          "vicasp": -5e-6, "vdac_supply": 75e-6}
 RUN_US = 80
 
 
@@ -53,7 +53,7 @@ def settled():
 def test_last_current_to_settle_sets_the_time(tmp_path):
     currents = settled()
     currents["visnk"] = step_current(FINALS["visnk"], 21)
-    currents["vndac"] = step_current(FINALS["vndac"], 15)
+    currents["vdac_ground"] = step_current(FINALS["vdac_ground"], 15)
     value, log = run_deck(tmp_path, currents)
     assert value == pytest.approx(21 - 9, abs=0.05), log
 
@@ -61,7 +61,7 @@ def test_last_current_to_settle_sets_the_time(tmp_path):
 def test_either_order_gives_the_later_time(tmp_path):
     currents = settled()
     currents["visnk"] = step_current(FINALS["visnk"], 15)
-    currents["vndac"] = step_current(FINALS["vndac"], 21)
+    currents["vdac_ground"] = step_current(FINALS["vdac_ground"], 21)
     value, log = run_deck(tmp_path, currents)
     assert value == pytest.approx(21 - 9, abs=0.05), log
 

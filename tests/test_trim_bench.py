@@ -90,9 +90,9 @@ def test_log_check():
 # volts, and the CCCS sources (96 + 0.3 trim) uA at +63 against a 100.1 uA sink at -63, so the source
 # is weaker up to trim 13.
 
-STAND_IN = """.subckt bias AVDD VSS IBIAS PG PC NDAC ISRC ISNK ITAIL ICASN ICASP
+STAND_IN = """.subckt bias AVDD VSS PG PC ISRC ISNK ITAIL ICASN ICASP
 .ends bias
-.subckt dac AVDD VSS PG PC NDAC X VMID P0 P1 P2 P3 P4 P5 PB0 PB1 PB2 PB3 PB4 PB5 N0 N1 N2 N3 N4 N5 NB0 NB1 NB2 NB3 NB4 NB5
+.subckt dac AVDD VSS IBIAS PG PC X VMID P0 P1 P2 P3 P4 P5 PB0 PB1 PB2 PB3 PB4 PB5 N0 N1 N2 N3 N4 N5 NB0 NB1 NB2 NB3 NB4 NB5
 Bcode X VSS v = (v(N0)+2*v(N1)+4*v(N2)+8*v(N3)+16*v(N4)+32*v(N5)-v(P0)-2*v(P1)-4*v(P2)-8*v(P3)-16*v(P4)-32*v(P5))/v(AVDD)
 .ends dac
 .subckt cccs AVDD VSS X VMID OUT AMP Y ISRC ISNK ITAIL ICASN ICASP T0 T1 T2 T3 T4 TB0 TB1 TB2 TB3 TB4 RND RNDB

@@ -2,6 +2,7 @@ bias block bench: copy currents over their node ranges
 .lib cornerMOShv.lib mos_tt
 .lib cornerRES.lib res_typ
 .include ../../spice/bias.spice
+.include ../../spice/dac.spice
 .param vdd=3.3
 .temp 27
 .option method=gear reltol=1e-4
@@ -14,18 +15,18 @@ DPIN 0 ibias dpin $ pin protection diode; it keeps the sink from pulling the pin
 .model dpin d is=1e-15
 
 * BLOCK AND LOADS
-XB avdd 0 ibias pg pc ndac isrc isnk itail icasn icasp bias
-CPG pg 0 4p $ PMOS bank gates, about 760 um2
-CPC pc 0 1p $ bank cascode gates
-VNDAC ndac 0 1.6
+* The reference and the bank gates are in the dac, held at code 0 with both banks dumped to VMID.
+XB avdd 0 pg pc isrc isnk itail icasn icasp bias
+XD avdd 0 ibias pg pc vmid vmid 0 0 0 0 0 0 avdd avdd avdd avdd avdd avdd 0 0 0 0 0 0 avdd avdd avdd avdd avdd avdd dac
+VM vmid 0 {vdd/2}
 VSRC isrc 0 {vdd-0.9}
 VSNK isnk 0 0.9
 VTAIL itail 0 0.75
 VCASN icasn 0 1.25
 VCASP icasp 0 {vdd-1.25}
 
-.save v(avdd) v(ibias) v(pg) v(pc) v(xb.ref_mid) v(xb.isrc_mid) v(xb.nb)
-.save i(vdd) i(vndac) i(vsrc) i(vcasn) i(vsnk) i(vtail) i(vcasp)
+.save v(avdd) v(ibias) v(pg) v(pc) v(xd.ref_mid) v(xb.isrc_mid) v(xb.nb)
+.save i(vdd) i(vsrc) i(vcasn) i(vsnk) i(vtail) i(vcasp)
 
 .control
 op
@@ -39,26 +40,14 @@ let r = v(pg)
 echo "vpg_v = $&r"
 let r = v(pc)
 echo "vpc_v = $&r"
-let r = v(avdd) - v(xb.ref_mid)
+let r = v(avdd) - v(xd.ref_mid)
 echo "vsd_ref_v = $&r"
 let r = v(avdd) - v(xb.isrc_mid)
 echo "vsd_src_v = $&r"
 let r = v(xb.nb)
 echo "vgs_nb_v = $&r"
-let r = (i(vndac)*1e6)
-echo "indac_mid_ua = $&r"
 
 * PMOS COPIES
-alter vndac dc = 1.2
-op
-let r = (i(vndac)*1e6)
-echo "indac_ua_lo = $&r"
-alter vndac dc = 2.0
-op
-let r = (i(vndac)*1e6)
-echo "indac_ua_hi = $&r"
-alter vndac dc = 1.6
-
 let lo = $vdv - 1.2
 alter vsrc dc = $&lo
 op

@@ -17,7 +17,7 @@ RM vm vmid 5
 VX x vmid 0 ac 1
 
 * BIAS WITH CCCS LOADS
-XB avdd 0 ibias pg pc ndac isrc isnk itail icasn icasp bias
+XB avdd 0 pg pc isrc isnk itail icasn icasp bias
 VSRC isrc 0 {vdd-0.9}
 VSNK isnk 0 0.9
 VTAIL itail 0 0.75
@@ -54,7 +54,7 @@ XDN4 na nb r avdd n4 nb4 bitdrv d=16 d2=32
 XDN5 na nb r avdd n5 nb5 bitdrv d=32 d2=64
 
 * DAC
-XD avdd 0 pg pc ndac x vmid p0 p1 p2 p3 p4 p5 pb0 pb1 pb2 pb3 pb4 pb5 n0 n1 n2 n3 n4 n5 nb0 nb1 nb2 nb3 nb4 nb5 dac
+XD avdd 0 ibias pg pc x vmid p0 p1 p2 p3 p4 p5 pb0 pb1 pb2 pb3 pb4 pb5 n0 n1 n2 n3 n4 n5 nb0 nb1 nb2 nb3 nb4 nb5 dac
 
 .save i(vx) i(vdd) v(ibias)
 

@@ -1,0 +1,233 @@
+import os
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+
+import rows
+from rows import block, box, micron, place, row, via
+
+BITS = 6
+PORTS = ["AVDD", "VSS", "IBIAS", "PG", "PC", "X", "VMID"] + [f"{prefix}{bit}" for prefix in ("P", "PB", "N", "NB")
+                                                              for bit in range(BITS)]
+rows.start("dac", PORTS)
+
+# SIZES
+# From spice/dac.spice. A mirror finger is half a DAC unit, 2 um wide, where the netlist has four
+# 1 um fingers a unit; the match ignores the finger count. Cascode fingers are 4 um, and the
+# references' cascodes 254 um as 64 fingers of 3.97 um (254.08 um).
+P_MIRROR = (2.0, 12.0)
+N_MIRROR = (2.0, 20.0)
+CASCODE = (4.0, 1.0)
+REFERENCE_CASCODE = (3.97, 1.0)
+SWITCH = (1.0, 0.5)
+UNITS = {**{f"b{bit}": 2 ** bit for bit in range(BITS)}, "R": 63.5, "N": 63.5}
+
+
+def alternating(first, second, fingers):
+    return [first if k % 2 == 0 else second for k in range(fingers + 1)]
+
+
+# MIRROR ARRAYS
+# A slot is one DAC unit: two PMOS fingers either side of their drain column, or two NMOS stacks
+# (lower, upper, upper, lower) about theirs. Slots share their source columns, so a row needs no
+# break between devices. The references of 63.5 units end a row with one half slot, whose drain
+# column is the row's last and carries a dummy beyond it, shorted to that drain.
+# Rows of one reference alternate with bank rows, and the bank rows are point symmetric about the
+# array's centre, so each bit's centroid is the array's. The mixed rows by the centre keep the
+# references' centroids within a micron or two of it (printed below).
+
+P_DRAIN = {**{f"b{bit}": f"pm{bit}" for bit in range(BITS)}, "R": "ref_mid", "N": "ndac_mid"}
+N_NODES = {**{f"b{bit}": (f"nm{bit}", f"nl{bit}") for bit in range(BITS)}, "R": ("NG", "nref_low")}
+
+
+def bank_row(counts):
+    return [name for name, count in counts for _ in range(count)]
+
+
+def turned(slots):
+    return slots[::-1]
+
+
+def pmos_plan():
+    r, n = ["R"] * 9, ["N"] * 9
+    top = [bank_row([("b5", 9)]), bank_row([("b5", 5), ("b4", 4)]),
+           bank_row([("b4", 3), ("b3", 3), ("b2", 2), ("b1", 1)])]
+    middle = ["b5", "b4", "b3", "b5", "b0", "b5", "b3", "b4", "b5"]
+    plan = [(r, None, None), (top[0], None, None), (n, None, None),
+            (n, None, None), (top[1], None, None), (r, None, None),
+            (r, None, None), (top[2], None, None), (n, None, None),
+            (["R"] * 5 + ["N"] * 4, None, None), (middle, None, None), (["N"] * 5 + ["R"] * 4, "N", "R"),
+            (n, None, None), (turned(top[2]), None, None), (r, None, None),
+            (r, None, None), (turned(top[1]), None, None), (n, None, None),
+            (n, None, None), (turned(top[0]), None, None), (r, None, None)]
+    return plan
+
+
+def nmos_plan():
+    r = ["R"] * 6
+    top = [bank_row([("b5", 6)]), bank_row([("b5", 6)]), bank_row([("b5", 3), ("b4", 3)]),
+           bank_row([("b4", 5), ("b3", 1)]), bank_row([("b3", 3), ("b2", 2), ("b1", 1)])]
+    plan = []
+    for index in range(5):
+        plan += [(r, None, None), (top[index], None, None)]
+    plan.append((["R", "b5", "b0", "R", "b5", "R"], "R", None))
+    for index in reversed(range(5)):
+        plan += [(turned(top[index]), None, None), (r, None, None)]
+    return plan
+
+
+def pmos_gate(name):
+    # the reference's gate is its diode node IBIAS, which XRG ties to PG
+    return "IBIAS" if name == "R" else "PG"
+
+
+def pmos_row(slots, left_half, right_half):
+    columns, gates, lanes = ["AVDD"], [], []
+    for name in slots:
+        columns += [P_DRAIN[name], "AVDD"]
+        gates += [pmos_gate(name)] * 2
+    if left_half:
+        columns, gates = [P_DRAIN[left_half]] + columns, [pmos_gate(left_half)] + gates
+    if right_half:
+        columns, gates = columns + [P_DRAIN[right_half]], gates + [pmos_gate(right_half)]
+    columns = [columns[0]] + columns + [columns[-1]]
+    gates = [None] + gates + [None]
+    for net in columns:
+        if net != "AVDD" and net not in lanes:
+            lanes.append(net)
+    return block("p", *P_MIRROR, columns, gates, "AVDD"), lanes, sorted({gate for gate in gates if gate})
+
+
+def nmos_row(slots, left_half, right_half):
+    columns, gates, lanes = ["VSS"], [], []
+    for name in slots:
+        drain, middle = N_NODES[name]
+        columns += [middle, drain, middle, "VSS"]
+        gates += ["NG"] * 4
+    if left_half:
+        drain, middle = N_NODES[left_half]
+        columns, gates = [drain, middle] + columns, ["NG", "NG"] + gates
+    if right_half:
+        drain, middle = N_NODES[right_half]
+        columns, gates = columns + [middle, drain], gates + ["NG", "NG"]
+    columns = [columns[0]] + columns + [columns[-1]]
+    gates = [None] + gates + [None]
+    for net in columns:
+        if net != "VSS" and net not in lanes:
+            lanes.append(net)
+    return block("n", *N_MIRROR, columns, gates, "VSS"), lanes
+
+
+def check_counts(plan, halves_of):
+    fingers = {}
+    for slots, left_half, right_half in plan:
+        for name in slots:
+            fingers[name] = fingers.get(name, 0) + 2
+        for name in (left_half, right_half):
+            if name:
+                fingers[name] = fingers.get(name, 0) + 1
+    for name, count in fingers.items():
+        assert count == 2 * UNITS[name], (name, count)
+    assert sorted(fingers) == sorted(halves_of), sorted(fingers)
+
+
+pmos = pmos_plan()
+nmos = nmos_plan()
+check_counts(pmos, [name for name in UNITS])
+check_counts(nmos, [name for name in UNITS if name != "N"])
+
+# ROWS
+# From the bottom: NMOS switches, NMOS cascodes, the NMOS array, the PMOS array, the PMOS bank's
+# cascodes with its switches, and the references' cascodes.
+n_switches = block("n", *SWITCH,
+                   ["X", "nd0", "VMID", "nd1", "X", "nd2", "VMID", "nd3", "X", "nd4", "VMID", "nd5", "X"],
+                   ["N0", "NB0", "NB1", "N1", "N2", "NB2", "NB3", "N3", "N4", "NB4", "NB5", "N5"], "VSS")
+row([n_switches], ["X", "VMID"] + [f"nd{bit}" for bit in range(BITS)], [])
+
+n_cascodes = [block("n", *REFERENCE_CASCODE, alternating("NG", "NDAC", 64), ["NDAC"] * 64, "VSS")]
+n_cascodes += [block("n", *CASCODE, alternating(f"nm{bit}", f"nd{bit}", 2 ** bit), ["NDAC"] * 2 ** bit, "VSS")
+               for bit in range(BITS)]
+row(n_cascodes, ["NG", "NDAC"] + [f"nm{bit}" for bit in range(BITS)] + [f"nd{bit}" for bit in range(BITS)], ["NDAC"])
+
+array_rows = {"n": [], "p": []}
+for slots, left_half, right_half in nmos:
+    item, lanes = nmos_row(slots, left_half, right_half)
+    row([item], lanes, ["NG"])
+    array_rows["n"].append(rows.rows[-1])
+for slots, left_half, right_half in pmos:
+    item, lanes, gate_lanes = pmos_row(slots, left_half, right_half)
+    row([item], lanes, gate_lanes)
+    array_rows["p"].append(rows.rows[-1])
+
+p_cascodes = [block("p", *CASCODE, alternating(f"pm{bit}", f"pd{bit}", 2 ** bit), ["PC"] * 2 ** bit, "AVDD")
+              for bit in range(BITS)]
+p_switches = block("p", *SWITCH,
+                   ["X", "pd0", "VMID", "pd1", "X", "pd2", "VMID", "pd3", "X", "pd4", "VMID", "pd5", "X"],
+                   ["PB0", "P0", "P1", "PB1", "PB2", "P2", "P3", "PB3", "PB4", "P4", "P5", "PB5"], "AVDD")
+row(p_cascodes + [p_switches], [f"pm{bit}" for bit in range(BITS)] + [f"pd{bit}" for bit in range(BITS)]
+    + ["X", "VMID"], ["PC"])
+row([block("p", *REFERENCE_CASCODE, alternating("ref_mid", "IBIAS", 64), ["PC"] * 64, "AVDD"),
+     block("p", *REFERENCE_CASCODE, alternating("ndac_mid", "NDAC", 64), ["PC"] * 64, "AVDD")],
+    ["ref_mid", "IBIAS", "ndac_mid", "NDAC"], ["PC"])
+
+trunk_x, top_y = rows.draw_rows(extra=["IBIAS", "PG"])
+rows.cover_thick_oxide()
+
+# GATE RESISTOR
+# XRG stands above the rows, clear of the thick oxide, and reaches the IBIAS and PG trunks in Metal2.
+resistor_x, resistor_y = 5.0, top_y + 4.0
+place("rppd", resistor_x, resistor_y, w=micron(1.0), l=micron(10.0))
+for net, y in (("IBIAS", resistor_y - 0.28), ("PG", resistor_y + 10.28)):
+    box("m2", trunk_x[net] - 0.3, y - 0.19, resistor_x + 0.9, y + 0.19)
+    via("via1", resistor_x + 0.5, y)
+    via("via2", trunk_x[net], y)
+    rows.trunk_y[net].append(y)
+rows.draw_trunks(trunk_x)
+
+
+# CENTROIDS
+# Each array's references and bits against the bank's centroid, from the finger positions as drawn.
+
+def centroids(specs, group_of):
+    sums = {}
+    for spec in specs:
+        item = spec["blocks"][0]
+        pitch = item["l"] + rows.PITCH_EXTRA
+        y = spec["active_y"] + item["w"] / 2
+        for k, gate in enumerate(item["gates"]):
+            if gate is None:
+                continue
+            name = group_of(item["cols"][k], item["cols"][k + 1])
+            x = item["x"] + 0.34 + k * pitch + item["l"] / 2
+            total = sums.setdefault(name, [0.0, 0.0, 0])
+            total[0] += x
+            total[1] += y
+            total[2] += 1
+    return {name: (sx / count, sy / count) for name, (sx, sy, count) in sums.items()}
+
+
+def group(names):
+    def find(first, second):
+        for net in (first, second):
+            for name, nets in names.items():
+                if net in nets:
+                    return name
+        sys.exit(f"dac: a mirror finger between {first} and {second} belongs to no device")
+    return find
+
+
+p_groups = {name: (net,) for name, net in P_DRAIN.items()}
+n_groups = {name: nets for name, nets in N_NODES.items()}
+for side, specs, names in (("pmos", array_rows["p"], p_groups), ("nmos", array_rows["n"], n_groups)):
+    found = centroids(specs, group(names))
+    bank = [found[f"b{bit}"] for bit in range(BITS)]
+    weights = [2 ** bit for bit in range(BITS)]
+    centre = (sum(w * x for w, (x, _) in zip(weights, bank)) / 63, sum(w * y for w, (_, y) in zip(weights, bank)) / 63)
+    offsets = {name: (x - centre[0], y - centre[1]) for name, (x, y) in found.items()}
+    worst = max(abs(value) for name, pair in offsets.items() if name in ("R", "N") for value in pair)
+    print(f"dac: {side} array, reference centroids within {worst:.2f} um of the bank's")
+    assert worst < 3.0, offsets
+
+out = globals().get("gds", "build/layout/dac.gds")
+os.makedirs(os.path.dirname(out) or ".", exist_ok=True)
+rows.write(out)
