@@ -12,13 +12,16 @@ PORTS = ["AVDD", "VSS", "IBIAS", "PG", "PC", "X", "VMID"] + [f"{prefix}{bit}" fo
 rows.start("dac", PORTS)
 
 # SIZES
-# From spice/dac.spice. A mirror finger is half a DAC unit, 2 um wide, where the netlist has four
-# 1 um fingers a unit; the match ignores the finger count. Cascode fingers are 4 um, and the
-# references' cascodes 254 um as 64 fingers of 3.97 um (254.08 um).
-P_MIRROR = (2.0, 12.0)
+# From spice/dac.spice. The PMOS mirror and its cascodes keep the netlist's 1 um fingers, since the
+# bias block's copies of the reference count such fingers: wider ones moved its currents by 5%.
+# The NMOS bank and its reference only mirror each other, so their fingers are 2 um (half a unit)
+# and their cascodes' 4 um, the reference's cascode 64 fingers of 3.97 um (254.08 um). The match
+# ignores the finger count.
+P_MIRROR = (1.0, 12.0)
+P_CASCODE = (1.0, 1.0)
 N_MIRROR = (2.0, 20.0)
-CASCODE = (4.0, 1.0)
-REFERENCE_CASCODE = (3.97, 1.0)
+N_CASCODE = (4.0, 1.0)
+N_REFERENCE_CASCODE = (3.97, 1.0)
 SWITCH = (1.0, 0.5)
 UNITS = {**{f"b{bit}": 2 ** bit for bit in range(BITS)}, "R": 63.5, "N": 63.5}
 
@@ -28,10 +31,11 @@ def alternating(first, second, fingers):
 
 
 # MIRROR ARRAYS
-# A slot is one DAC unit: two PMOS fingers either side of their drain column, or two NMOS stacks
-# (lower, upper, upper, lower) about theirs. Slots share their source columns, so a row needs no
-# break between devices. The references of 63.5 units end a row with one half slot, whose drain
-# column is the row's last and carries a dummy beyond it, shorted to that drain.
+# A slot is one DAC unit: four PMOS fingers on two drain columns, or two NMOS stacks (lower, upper,
+# upper, lower) about their drain column. Slots share their source columns, so a row needs no break
+# between devices. Each reference of 63.5 units has one half slot: two PMOS fingers (R/2, N/2 in a
+# row), or one NMOS stack whose drain column is the row's last, with a dummy beyond it shorted to
+# that drain.
 # Rows of one reference alternate with bank rows, and the bank rows are point symmetric about the
 # array's centre, so each bit's centroid is the array's. The mixed rows by the centre keep the
 # references' centroids within a micron or two of it (printed below).
@@ -56,7 +60,8 @@ def pmos_plan():
     plan = [(r, None, None), (top[0], None, None), (n, None, None),
             (n, None, None), (top[1], None, None), (r, None, None),
             (r, None, None), (top[2], None, None), (n, None, None),
-            (["R"] * 5 + ["N"] * 4, None, None), (middle, None, None), (["N"] * 5 + ["R"] * 4, "N", "R"),
+            (["R"] * 4 + ["R/2", "R"] + ["N"] * 4, None, None), (middle, None, None),
+            (["N"] * 4 + ["N/2", "N"] + ["R"] * 4, None, None),
             (n, None, None), (turned(top[2]), None, None), (r, None, None),
             (r, None, None), (turned(top[1]), None, None), (n, None, None),
             (n, None, None), (turned(top[0]), None, None), (r, None, None)]
@@ -84,12 +89,14 @@ def pmos_gate(name):
 def pmos_row(slots, left_half, right_half):
     columns, gates, lanes = ["AVDD"], [], []
     for name in slots:
-        columns += [P_DRAIN[name], "AVDD"]
-        gates += [pmos_gate(name)] * 2
+        fingers = 2 if name.endswith("/2") else 4
+        name = name.removesuffix("/2")
+        columns += [P_DRAIN[name], "AVDD"] * (fingers // 2)
+        gates += [pmos_gate(name)] * fingers
     if left_half:
-        columns, gates = [P_DRAIN[left_half]] + columns, [pmos_gate(left_half)] + gates
+        columns, gates = ["AVDD", P_DRAIN[left_half]] + columns, [pmos_gate(left_half)] * 2 + gates
     if right_half:
-        columns, gates = columns + [P_DRAIN[right_half]], gates + [pmos_gate(right_half)]
+        columns, gates = columns + [P_DRAIN[right_half], "AVDD"], gates + [pmos_gate(right_half)] * 2
     columns = [columns[0]] + columns + [columns[-1]]
     gates = [None] + gates + [None]
     for net in columns:
@@ -118,22 +125,21 @@ def nmos_row(slots, left_half, right_half):
     return block("n", *N_MIRROR, columns, gates, "VSS"), lanes
 
 
-def check_counts(plan, halves_of):
-    fingers = {}
+def check_counts(plan, names):
+    units = {}
     for slots, left_half, right_half in plan:
         for name in slots:
-            fingers[name] = fingers.get(name, 0) + 2
+            base = name.removesuffix("/2")
+            units[base] = units.get(base, 0) + (0.5 if name.endswith("/2") else 1)
         for name in (left_half, right_half):
             if name:
-                fingers[name] = fingers.get(name, 0) + 1
-    for name, count in fingers.items():
-        assert count == 2 * UNITS[name], (name, count)
-    assert sorted(fingers) == sorted(halves_of), sorted(fingers)
+                units[name] = units.get(name, 0) + 0.5
+    assert units == {name: UNITS[name] for name in names}, units
 
 
 pmos = pmos_plan()
 nmos = nmos_plan()
-check_counts(pmos, [name for name in UNITS])
+check_counts(pmos, list(UNITS))
 check_counts(nmos, [name for name in UNITS if name != "N"])
 
 # ROWS
@@ -144,8 +150,8 @@ n_switches = block("n", *SWITCH,
                    ["N0", "NB0", "NB1", "N1", "N2", "NB2", "NB3", "N3", "N4", "NB4", "NB5", "N5"], "VSS")
 row([n_switches], ["X", "VMID"] + [f"nd{bit}" for bit in range(BITS)], [])
 
-n_cascodes = [block("n", *REFERENCE_CASCODE, alternating("NG", "NDAC", 64), ["NDAC"] * 64, "VSS")]
-n_cascodes += [block("n", *CASCODE, alternating(f"nm{bit}", f"nd{bit}", 2 ** bit), ["NDAC"] * 2 ** bit, "VSS")
+n_cascodes = [block("n", *N_REFERENCE_CASCODE, alternating("NG", "NDAC", 64), ["NDAC"] * 64, "VSS")]
+n_cascodes += [block("n", *N_CASCODE, alternating(f"nm{bit}", f"nd{bit}", 2 ** bit), ["NDAC"] * 2 ** bit, "VSS")
                for bit in range(BITS)]
 row(n_cascodes, ["NG", "NDAC"] + [f"nm{bit}" for bit in range(BITS)] + [f"nd{bit}" for bit in range(BITS)], ["NDAC"])
 
@@ -159,16 +165,17 @@ for slots, left_half, right_half in pmos:
     row([item], lanes, gate_lanes)
     array_rows["p"].append(rows.rows[-1])
 
-p_cascodes = [block("p", *CASCODE, alternating(f"pm{bit}", f"pd{bit}", 2 ** bit), ["PC"] * 2 ** bit, "AVDD")
-              for bit in range(BITS)]
+p_cascodes = [block("p", *P_CASCODE, alternating(f"pm{bit}", f"pd{bit}", 4 * 2 ** bit), ["PC"] * 4 * 2 ** bit,
+                    "AVDD") for bit in range(BITS)]
 p_switches = block("p", *SWITCH,
                    ["X", "pd0", "VMID", "pd1", "X", "pd2", "VMID", "pd3", "X", "pd4", "VMID", "pd5", "X"],
                    ["PB0", "P0", "P1", "PB1", "PB2", "P2", "P3", "PB3", "PB4", "P4", "P5", "PB5"], "AVDD")
 row(p_cascodes + [p_switches], [f"pm{bit}" for bit in range(BITS)] + [f"pd{bit}" for bit in range(BITS)]
     + ["X", "VMID"], ["PC"])
-row([block("p", *REFERENCE_CASCODE, alternating("ref_mid", "IBIAS", 64), ["PC"] * 64, "AVDD"),
-     block("p", *REFERENCE_CASCODE, alternating("ndac_mid", "NDAC", 64), ["PC"] * 64, "AVDD")],
-    ["ref_mid", "IBIAS", "ndac_mid", "NDAC"], ["PC"])
+row([block("p", *P_CASCODE, alternating("ndac_mid", "NDAC", 254), ["PC"] * 254, "AVDD")],
+    ["ndac_mid", "NDAC"], ["PC"])
+row([block("p", *P_CASCODE, alternating("ref_mid", "IBIAS", 254), ["PC"] * 254, "AVDD")],
+    ["ref_mid", "IBIAS"], ["PC"])
 
 trunk_x, top_y = rows.draw_rows(extra=["IBIAS", "PG"])
 rows.cover_thick_oxide()
