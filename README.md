@@ -17,7 +17,7 @@ switches through level shifters.
   CLK, RST_N ────┤  │ SAR FSM  ├─ up ───────────────────────────────────────────►│       ├─S_I─┐
   READY, TRIM ◄──┘  └──────────┘◄─ CMP ──┌────────────┐◄── INT ─────────────────────────────────┤ integrator
                                          │ comparator │◄── VMID                    150 pF ──────┘ reset to VMID
-  IBIAS 25 uA out of the pin ──► bias (PMOS reference) ──► dac banks, cccs, comparator
+  IBIAS 25 uA out of the pin ──► dac (PMOS reference, banks) ──► PG ──► bias copies ──► cccs, comparator
 ```
 
 ## Results
@@ -77,8 +77,8 @@ at trim codes 13 to 17, with charge mismatch 0.009 to 0.156%). They were not run
 
 | File | Block |
 |---|---|
-| spice/bias.spice | IBIAS PMOS reference of 63.5 DAC units, current copies, a low-overdrive source for the input cell, start-up branch |
-| spice/dac.spice | two 6-bit binary-weighted banks of cascoded unit cells (48 um2 PMOS, 160 um2 NMOS a unit), steered to X or VMID (typed out by scripts/gen_dac.py) |
+| spice/bias.spice | copies of the DAC's PMOS reference from PG, the cascode gate PC, a low-overdrive source for the input cell, start-up branch |
+| spice/dac.spice | IBIAS PMOS reference of 63.5 DAC units with its replica for the NMOS bank's reference, and two 6-bit binary-weighted banks of cascoded unit cells (48 um2 PMOS, 160 um2 NMOS a unit), steered to X or VMID (typed out by scripts/gen_dac.py; drawn, layout/dac.py) |
 | spice/cccs.spice | translinear input cell, high-swing cascode mirrors 25 : 100 and 25 : 97.74, trim legs of 0.25% of full-scale balance a step and a half-step rounding leg, loop amplifier (drawn, layout/cccs.py) |
 | spice/steer.spice | transmission gates S_E, S_R, S_I, S_D and the break-before-make interlock |
 | spice/integrator.spice | 150 pF cap_cmim with its reset gate to VMID |
@@ -131,7 +131,7 @@ commit 0d6095a:
 | model_mc | scripts/model_mc.py with scripts/model_params.py and scripts/model_run.py | the model's block benches at the run's corner and mismatch draw, then the model over the long train |
 | flow | scripts/flow.py with flow/ | the logic through the kit's stock ORFS flow, timed at the slow and fast Liberty corners with a 5% derate |
 | logic | scripts/logic_bench.py with tb/logic_bench.sv and tb/logic_reset.sv | self-checking Icarus bench of the logic around the channel model, and the reset test |
-| kit_rules | scripts/kit_rules.py on build/layout/cccs.gds | our own count on the drawn CCCS core of two kit rules beside the kit's deck: N+ active in PWell farther than 20 um from a contacted substrate tie (LU.b), and gaps beside wide Metal1 to Metal5 and TopMetal2 lines (M1.e, M1.f, Mn.e, Mn.f, TM2.bR) |
+| kit_rules, kit_rules_dac | scripts/kit_rules.py on build/layout/cccs.gds and build/layout/dac.gds | our own count on the drawn CCCS core and DAC of two kit rules beside the kit's deck: N+ active in PWell farther than 20 um from a contacted substrate tie (LU.b), and gaps beside wide Metal1 to Metal5 and TopMetal2 lines (M1.e, M1.f, Mn.e, Mn.f, TM2.bR) |
 
 Measurement code lives in scripts/ (measure.py, trim_bench.py, kit_rules.py, merge_parallel.py,
 model_params.py, model_run.py and the record tables); tests/ holds its tests, with planted-bug patches in tests/cases/ and the planted
@@ -376,8 +376,8 @@ off. While rows stand in signoff/pending, the verdict is SIGNOFF OPEN.
 | Command | What it does |
 |---|---|
 | `make test` | builds the RTL, runs the project's own tests, runs `signoff run` whole on every configuration in signoff/, prints signoff/pending |
-| `make layout` | draws the CCCS core into build/layout/cccs.gds and renews doc/cccs_layout.png |
-| `make extract` | Magic's extraction of the core through `signoff extract`, with its parallel units merged for the benches |
+| `make layout` | draws the CCCS core and the DAC into build/layout/cccs.gds and dac.gds and renews doc/cccs_layout.png and doc/dac_layout.png |
+| `make extract` | Magic's extraction of the core and the DAC through `signoff extract`, with their parallel units merged for the benches |
 | `make crossings` | records, outside CI: each block's shortest bench once at every crossing of the ranges, tabled into doc/crossings.md |
 | `make channel-mc` | records, outside CI: the whole channel over ten fixed-seed mismatch draws at slow_cold and fast_hot, tabled into doc/channel_mc.md |
 | `make channel` | runs the channel bench at tt and prints its figures |

@@ -436,3 +436,14 @@ channel bench at fast_hot 82.5 us into the search with a time step too small on 
 slow_cold ran through at trim 16 and 15 as before. The same deck, run on its own, went through with
 XSPICE trtol 1 (1288 s of CPU), with reltol 1e-4 at trtol 4 (1198 s) and with trtol 2 (1114 s), each
 settling trim 16 with a charge mismatch of 0.102%. The bench now runs at trtol 2.
+
+## Bias copies 5% off with the DAC's PMOS reference drawn at 2 um fingers
+
+The first drawing of the DAC gave every PMOS mirror finger 2 um, half a DAC unit, where the
+netlist has 1 um fingers. The banks still matched their reference (the DAC's own bench gave
+0.99213 at every corner), but the bias block's copies, which count 1 um fingers of the reference,
+moved by about 5% (ISNK from 20.06 to 21.01 uA in the start-up bench), and with them the core's
+standing currents: at tt the trim step went from 0.251% to 0.260% and the untrimmed shortfall from
+4.00% to 4.15% (`signoff sim signoff/stimcal.toml trim_step --corner tt --samples 0` on the
+extracted DAC). Fix: the PMOS mirror and its cascodes are drawn at the netlist's 1 um fingers. The
+NMOS bank and its reference only mirror each other, so they keep 2 um fingers.
