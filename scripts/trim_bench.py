@@ -232,8 +232,8 @@ def complement(name):
 def blocks_fixture():
     return ["",
             "* BIAS, DAC AND CCCS",
-            "Xbias avdd 0 ibias pg pc ndac isrc isnk itail icasn icasp bias",
-            "Xdac avdd 0 pg pc ndac x vmid p0 p1 p2 p3 p4 p5 pb0 pb1 pb2 pb3 pb4 pb5 n0 n1 n2 n3 n4 n5 nb0 nb1 nb2 nb3 nb4 nb5 dac",
+            "Xbias avdd 0 pg pc isrc isnk itail icasn icasp bias",
+            "Xdac avdd 0 ibias pg pc x vmid p0 p1 p2 p3 p4 p5 pb0 pb1 pb2 pb3 pb4 pb5 n0 n1 n2 n3 n4 n5 nb0 nb1 nb2 nb3 nb4 nb5 dac",
             "Xcccs avdd 0 x vmid out y y isrc isnk itail icasn icasp t0 t1 t2 t3 t4 tb0 tb1 tb2 tb3 tb4 rnd rndb cccs",
             "Cw_x x 0 30f",
             "Cw_y y 0 20f"]
