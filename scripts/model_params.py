@@ -291,7 +291,7 @@ def integrator_deck(vdd):
         *gate_line("si", edges(integrating), vdd),
         *trim_bench.chain_fixture({"se": 0, "sd": 1, "cclk": 0}, ("irst", "sr", "si"), "steer"),
         "",
-        ".option reltol=1e-4 klu",
+        ".option reltol=1e-4 klu rshunt=1e12",
         ".save v(int) v(vmid) i(vin)",
         ".control",
         f"tran 1n {INTEGRATOR_END}u 0 20n",
@@ -408,7 +408,7 @@ def comparator_deck(vdd, vddl):
         # settled 6.4 mV away from the 1e-4 threshold. With the default gmin of 1e-12 one draw in 90
         # stopped with a time step too small as the latch fired; at 1e-11 all ran, with the same
         # thresholds.
-        ".option reltol=1e-4 gmin=1e-11 klu",
+        ".option reltol=1e-4 gmin=1e-11 klu rshunt=1e12",
         ".save " + " ".join(CMP_SAVED),
         ".control",
         *comparator_control(vddl),

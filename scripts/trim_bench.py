@@ -242,9 +242,10 @@ def blocks_fixture():
 def deck(segments, vdd, data, load=HELD_AT_MID, max_step=MAX_STEP, reltol=RELTOL, chain=None):
     """The session's deck. load holds the lines that tie OUT down, by default a source holding it at
     mid-rail, through which i(vout) is the output current. With chain, the levels of the switch lines,
-    the session runs on the channel's analog chain in place of bias, DAC and CCCS alone, and with KLU,
-    whose operating point converged at ff, -20 C and 3.6 V where the default solver's gmin and source
-    stepping both failed."""
+    the session runs on the channel's analog chain in place of bias, DAC and CCCS alone, with KLU and
+    1 Tohm from every node to ground. Its operating point converged so at ff, -20 C and 3.6 V, where
+    the default solver's gmin and source stepping both failed, and on the tests' stand-in blocks,
+    where KLU alone failed."""
     settings, stop_time = timeline(segments)
     supplies = [] if chain is None else ["Vdvdd dvdd 0 {vddl}", "Cvmid vmid 0 100p", "Ccmp cmp 0 10f"]
     lines = [
@@ -265,7 +266,7 @@ def deck(segments, vdd, data, load=HELD_AT_MID, max_step=MAX_STEP, reltol=RELTOL
         *line_sources(settings, vdd),
         *(blocks_fixture() if chain is None else chain_fixture(chain)),
         "",
-        f".option reltol={reltol}" + (" klu" if chain is not None else ""),
+        f".option reltol={reltol}" + (" klu rshunt=1e12" if chain is not None else ""),
         ".save i(vout) " + " ".join(f"v({name}) v({name[0]}b{name[1:]})" for name in TRIM_LINES),
         ".control",
         *control(settings, stop_time, vdd, max_step),

@@ -212,8 +212,16 @@ def test_reader_refuses_a_missing_repeated_garbled_or_unknown_parameter(tmp_path
 # its decision while the clock is low. The steer and integrator are plain switches and 150 pF.
 
 CHANNEL = """.subckt bias AVDD VSS PG PC ISRC ISNK ITAIL ICASN ICASP
+Rpg PG VSS 1Meg
+Rpc PC VSS 1Meg
+Risrc ISRC VSS 1Meg
+Risnk ISNK VSS 1Meg
+Ritail ITAIL VSS 1Meg
+Ricasn ICASN VSS 1Meg
+Ricasp ICASP VSS 1Meg
 .ends bias
 .subckt dac AVDD VSS IBIAS PG PC X VMID P0 P1 P2 P3 P4 P5 PB0 PB1 PB2 PB3 PB4 PB5 N0 N1 N2 N3 N4 N5 NB0 NB1 NB2 NB3 NB4 NB5
+Rreference AVDD IBIAS 40k
 Bcode X VSS v = (v(N0)+2*v(N1)+4*v(N2)+8*v(N3)+16*v(N4)+32*v(N5)-v(P0)-2*v(P1)-4*v(P2)-8*v(P3)-16*v(P4)-32*v(P5))/v(AVDD)
 .ends dac
 .subckt cccs AVDD VSS X VMID OUT AMP Y ISRC ISNK ITAIL ICASN ICASP T0 T1 T2 T3 T4 TB0 TB1 TB2 TB3 TB4 RND RNDB
