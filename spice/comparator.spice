@@ -1,17 +1,17 @@
 .subckt comparator INP INN CLK OUT AVDD DVDD VSS
 
 * STRONGARM LATCH
-XMT TAIL CLK VSS VSS sg13_hv_nmos w=4u l=0.45u $ clocked tail, fast enough for a decision in a few ns
-XM1 DP INP TAIL VSS sg13_hv_nmos w=24u l=1u ng=4 $ 24 um2 for 1.4 mV sigma with XM2
-XM2 DN INN TAIL VSS sg13_hv_nmos w=24u l=1u ng=4 $ pair of XM1
-XM3 OP ON DP VSS sg13_hv_nmos w=2u l=0.45u $ latch NMOS
-XM4 ON OP DN VSS sg13_hv_nmos w=2u l=0.45u $ latch NMOS
-XM5 OP ON AVDD AVDD sg13_hv_pmos w=2u l=0.45u $ latch PMOS
-XM6 ON OP AVDD AVDD sg13_hv_pmos w=2u l=0.45u $ latch PMOS
-XM7 OP CLK AVDD AVDD sg13_hv_pmos w=1u l=0.45u $ precharge
-XM8 ON CLK AVDD AVDD sg13_hv_pmos w=1u l=0.45u $ precharge
-XM9 DP CLK AVDD AVDD sg13_hv_pmos w=1u l=0.45u $ precharge of the pair drains against memory
-XM10 DN CLK AVDD AVDD sg13_hv_pmos w=1u l=0.45u $ precharge
+XMT TAIL CLK VSS VSS sg13_hv_nmos w=1u l=2u $ weak tail: the pair's low overdrive gives the gain that divides the latch offset by about 20
+XM1 DP INP TAIL VSS sg13_hv_nmos w=64u l=2u ng=8 $ 128 um2: 0.62 mV threshold spread a side, 0.87 mV across the pair
+XM2 DN INN TAIL VSS sg13_hv_nmos w=64u l=2u ng=8 $ pair of XM1
+XM3 OP ON DP VSS sg13_hv_nmos w=6u l=1.5u ng=2 $ latch NMOS, 9 um2 for 2.3 mV spread before the pair's gain
+XM4 ON OP DN VSS sg13_hv_nmos w=6u l=1.5u ng=2 $ latch NMOS
+XM5 OP ON AVDD AVDD sg13_hv_pmos w=6u l=1.5u ng=2 $ latch PMOS, 9 um2 for 1.5 mV spread before the pair's gain
+XM6 ON OP AVDD AVDD sg13_hv_pmos w=6u l=1.5u ng=2 $ latch PMOS
+XM7 OP CLK AVDD AVDD sg13_hv_pmos w=6u l=1.5u ng=2 $ precharge, as the latch PMOS so OP and ON see the same drain and gate loads
+XM8 ON CLK AVDD AVDD sg13_hv_pmos w=6u l=1.5u ng=2 $ precharge
+XM9 DP CLK AVDD AVDD sg13_hv_pmos w=6u l=1.5u ng=2 $ precharge of the pair drains against memory
+XM10 DN CLK AVDD AVDD sg13_hv_pmos w=6u l=1.5u ng=2 $ precharge
 
 * LATCH OUTPUT BUFFERS
 * OP and ON must see equal loads whatever the held decision, so they drive identical inverters
