@@ -18,8 +18,8 @@ build/rtl/ctrl.vvp: $(RTL)
 	mkdir -p build/rtl
 	iverilog -g2012 -Wall -o $@ $(RTL)
 
-# The core's layout and its picture; the GDS stays in build/.
-layout: build/layout/cccs.gds doc/cccs_layout.png
+# The drawn blocks and their pictures; the GDS stays in build/.
+layout: build/layout/cccs.gds doc/cccs_layout.png build/layout/comparator.gds doc/comparator_layout.png
 
 build/layout/cccs.gds: layout/cccs.py
 	mkdir -p build/layout
@@ -28,12 +28,23 @@ build/layout/cccs.gds: layout/cccs.py
 doc/cccs_layout.png: build/layout/cccs.gds layout/picture.py
 	$(KLAYOUT) -zz -r layout/picture.py -rd gds=build/layout/cccs.gds -rd png=$@
 
-# Magic's extraction of the core through signoff, with its parallel units merged for the benches.
-extract: build/extracted/cccs_merged.spice
+build/layout/comparator.gds: layout/comparator.py
+	mkdir -p build/layout
+	KLAYOUT_PATH=$(KIT_KLAYOUT) $(KLAYOUT) -zz -r layout/comparator.py -rd gds=$@
+
+doc/comparator_layout.png: build/layout/comparator.gds layout/picture.py
+	$(KLAYOUT) -zz -r layout/picture.py -rd gds=build/layout/comparator.gds -rd png=$@
+
+# Magic's extraction through signoff: the core with its parallel units merged for the benches, and
+# the comparator as extracted.
+extract: build/extracted/cccs_merged.spice build/extracted/comparator.spice
 
 build/extracted/cccs_merged.spice: build/layout/cccs.gds spice/cccs.spice scripts/merge_parallel.py
 	$(SIGNOFF) extract signoff/cccs.toml cccs
 	python3 scripts/merge_parallel.py build/extracted/cccs.spice $@
+
+build/extracted/comparator.spice: build/layout/comparator.gds spice/comparator.spice
+	$(SIGNOFF) extract signoff/comparator.toml comparator
 
 unit:
 	python3 -m pytest -q tests

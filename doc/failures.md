@@ -436,3 +436,34 @@ channel bench at fast_hot 82.5 us into the search with a time step too small on 
 slow_cold ran through at trim 16 and 15 as before. The same deck, run on its own, went through with
 XSPICE trtol 1 (1288 s of CPU), with reltol 1e-4 at trtol 4 (1198 s) and with trtol 2 (1114 s), each
 settling trim 16 with a charge mismatch of 0.102%. The bench now runs at trtol 2.
+
+## Comparator offset from its latch
+
+With the input pair enlarged to 96 um2 a side and the latch and precharge devices to 9 um2, the
+threshold's spread over 30 draws was still 1.37 mV at tt and 1.25 mV at slow_cold
+(tb/comparator_threshold.sp on the schematic). With the pair's mismatch switched off it was 0.92 mV,
+so the latch's spread, about 3 mV across a pair, reached the input divided by only 3 to 4. The tail
+(4 um by 0.45 um) let the pair run at a high overdrive, and a StrongARM pair's gain ahead of the latch
+is about twice its threshold over its overdrive. Fix: a weak tail of 1 um by 2 um, which left the
+latch's share at 0.2 mV with the decision still within 7.4 ns at slow_cold, and the pair at 128 um2 a
+side, so that the pair's own 0.87 mV leaves room for the spread of a 30-draw estimate.
+
+## Comparator threshold deck stopping at a clock edge
+
+The first runs of tb/comparator_threshold.sp stopped with a time step too small exactly at a clock
+edge of the bench's pulse source (2.5, 3.5 or 8.5 us) in 1 to 4 of 30 draws, on VMID, LCK or HOLD,
+with a 20 ns step limit. The same draws stopped with the stops and the input changes removed, so
+the search was not the cause. Fix: a step limit of 10 ns, with which all 90 draws ran; 5 ns clock
+edges or a clock 10 ns earlier also ran the four failing fast_hot draws.
+
+## Comparator's systematic offset from its wiring
+
+The first extraction of layout/comparator.py had a threshold of 0.38 to 0.74 mV without mismatch,
+where the schematic has 0.008 mV. The weak tail leaves DP and DN about 24 fF each, so a fraction of
+a femtofarad on one side moves the threshold by about 1 mV. Removing the wiring capacitance of
+single nets from the extracted netlist pointed at the clock. Its only trunk ran on the side of ON,
+and the lanes of each twin had different neighbours (a tap strap on one side, a column on the
+other). Fix: twins whose lanes run to opposite sides share one level, VSS shield lanes close each
+group, the supply straps reach as far right as left, and the clock and the tail have a trunk on
+each side. OP and ON now carry 33.9 fF each, DP and DN 23.6 and 23.8 fF, and the clock couples
+0.65 fF into each of OP and ON. The threshold is -0.13 to -0.18 mV.
