@@ -82,7 +82,7 @@ at trim codes 13 to 17, with charge mismatch 0.009 to 0.156%). They were not run
 | spice/cccs.spice | translinear input cell, high-swing cascode mirrors 25 : 100 and 25 : 97.74, trim legs of 0.25% of full-scale balance a step and a half-step rounding leg, loop amplifier (drawn, layout/cccs.py) |
 | spice/steer.spice | transmission gates S_E, S_R, S_I, S_D and the break-before-make interlock |
 | spice/integrator.spice | 150 pF cap_cmim with its reset gate to VMID |
-| spice/comparator.spice | StrongARM latch, SR latch and DVDD output stage |
+| spice/comparator.spice | StrongARM latch (input pair 128 um2 a side on a weak tail, latch and precharge 9 um2 a device), SR latch and DVDD output stage (drawn, layout/comparator.py) |
 | spice/level_up.spice | DVDD to AVDD level shifter with a hold footer and hold inputs that set its safe level |
 | spice/dvdd_good.spice | DVDD-good detector on AVDD: scaled replicas of the shifter pull-down for the trip and the release, hold latch and drivers |
 | spice/stimcal.spice | top level with estimated wire loads and a kit sg13g2_buf_1 on every ctrl output |
@@ -115,6 +115,47 @@ commit 0d6095a:
 | settling | error 1 us after the step | 0.068% | 0.030% |
 | settling | error 2 us after the step | 0.0016% | 0.0016% |
 | fullscale | sink, source after trim (code) | 99.944, 99.165 uA (15) | 99.948, 99.142 uA (15) |
+
+The comparator is drawn by layout/comparator.py in the same manner, with every row centred on one
+vertical line. The input pair is a cross-coupled quad: XM1 and XM2 are each split into two halves of
+four 8 um fingers, XM1 on the left of the lower row and on the right of the upper one, with a shorted
+dummy at each end of both rows. The latch NMOS, the latch PMOS and the precharge devices are mirrored
+about the centre line. Each twin net (DP and DN, OP and ON, INP and INN) has its trunk at the mirrored
+place of the other's, twins whose lanes run out to opposite sides share one lane level, and VSS
+shield lanes close each group, so that OP and ON, and DP and DN, see mirror images of one wiring.
+The clock and the tail have a trunk on each side. A VSS band in Metal2 runs across the whole block
+between the input pair's rows and everything that carries the clock. signoff/comparator.toml checks
+its DRC, its match against spice/comparator.spice and its extraction, and holds the comparator
+alone to its rows. `make layout` draws it and renews doc/comparator_layout.png.
+
+![Comparator layout](doc/comparator_layout.png)
+
+The comparator measures 63.7 by 115.2 um (7,333 um2). The extraction holds 54 devices and 329 fF
+of wiring. OP and ON carry 33.9 fF each, DP and DN 23.6 and 23.8 fF, and the clock couples 0.65 fF
+into each of OP and ON. Figures of the extracted comparator from `signoff run -j 2
+signoff/comparator.toml` (SIGNOFF PASS) at commit 8b5c2f2:
+
+| Figure | tt | slow_cold | fast_hot | Row |
+|---|---|---|---|---|
+| threshold without mismatch (mV) | -0.164 | -0.133 | -0.180 | systematic_offset, within ±0.6 |
+| decision time at 1 mV from the threshold (ns) | 9.88 | 10.49 | 9.77 | decision_time, at most 500 |
+| threshold's standard deviation over 30 draws (mV) | 0.796 | 0.801 | 0.800 | offset_sigma, at most 1.2 |
+| input-referred noise, estimate (uV rms) | 69.5 | 60.1 | 78.2 | noise_estimate, printed |
+| block bench: wrong decisions at ±1 mV, common mode at VMID and VMID ±0.6 V | 0 | 0 | 0 | block_decisions, at most 0 |
+| block bench: idle AVDD current with the clock's level shifter (nA) | 14.2 | 12.5 | 17.2 | block_idle_current, printed |
+
+tb/comparator_threshold.sp finds the threshold in one ngspice session: ten decisions of a successive
+approximation over ±8 mV, each input set after the previous decision through 100 ohm into 150 pF,
+with the clock through a kit buffer and the level shifter. Three more periods at the threshold less,
+more and less 1 mV time the decision from the clock edge at the comparator to OUT at half DVDD. On
+the schematic the spread over the same draws is 0.84, 0.83 and 0.85 mV. The noise figure is an
+estimate, since ngspice has no periodic noise and its devices are silent in a transient.
+tb/comparator_noise.sp holds DP, DN, OP and ON at AVDD with the tail on, as they stand just after
+the clock edge, and takes the input-referred spectrum of the pair's difference current from .noise
+(about 7.5 nV/rtHz white at tt). It weights that spectrum by the square of sinc(pi f T), for an
+integration time T of 5.4 to 7.0 ns from a transient of a free comparator (clock edge until OP and
+ON have fallen 0.7 V), and integrates it from 1 kHz to 10 GHz. The block bench,
+tb/blocks/comparator.sp, decides within 19.5 ns at tt, the slowest at VMID less 0.6 V.
 
 ## Benches
 
@@ -376,8 +417,8 @@ off. While rows stand in signoff/pending, the verdict is SIGNOFF OPEN.
 | Command | What it does |
 |---|---|
 | `make test` | builds the RTL, runs the project's own tests, runs `signoff run` whole on every configuration in signoff/, prints signoff/pending |
-| `make layout` | draws the CCCS core into build/layout/cccs.gds and renews doc/cccs_layout.png |
-| `make extract` | Magic's extraction of the core through `signoff extract`, with its parallel units merged for the benches |
+| `make layout` | draws the CCCS core and the comparator into build/layout/ and renews doc/cccs_layout.png and doc/comparator_layout.png |
+| `make extract` | Magic's extraction of the core and of the comparator through `signoff extract`, the core's parallel units merged for the benches |
 | `make crossings` | records, outside CI: each block's shortest bench once at every crossing of the ranges, tabled into doc/crossings.md |
 | `make channel-mc` | records, outside CI: the whole channel over ten fixed-seed mismatch draws at slow_cold and fast_hot, tabled into doc/channel_mc.md |
 | `make channel` | runs the channel bench at tt and prints its figures |
