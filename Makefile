@@ -18,8 +18,8 @@ build/rtl/ctrl.vvp: $(RTL)
 	mkdir -p build/rtl
 	iverilog -g2012 -Wall -o $@ $(RTL)
 
-# The core's and the DAC's layouts and their pictures; the GDS stays in build/.
-layout: build/layout/cccs.gds doc/cccs_layout.png build/layout/dac.gds doc/dac_layout.png
+# The drawn blocks and their pictures; the GDS stays in build/.
+layout: build/layout/cccs.gds doc/cccs_layout.png build/layout/dac.gds doc/dac_layout.png build/layout/comparator.gds doc/comparator_layout.png
 
 build/layout/cccs.gds: layout/cccs.py
 	mkdir -p build/layout
@@ -29,12 +29,16 @@ build/layout/dac.gds: layout/dac.py layout/rows.py
 	mkdir -p build/layout
 	KLAYOUT_PATH=$(KIT_KLAYOUT) $(KLAYOUT) -zz -r layout/dac.py -rd gds=$@
 
+build/layout/comparator.gds: layout/comparator.py
+	mkdir -p build/layout
+	KLAYOUT_PATH=$(KIT_KLAYOUT) $(KLAYOUT) -zz -r layout/comparator.py -rd gds=$@
+
 doc/%_layout.png: build/layout/%.gds layout/picture.py
 	$(KLAYOUT) -zz -r layout/picture.py -rd gds=$< -rd png=$@
 
-# Magic's extraction of each drawn block through signoff, with its parallel units merged for the
-# benches.
-extract: build/extracted/cccs_merged.spice build/extracted/dac_merged.spice
+# Magic's extraction of each drawn block through signoff: the core and the DAC with their parallel
+# units merged for the benches, and the comparator as extracted.
+extract: build/extracted/cccs_merged.spice build/extracted/dac_merged.spice build/extracted/comparator.spice
 
 build/extracted/cccs_merged.spice: build/layout/cccs.gds spice/cccs.spice scripts/merge_parallel.py
 	$(SIGNOFF) extract signoff/cccs.toml cccs
@@ -43,6 +47,9 @@ build/extracted/cccs_merged.spice: build/layout/cccs.gds spice/cccs.spice script
 build/extracted/dac_merged.spice: build/layout/dac.gds spice/dac.spice scripts/merge_parallel.py
 	$(SIGNOFF) extract signoff/dac.toml dac
 	python3 scripts/merge_parallel.py build/extracted/dac.spice $@
+
+build/extracted/comparator.spice: build/layout/comparator.gds spice/comparator.spice
+	$(SIGNOFF) extract signoff/comparator.toml comparator
 
 unit:
 	python3 -m pytest -q tests
