@@ -45,7 +45,7 @@ build/extracted/cccs_merged.spice: build/layout/cccs.gds spice/cccs.spice script
 	python3 scripts/merge_parallel.py build/extracted/cccs.spice $@
 
 build/extracted/dac_merged.spice: build/layout/dac.gds spice/dac.spice scripts/merge_parallel.py
-	$(SIGNOFF) extract signoff/dac.toml dac
+	$(SIGNOFF) extract -D extracted= signoff/dac.toml dac
 	python3 scripts/merge_parallel.py build/extracted/dac.spice $@
 
 build/extracted/comparator.spice: build/layout/comparator.gds spice/comparator.spice
