@@ -478,3 +478,31 @@ other). Fix: twins whose lanes run to opposite sides share one level, VSS shield
 group, the supply straps reach as far right as left, and the clock and the tail have a trunk on
 each side. OP and ON now carry 33.9 fF each, DP and DN 23.6 and 23.8 fF, and the clock couples
 0.65 fF into each of OP and ON. The threshold is -0.13 to -0.18 mV.
+
+## Parameter sessions on the whole channel netlist
+
+The model's parameter sessions were first made to expand the whole top level, as the channel deck
+does, with the logic pins driven in place of ctrl. The operating point of the whole channel failed
+with the default solver (gmin and source stepping both gave up), and the 24 level shifters, the kit
+buffers and the DVDD-good detector tripled the cost of every time point: the DC session took 41 s of
+CPU for 54 us and then stopped at a trim change on a buffer's inner node, and the four sessions
+together about 75 s a draw against 14 s before, about 1.6 CPU-hours over the 93 model_mc runs of a CI
+run. Fix: the analog chain leads the top level (comparator, integrator, steer, bias, DAC, CCCS), and
+each session expands the chain's first blocks up to the last one it needs, with the shifted lines
+driven at the AVDD rails as before. The draws of those blocks are then the channel's own, which the
+same_draw bench reads device by device (0 mV of difference over 223 transistors), and a draw costs
+about 20 s.
+
+## Chain DC session without an operating point at ff, -20 C and 3.6 V
+
+With the comparator, integrator and steer expanded ahead of the bias, DAC and CCCS, the DC session's
+operating point failed at the fast_cold_high crossing (ff, -20 C, 3.6 V, bcs passives), both gmin
+and source stepping. KLU converged there and took 5.6 s against 7.3 s, but failed on the tests'
+stand-in blocks, whose bias outputs were open. The chain sessions run with KLU and 1 Tohm from every
+node to ground, which converged on both (5.5 s), and the stand-in bias now defines its outputs.
+
+## Comparator session stopping on VMID
+
+With the comparator's INN on VMID straight from the 5 ohm return and its 100 pF, one fast_hot draw
+stopped with a time step too small on VMID as the latch fired. The session feeds INT and INN each
+through 100 ohm into 150 pF from a mid-rail of 10 ohm and 100 pF again, as the first session did.
