@@ -484,10 +484,9 @@ each side. OP and ON now carry 33.9 fF each, DP and DN 23.6 and 23.8 fF, and the
 The model's parameter sessions were first made to expand the whole top level, as the channel deck
 does, with the logic pins driven in place of ctrl. The operating point of the whole channel failed
 with the default solver (gmin and source stepping both gave up), and the 24 level shifters, the kit
-buffers and the DVDD-good detector tripled the cost of every time point: the DC session took 41 s of
-CPU for 54 us and then stopped at a trim change on a buffer's inner node, and the four sessions
-together about 75 s a draw against 14 s before, about 1.6 CPU-hours over the 93 model_mc runs of a CI
-run. Fix: the analog chain leads the top level (comparator, integrator, steer, bias, DAC, CCCS), and
+buffers and the DVDD-good detector made every time point several times dearer: with KLU the DC
+session alone took 41 s of CPU for 54 us, against 3.7 s on bias, DAC and CCCS, and then stopped at a
+trim change on a buffer's inner node. The 93 model_mc runs of a CI run could not carry that. Fix: the analog chain leads the top level (comparator, integrator, steer, bias, DAC, CCCS), and
 each session expands the chain's first blocks up to the last one it needs, with the shifted lines
 driven at the AVDD rails as before. The draws of those blocks are then the channel's own, which the
 same_draw bench reads device by device (0 mV of difference over 223 transistors), and a draw costs
