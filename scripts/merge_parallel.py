@@ -2,10 +2,13 @@
 
 Magic extracts every finger of a drawn unit array as its own device, so the CCCS core comes out with
 over 500 PSP instances, and the trim benches ran five to six times slower than on the schematic.
-Devices with the same model, size and nets (drain and source either way round) are one instance with
-m = their count here. The kit divides a device's mismatch by sqrt(m W L), so the merged instance
-draws the spread of the average of its units, as the units drawn apart do. Junction areas and
-perimeters are summed on each net and divided by m, and every capacitor is kept as extracted."""
+Devices with the same model, size and nets (drain and source either way round) are one instance here,
+with their widths and fingers added, as a schematic writes a unit array. The kit divides a device's
+threshold and mobility spread by sqrt(m W L), and draws its width and length with an absolute spread
+of a few nanometres, so the merged instance draws the spread of the average of its units, as the
+units drawn apart do. An instance with m = their count would draw one width for all of them, which
+for 1 um fingers is a 0.3% spread of the whole array. Junction areas and perimeters are summed on
+each net, and every capacitor is kept as extracted."""
 
 import re
 import sys
@@ -62,7 +65,9 @@ def merge(lines):
             if size not in params:
                 raise NetlistError(f"line {number}: {name} has no {size}")
             value(params[size])
-        count = value(params.pop("m", "1"))
+        count = value(params.pop("m", "1")) * value(params.pop("ng", "1"))
+        if count != int(count):
+            raise NetlistError(f"line {number}: {name} has {count:g} fingers")
         junctions = {key: value(params.pop(key, "0")) for key in JUNCTION}
         first, second = sorted((drain, source))
         key = (model, gate, bulk, first, second, tuple(sorted(params.items())))
@@ -82,17 +87,17 @@ def merge(lines):
     for key in order:
         model, gate, bulk, first, second, params = key
         group = groups[key]
-        count = group["count"]
-        shared = first == second
-        area_d = group["areas"][first] / count / (2 if shared else 1)
-        area_s = group["areas"][second] / count / (2 if shared else 1)
-        perimeter_d = group["perimeters"][first] / count / (2 if shared else 1)
-        perimeter_s = group["perimeters"][second] / count / (2 if shared else 1)
+        count = int(group["count"])
+        shared = 2 if first == second else 1
+        area_d = group["areas"][first] / shared
+        area_s = group["areas"][second] / shared
+        perimeter_d = group["perimeters"][first] / shared
+        perimeter_s = group["perimeters"][second] / shared
         words = [group["name"], first, gate, second, bulk, model]
-        words += [f"{name}={text}" for name, text in params]
+        words += [f"{name}={value(text) * count:.6g}" if name == "w" else f"{name}={text}" for name, text in params]
         words += [f"ad={area_d:.6g}", f"as={area_s:.6g}", f"pd={perimeter_d:.6g}", f"ps={perimeter_s:.6g}"]
         if count != 1:
-            words.append(f"m={count:g}")
+            words.append(f"ng={count}")
         out[group["slot"]] = " ".join(words)
     return out
 

@@ -29,12 +29,15 @@ def test_units_on_the_same_nets_merge_either_way_round():
     found = {name: (nets, params) for name, nets, model, params in devices(merged)}
     nets, params = found["X0"]
     assert nets == ["A", "G", "B", "VSS"]
-    assert params["m"] == "2"
-    # A carries 1p from X0 and 1p from X1, B 3p and 5p, shared between two units
-    assert merge_parallel.value(params["ad"]) == pytest.approx(1e-12)
-    assert merge_parallel.value(params["as"]) == pytest.approx(4e-12)
+    # two 2 um units become one device of two fingers, 4 um in all, with no m
+    assert params["ng"] == "2" and "m" not in params
+    assert merge_parallel.value(params["w"]) == pytest.approx(4e-6)
+    assert merge_parallel.value(params["l"]) == pytest.approx(1e-6)
+    # A carries 1p from X0 and 1p from X1, B 3p and 5p, the totals of the two units
+    assert merge_parallel.value(params["ad"]) == pytest.approx(2e-12)
+    assert merge_parallel.value(params["as"]) == pytest.approx(8e-12)
     # a unit of another width stays apart, and so does every other element
-    assert "m" not in found["X2"][1]
+    assert "ng" not in found["X2"][1] and merge_parallel.value(found["X2"][1]["w"]) == pytest.approx(4e-6)
     assert "C0 A B 2f" in merged
     assert "X3 A VSS cap_cmim w=5u l=5u" in merged
 
@@ -47,9 +50,8 @@ def test_merged_count_and_total_junction_hold_in_both_orders():
     for merged in (forward, backward):
         params = {name: params for name, nets, model, params in devices(merged)}
         group = params.get("X0") or params.get("X1")
-        count = merge_parallel.value(group["m"])
-        assert count == 2
-        area = count * (merge_parallel.value(group["ad"]) + merge_parallel.value(group["as"]))
+        assert group["ng"] == "2" and merge_parallel.value(group["w"]) == pytest.approx(4e-6)
+        area = merge_parallel.value(group["ad"]) + merge_parallel.value(group["as"])
         assert area == pytest.approx(10e-12)
 
 
@@ -57,8 +59,15 @@ def test_a_shorted_unit_keeps_its_junctions_on_its_net():
     lines = [".subckt cell A VSS", "X0 A A A VSS sg13_hv_nmos ad=2p as=6p pd=1u ps=3u w=1u l=1u",
              "X1 A A A VSS sg13_hv_nmos ad=4p as=4p pd=2u ps=2u w=1u l=1u", ".ends cell"]
     (name, nets, model, params), = devices(merge_parallel.merge(lines))
-    assert params["m"] == "2"
-    assert 2 * (merge_parallel.value(params["ad"]) + merge_parallel.value(params["as"])) == pytest.approx(16e-12)
+    assert params["ng"] == "2"
+    assert merge_parallel.value(params["ad"]) + merge_parallel.value(params["as"]) == pytest.approx(16e-12)
+
+
+def test_copies_and_fingers_of_an_extracted_line_count_alike():
+    lines = [".subckt cell A B G VSS", "X0 A G B VSS sg13_hv_nmos w=1u l=1u m=3",
+             "X1 A G B VSS sg13_hv_nmos w=1u l=1u ng=2", ".ends cell"]
+    (name, nets, model, params), = devices(merge_parallel.merge(lines))
+    assert params["ng"] == "5" and merge_parallel.value(params["w"]) == pytest.approx(5e-6)
 
 
 def test_values_with_suffixes():
