@@ -505,3 +505,15 @@ node to ground, which converged on both (5.5 s), and the stand-in bias now defin
 With the comparator's INN on VMID straight from the 5 ohm return and its 100 pF, one fast_hot draw
 stopped with a time step too small on VMID as the latch fired. The session feeds INT and INN each
 through 100 ohm into 150 pF from a mid-rail of 10 ohm and 100 pF again, as the first session did.
+
+## Lower codes out of balance on the merged DAC extraction
+
+The first model_mc run with the DAC extracted missed the lower codes' 0.5% in 5 of 90 draws (up to
+0.78% at fast_hot), against 0.45% at most on the schematic DAC. scripts/merge_parallel.py gave each
+group of parallel units one instance with m = their count. The kit draws a device's width with an
+absolute spread of 3 nm, not divided by m, so a bank bit of 1 um fingers drew one width error of
+0.3% for all of them, where the schematic's single device of 128 um draws 0.002%, and the units
+drawn apart average theirs. The bank mismatch then reached the code-1 balance as the design review's
+case 8 describes. Fix: the merge adds the widths and fingers of its units into one instance (w and
+ng), as a schematic writes an array. Without mismatch every figure stayed the same (sink 99.943 uA,
+source 99.165 uA at trim 15, mean trim step 0.251%).
