@@ -260,7 +260,7 @@ module stimcal_model (
   // TIME STEP
   // Steps fall 5 ns away from every clock edge and input change, so each one sees settled switches.
   task automatic advance;
-    real dt, target, i_mean, discharged;
+    real dt, target, i_mean, discharged, tau_now, tau_next, crossing, rest;
     bit  sourcing;
     dt = STEP_NS * 1e-9;
 
@@ -272,11 +272,25 @@ module stimcal_model (
     if (v_out < 0 || v_out > avdd) beyond_rail = 1;
 
     // first-order output current, exact over the step
-    // The time constant follows the sign of the code, and at code 0 that of the current.
+    // The time constant is that of the half carrying the current, and a step in which the current
+    // crosses zero switches at the crossing. Chosen by the code's sign instead, a change from -63 to
+    // +63 took the sink's decay at the source's rate, which left (tau_n - tau_p) times the full
+    // scale on every pulse; the transistor pulse shows its static balance alone.
     target   = i_static - g_out * (v_out - vmid);
-    sourcing = code > 0 || (code == 0 && i_out > 0);
-    i_mean   = target + (i_out - target) * (sourcing ? mean_p : mean_n);
-    i_out    = target + (i_out - target) * (sourcing ? decay_p : decay_n);
+    sourcing = i_out > 0 || (i_out == 0 && target > 0);
+    tau_now  = sourcing ? tau_p63 : tau_n63;
+    if (i_out != 0 && (i_out > 0) != (target > 0) && target != 0
+        && tau_now * $ln((target - i_out) / target) < dt) begin
+      crossing = tau_now * $ln((target - i_out) / target);
+      tau_next = sourcing ? tau_n63 : tau_p63;
+      rest     = dt - crossing;
+      i_mean   = (target * crossing + i_out * tau_now
+                  + target * rest - target * tau_next * (1 - $exp(-rest / tau_next))) / dt;
+      i_out    = target * (1 - $exp(-rest / tau_next));
+    end else begin
+      i_mean   = target + (i_out - target) * (sourcing ? mean_p : mean_n);
+      i_out    = target + (i_out - target) * (sourcing ? decay_p : decay_n);
+    end
 
     // electrode
     if (s_d) begin

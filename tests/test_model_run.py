@@ -146,6 +146,18 @@ def test_known_balance_gives_its_charge_and_search_direction(tmp_path, source, t
     assert figures["worst_balance_pct"] == pytest.approx(balance, abs=0.001)
 
 
+@pytest.mark.parametrize("fast, slow", [("tau_p63", "tau_n63"), ("tau_n63", "tau_p63")])
+def test_unequal_time_constants_leave_no_charge(tmp_path, fast, slow):
+    # A balanced full scale with one half three times slower than the other: each edge gives back
+    # in the tail what its rise took, whichever half is slower, so the pulse stays balanced. A time
+    # constant chosen by the code's sign would leave 100 uA times their difference, 0.6% of full scale.
+    path = parameters(tmp_path, iout_t0_p63="0.0001", iout_t31_p63="0.00010775", leg_0=0, leg_1=0, leg_2=0,
+                      leg_3=0, leg_4=0, round_leg=0, gout_p63=0, gout_n63=0,
+                      **{fast: "6e-08", slow: "1.8e-07"})
+    figures = model_run.run(path, tmp_path, "channel")
+    assert figures["charge_mismatch_pct"] < 0.005
+
+
 def test_worst_pulse_of_the_train(tmp_path):
     # Code 8 alone sources 1 uA more than its sink, so the worst pulses are the two at code 8,
     # 1 uA over their phases; full scale is balanced.
