@@ -125,6 +125,12 @@ def nmos_row(slots, left_half, right_half):
     return block("n", *N_MIRROR, columns, gates, "VSS"), lanes
 
 
+def dummy_row(neighbour):
+    fingers = len(neighbour["gates"])
+    return block(neighbour["kind"], neighbour["w"], neighbour["l"], [neighbour["well"]] * (fingers + 1),
+                 [None] * fingers, neighbour["well"])
+
+
 def check_counts(plan, names):
     units = {}
     for slots, left_half, right_half in plan:
@@ -143,8 +149,8 @@ check_counts(pmos, list(UNITS))
 check_counts(nmos, [name for name in UNITS if name != "N"])
 
 # ROWS
-# From the bottom: NMOS switches, NMOS cascodes, the NMOS array, the PMOS array, the PMOS bank's
-# cascodes with its switches, and the references' cascodes.
+# From the bottom: NMOS switches, NMOS cascodes, the NMOS array, the PMOS array (each array between
+# its rows of dummies), the PMOS bank's cascodes with its switches, and the references' cascodes.
 n_switches = block("n", *SWITCH,
                    ["X", "nd0", "VMID", "nd1", "X", "nd2", "VMID", "nd3", "X", "nd4", "VMID", "nd5", "X"],
                    ["N0", "NB0", "NB1", "N1", "N2", "NB2", "NB3", "N3", "N4", "NB4", "NB5", "N5"], "VSS")
@@ -155,15 +161,17 @@ n_cascodes += [block("n", *N_CASCODE, alternating(f"nm{bit}", f"nd{bit}", 2 ** b
                for bit in range(BITS)]
 row(n_cascodes, ["NG", "NDAC"] + [f"nm{bit}" for bit in range(BITS)] + [f"nd{bit}" for bit in range(BITS)], ["NDAC"])
 
+# Each array lies between two rows of shorted dummies as wide as its outer rows, so that every unit
+# has a neighbour of its own kind above and below it as well as beside it.
 array_rows = {"n": [], "p": []}
-for slots, left_half, right_half in nmos:
-    item, lanes = nmos_row(slots, left_half, right_half)
-    row([item], lanes, ["NG"])
-    array_rows["n"].append(rows.rows[-1])
-for slots, left_half, right_half in pmos:
-    item, lanes, gate_lanes = pmos_row(slots, left_half, right_half)
-    row([item], lanes, gate_lanes)
-    array_rows["p"].append(rows.rows[-1])
+n_items = [(*nmos_row(*spec), ["NG"]) for spec in nmos]
+p_items = [pmos_row(*spec) for spec in pmos]
+for side, items in (("n", n_items), ("p", p_items)):
+    row([dummy_row(items[0][0])], [], [])
+    for item, lanes, gate_lanes in items:
+        row([item], lanes, gate_lanes)
+        array_rows[side].append(rows.rows[-1])
+    row([dummy_row(items[-1][0])], [], [])
 
 p_cascodes = [block("p", *P_CASCODE, alternating(f"pm{bit}", f"pd{bit}", 4 * 2 ** bit), ["PC"] * 4 * 2 ** bit,
                     "AVDD") for bit in range(BITS)]
