@@ -131,6 +131,12 @@ def dummy_row(neighbour):
                  [None] * fingers, neighbour["well"])
 
 
+def padded(item, fingers):
+    extra = fingers - len(item["gates"])
+    return block(item["kind"], item["w"], item["l"], item["cols"] + [item["cols"][-1]] * extra,
+                 item["gates"] + [None] * extra, item["well"])
+
+
 def check_counts(plan, names):
     units = {}
     for slots, left_half, right_half in plan:
@@ -161,12 +167,15 @@ n_cascodes += [block("n", *N_CASCODE, alternating(f"nm{bit}", f"nd{bit}", 2 ** b
                for bit in range(BITS)]
 row(n_cascodes, ["NG", "NDAC"] + [f"nm{bit}" for bit in range(BITS)] + [f"nd{bit}" for bit in range(BITS)], ["NDAC"])
 
-# Each array lies between two rows of shorted dummies as wide as its outer rows, so that every unit
-# has a neighbour of its own kind above and below it as well as beside it.
+# Each array lies between two rows of shorted dummies, and its rows are filled out with dummies at
+# their right end to the length of its longest row, the one with a reference's half slot. Every unit
+# then has a neighbour of its own kind above and below it as well as beside it.
 array_rows = {"n": [], "p": []}
 n_items = [(*nmos_row(*spec), ["NG"]) for spec in nmos]
 p_items = [pmos_row(*spec) for spec in pmos]
 for side, items in (("n", n_items), ("p", p_items)):
+    fingers = max(len(item["gates"]) for item, _, _ in items)
+    items = [(padded(item, fingers), lanes, gate_lanes) for item, lanes, gate_lanes in items]
     row([dummy_row(items[0][0])], [], [])
     for item, lanes, gate_lanes in items:
         row([item], lanes, gate_lanes)
