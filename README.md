@@ -374,7 +374,7 @@ Over the 30 fixed-seed draws of each corner, the first model_mc runs (at commit 
 DAC was enlarged) met 0.5% on every full-scale pulse but missed it at code 1 in draws 8 and 14 of
 every corner, up to 0.75%. The balance of a low-code pulse is about twice the code-0 current left at
 the trim that the full-scale search keeps, which follows the mismatch of one DAC bank's full scale
-against the other's (case 8 of doc/design_review.rst). The DAC units and references now have four
+against the other's, as the design review's bank-mismatch case has it. The DAC units and references now have four
 times the gate area; doc/failures.md, "Lower codes out of balance over mismatch draws", records the
 runs, and the results above give the figures of the CI run. The comparator's offset over the draws
 has a standard deviation of 2.4 to 3.4 mV, against the plan's 4.5 mV at 3 sigma (case 21).

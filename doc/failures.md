@@ -418,7 +418,7 @@ but the pulses at codes 32 to 1 missed it in draws 8 and 14 of every corner, up 
 8, all at code 1. The balance of a low-code pulse is about twice the output current at code 0 that
 is left at the trim code the full-scale search keeps (0.12 uA standard deviation over the draws).
 That residue comes from the full-scale mismatch of the PMOS bank against the NMOS bank, which
-the search makes up by trim while code 0 carries no DAC current (case 8 of the design review). With
+the search makes up by trim while code 0 carries no DAC current, as the design review's bank-mismatch case has it. With
 DAC units of 12 um2 (PMOS) and 40 um2 (NMOS) and a reference of the same density, one bank's full
 scale against the other's had a standard deviation of about 0.25%.
 
@@ -513,7 +513,22 @@ The first model_mc run with the DAC extracted missed the lower codes' 0.5% in 5 
 group of parallel units one instance with m = their count. The kit draws a device's width with an
 absolute spread of 3 nm, not divided by m, so a bank bit of 1 um fingers drew one width error of
 0.3% for all of them, where the schematic's single device of 128 um draws 0.002%, and the units
-drawn apart average theirs. The bank mismatch then reached the code-1 balance as the design review's
-case 8 describes. Fix: the merge adds the widths and fingers of its units into one instance (w and
+drawn apart average theirs. The bank mismatch then reached the code-1 balance through the code-0 current
+left at the searched trim. Fix: the merge adds the widths and fingers of its units into one instance (w and
 ng), as a schematic writes an array. Without mismatch every figure stayed the same (sink 99.943 uA,
 source 99.165 uA at trim 15, mean trim step 0.251%).
+
+## Model pulses 0.2% off the transistors at the same trim code
+
+Without mismatch, the transistor channel's full-scale pulse at slow_cold settled at trim 15 with
+0.034% of charge mismatch, the static balance of that code with the rounding leg (-0.034% from the
+model's own tables), while the model at the same code gave -0.222%. At tt the transistors' 0.163%
+at trim 16 is again the static balance there (0.153%). The model chose the output's time constant by
+the sign of the code, so the change from -63 to +63 drained the sinking current at the sourcing
+half's rate (tau_p63 142 ns against tau_n63 109 ns at tt), and every pulse kept (tau_n - tau_p)
+times the full scale, -0.13 to -0.21% over the corners. The model's balance budget had this as its
+largest term in every one of the worst draws. Fix: the time constant is that of the half carrying
+the current, switched where the current crosses zero inside a step. A first-order channel with
+unequal halves then leaves no charge on a pulse (tests/test_model_run.py), as a linear channel
+whose tail reaches the electrode must not. With the switch taken at the start of the crossing step
+instead, 10 ns steps left 0.08% with one half three times slower than the other.
