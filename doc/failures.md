@@ -521,8 +521,8 @@ source 99.165 uA at trim 15, mean trim step 0.251%).
 ## Model pulses 0.2% off the transistors at the same trim code
 
 Without mismatch, the transistor channel's full-scale pulse at slow_cold settled at trim 15 with
-0.034% of charge mismatch, the static balance of that code with the rounding leg (-0.034% from the
-model's own tables), while the model at the same code gave -0.222%. At tt the transistors' 0.163%
+0.034% of charge mismatch, the size of the static balance of that code with the rounding leg
+(-0.034% from the model's own tables), while the model at the same code gave -0.222%. At tt the transistors' 0.163%
 at trim 16 is again the static balance there (0.153%). The model chose the output's time constant by
 the sign of the code, so the change from -63 to +63 drained the sinking current at the sourcing
 half's rate (tau_p63 142 ns against tau_n63 109 ns at tt), and every pulse kept (tau_n - tau_p)
