@@ -307,7 +307,9 @@ switches. The equations are these:
 - OUT's voltage away from VMID lowers the current through the output conductance, which scales
   with |c|.
 - The output current follows its target with one time constant for sourcing and one for sinking,
-  integrated exactly over each step.
+  integrated exactly over each step. The time constant is that of the half carrying the current,
+  and a step in which the current crosses zero switches at the crossing, so unequal halves leave
+  no charge on a pulse.
 - S_E carries the current into the electrode (10 kohm and 100 nF to VMID), S_D shorts the
   electrode to VMID through its 10 kohm, S_I carries the current into INT (c_int), S_R returns it
   to VMID, and the integrator reset holds INT at VMID. Each window adds q_int_window to INT as S_I
@@ -349,35 +351,49 @@ CPU time is that of the whole command, Icarus's build included.
 ### Parameters from the block benches
 
 scripts/model_params.py measures every parameter of the file at the corner and mismatch draw of
-its run, in four ngspice sessions through the blocks that signoff supplies, and writes the file.
-Each session is one transient. DC settings are steps of it, as in the trim benches, and the
-comparator's search is decided at stops.
+its run, in four ngspice sessions, and writes the file. Each session is one transient. DC settings
+are steps of it, as in the trim benches, and the comparator's search is decided at stops.
 
-| Session | Blocks and bench | Parameters |
+ngspice draws each device's mismatch as it expands the netlist, in order, from the seed, so a
+session that expanded fewer devices than the channel deck, or the same ones in another order, would
+describe another chip than the channel of the same draw. The analog chain therefore leads the top
+level, in the order comparator, integrator, steer, bias, DAC, CCCS, and each session copies the
+chain's lines from spice/stimcal.spice, with their wire loads, up to the last block it needs, ahead
+of every bench element. The code, trim and switch lines that the shifters drive in the channel are
+driven at the AVDD rails through 500 ohm. The level shifters, kit buffers and DVDD-good detector
+come after the chain in the channel and are left out of the sessions: expanding the whole channel
+cost about ten times the CPU time of a session and would not fit the CI run (doc/failures.md).
+
+| Session | Chain blocks and bench | Parameters |
 |---|---|---|
-| dc | bias, dac and cccs, OUT held by a source, switch gates at the AVDD rails through 500 ohm | the eleven table codes at trims 0 and 31, the full-scale balance at trims 1, 2, 4, 8 and 16 and with the rounding leg, and ±63 at trim 16 with the rounding leg and OUT 1 V either side of VMID: 38 settings of 1 to 2 us |
-| settling | bias, dac and cccs into 10 kohm and 100 nF | tau_p63, tau_n63 at trim 16 with the rounding leg, by a straight line through the logarithm of the remaining step where 20% to 0.2% of it remains |
-| integrator | steer and integrator, a bench current into OUT | c_int, the charge of two windows at ±100 uA over the change of INT, and q_int_window, the change over one window at code 0 |
-| comparator | comparator clocked through a kit buffer and a level shifter | cmp_offset, by nine decisions of a successive approximation over ±12.8 mV, to 0.05 mV |
+| dc | the whole chain, OUT held by a source | the eleven table codes at trims 0 and 31, the full-scale balance at trims 1, 2, 4, 8 and 16 and with the rounding leg, and ±63 at trim 16 with the rounding leg and OUT 1 V either side of VMID: 38 settings of 1 to 2 us |
+| settling | the whole chain, S_E closed into 10 kohm and 100 nF at ELEC | tau_p63, tau_n63 at trim 16 with the rounding leg, by a straight line through the logarithm of the remaining step where 20% to 0.2% of it remains |
+| integrator | comparator, integrator and steer, a bench current into OUT | c_int, the charge of two windows at ±100 uA over the change of INT, and q_int_window, the change over one window at code 0 |
+| comparator | the comparator, clocked through a kit buffer and a level shifter that follow it | cmp_offset, by nine decisions of a successive approximation over ±12.8 mV, to 0.05 mV |
+
+The same_draw bench (scripts/same_draw.py) reads the threshold shift that ngspice drew for every
+transistor of the chain, 223 of them, in the channel deck and in each session of the same corner and
+seed, and the project row model_same_draw holds the largest difference to 1 uV over three draws at
+tt. In `signoff sim signoff/stimcal.toml same_draw --corner tt --samples 2` the difference is 0 in
+every session, against a spread of 5.3 to 5.5 mV rms of the shifts themselves. The planted fault
+tests/faults/session_clock_ahead_of_chain.patch, which puts the comparator session's clock buffer
+and level shifter ahead of the chain, gives 36 mV.
 
 The model_mc bench runs the sessions and then the model over the train schedule in model/ of its
-run folder (scripts/model_mc.py, run_model). The channel bench does the same after its transistor
-run, with the channel schedule, and prints model_code_error_lsb, the magnitude of the difference between the two
-settled trim codes, with model_trim_code.
+run folder (scripts/model_mc.py, run_model), and prints the comparator offset of the draw. The
+channel bench does the same after its transistor run, with the channel schedule, and prints
+model_code_error_lsb, the magnitude of the difference between the two settled trim codes, with
+model_trim_code. make channel-mc tables both beside each draw's transistor code (doc/channel_mc.md).
 
 The parameters without mismatch at each corner, from the same run as the figures, are tabled in
 the datasheet (doc/datasheet.md, generated by scripts/datasheet_table.py from the model_mc run
-folders). measure() takes about 10 to 13 s of CPU a draw and the whole model_mc command 11 to 13 s;
-the DC session takes about 40% of it.
+folders). A model_mc draw takes about 20 s of CPU, of which the DC session takes 5.5 s.
 
-Over the 30 fixed-seed draws of each corner, the first model_mc runs (at commit b286596, before the
-DAC was enlarged) met 0.5% on every full-scale pulse but missed it at code 1 in draws 8 and 14 of
-every corner, up to 0.75%. The balance of a low-code pulse is about twice the code-0 current left at
-the trim that the full-scale search keeps, which follows the mismatch of one DAC bank's full scale
-against the other's, as the design review's bank-mismatch case has it. The DAC units and references now have four
-times the gate area; doc/failures.md, "Lower codes out of balance over mismatch draws", records the
-runs, and the results above give the figures of the CI run. The comparator's offset over the draws
-has a standard deviation of 2.4 to 3.4 mV, against the plan's 4.5 mV at 3 sigma (case 21).
+doc/balance_budget.md (`make balance-budget`, scripts/balance_budget.py) splits the charge mismatch
+of the five worst draws of each corner into its terms by running the model of the draw again with
+one term at its design value, and counts the draws that meet the stretch figure of 0.3%. Over the
+90 draws at commit 40c6ada every draw meets it (worst 0.196%, at slow_cold), and the largest share
+is the trim quantisation that the rounding leg holds within half a step.
 
 ## Logic bench
 
