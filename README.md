@@ -211,16 +211,22 @@ alone to its rows. `make layout` draws it and renews doc/comparator_layout.png.
 The comparator measures 63.7 by 115.2 um (7,333 um2). The extraction holds 54 devices and 329 fF
 of wiring. OP and ON carry 33.9 fF each, DP and DN 23.6 and 23.8 fF, and the clock couples 0.65 fF
 into each of OP and ON. Figures of the extracted comparator from `signoff run -j 2
-signoff/comparator.toml` (SIGNOFF PASS) at commit 8b5c2f2:
+signoff/comparator.toml` (SIGNOFF PASS) at commit 8b5c2f2, when that configuration also ran 30
+draws a corner and the block bench:
 
-| Figure | tt | slow_cold | fast_hot | Row |
-|---|---|---|---|---|
-| threshold without mismatch (mV) | -0.164 | -0.133 | -0.180 | systematic_offset, within ±0.6 |
-| decision time at 1 mV from the threshold (ns) | 9.88 | 10.49 | 9.77 | decision_time, at most 500 |
-| threshold's standard deviation over 30 draws (mV) | 0.796 | 0.801 | 0.800 | offset_sigma, at most 1.2 |
-| input-referred noise, estimate (uV rms) | 69.5 | 60.1 | 78.2 | noise_estimate, printed |
-| block bench: wrong decisions at ±1 mV, common mode at VMID and VMID ±0.6 V | 0 | 0 | 0 | block_decisions, at most 0 |
-| block bench: idle AVDD current with the clock's level shifter (nA) | 14.2 | 12.5 | 17.2 | block_idle_current, printed |
+| Figure | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| threshold without mismatch (mV), row systematic_offset, within ±0.6 | -0.164 | -0.133 | -0.180 |
+| decision time at 1 mV from the threshold (ns), row decision_time, at most 500 | 9.88 | 10.49 | 9.77 |
+| threshold's standard deviation over 30 draws (mV) | 0.796 | 0.801 | 0.800 |
+| input-referred noise, estimate (uV rms), printed | 69.5 | 60.1 | 78.2 |
+| block bench: wrong decisions at ±1 mV, common mode at VMID and VMID ±0.6 V | 0 | 0 | 0 |
+| block bench: idle AVDD current with the clock's level shifter (nA) | 14.2 | 12.5 | 17.2 |
+
+signoff/comparator.toml now holds the systematic offset, the decision time and the noise estimate.
+The spread over draws is held in the channel's configuration instead, on this comparator in the
+channel's own draws (model_cmp_offset and model_cmp_offset_sigma), and the block bench runs at the
+crossings, which keeps both out of the CI run's CPU time.
 
 tb/comparator_threshold.sp finds the threshold in one ngspice session: ten decisions of a successive
 approximation over ±8 mV, each input set after the previous decision through 100 ohm into 150 pF,
