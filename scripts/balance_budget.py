@@ -3,6 +3,7 @@ import re
 import sys
 from pathlib import Path
 
+import datasheet_table
 import model_params
 import model_run
 from measure import MeasureError
@@ -229,11 +230,10 @@ def table(all_draws, chosen, command, commit):
 
 
 def insert(text, block):
-    if text.count(BEGIN) != 1 or text.count(END) != 1 or text.index(BEGIN) > text.index(END):
-        raise BudgetError(f"the document needs exactly one pair of markers '{BEGIN}'")
-    head, rest = text.split(BEGIN)
-    _, tail = rest.split(END)
-    return head + block + tail
+    try:
+        return datasheet_table.insert(text, block, BEGIN, END)
+    except datasheet_table.TableError as error:
+        raise BudgetError(str(error)) from None
 
 
 def main():
