@@ -21,7 +21,7 @@ build/rtl/ctrl.vvp: $(RTL)
 # The drawn blocks and their pictures; the GDS stays in build/.
 layout: build/layout/cccs.gds doc/cccs_layout.png build/layout/dac.gds doc/dac_layout.png build/layout/comparator.gds doc/comparator_layout.png
 
-build/layout/cccs.gds: layout/cccs.py
+build/layout/cccs.gds: layout/cccs.py layout/rows.py
 	mkdir -p build/layout
 	KLAYOUT_PATH=$(KIT_KLAYOUT) $(KLAYOUT) -zz -r layout/cccs.py -rd gds=$@
 
@@ -29,7 +29,7 @@ build/layout/dac.gds: layout/dac.py layout/rows.py
 	mkdir -p build/layout
 	KLAYOUT_PATH=$(KIT_KLAYOUT) $(KLAYOUT) -zz -r layout/dac.py -rd gds=$@
 
-build/layout/comparator.gds: layout/comparator.py
+build/layout/comparator.gds: layout/comparator.py layout/rows.py
 	mkdir -p build/layout
 	KLAYOUT_PATH=$(KIT_KLAYOUT) $(KLAYOUT) -zz -r layout/comparator.py -rd gds=$@
 

@@ -1,7 +1,10 @@
 import os
 import sys
 
-import pya
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+
+import rows
+from rows import alternating, block, block_width, box, micron, place, row, via_fill
 
 # SIZES
 # From spice/cccs.spice: type, total width and length in um, fingers as drawn, copies (m).
@@ -47,261 +50,7 @@ def finger(name):
     return width / fingers, length
 
 
-# KIT AND LAYERS
-layout = pya.Layout()
-layout.dbu = 0.001
-layout.technology_name = "sg13g2"
-top = layout.create_cell("cccs")
-
-LAYER = {name: layout.layer(number, datatype) for name, (number, datatype) in {
-    "activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "psd": (14, 0), "nwell": (31, 0),
-    "tgo": (44, 0), "m1": (8, 0), "via1": (19, 0), "m2": (10, 0), "via2": (29, 0),
-    "m3": (30, 0), "via3": (49, 0), "m4": (50, 0), "via4": (66, 0), "m5": (67, 0),
-    "topvia1": (125, 0), "topmetal1": (126, 0),
-    "m1pin": (8, 2), "m2pin": (10, 2), "m3pin": (30, 2),
-}.items()}
-
-GRID = 0.005
-PITCH_EXTRA = 0.38        # contact column between two gates of a kit MOS PCell
-LANE = 0.38               # lane and trunk wire width, under the wide-metal threshold
-LANE_PITCH = 0.8
-TAP = 0.78
-
-
-def snap(value):
-    return round(value / GRID) * GRID
-
-
-def box(layer, x1, y1, x2, y2):
-    top.shapes(LAYER[layer]).insert(pya.DBox(snap(min(x1, x2)), snap(min(y1, y2)),
-                                             snap(max(x1, x2)), snap(max(y1, y2))))
-
-
-def via(cut, x, y):
-    half = 0.095
-    box(cut, x - half, y - half, x + half, y + half)
-
-
-def via_fill(cut, x1, y1, x2, y2):
-    # Vias at 0.48 um pitch clear the 0.29 um array spacing of V1.b1 and Vn.b1
-    columns = max(1, int((x2 - x1 - 0.29) // 0.48) + 1)
-    rows = max(1, int((y2 - y1 - 0.29) // 0.48) + 1)
-    x0 = (x1 + x2) / 2 - (columns - 1) * 0.24
-    y0 = (y1 + y2) / 2 - (rows - 1) * 0.24
-    for i in range(columns):
-        for j in range(rows):
-            via(cut, x0 + i * 0.48, y0 + j * 0.48)
-
-
-def label(layer, text, x1, y1, x2, y2):
-    box(layer + "pin", x1, y1, x2, y2)
-    top.shapes(LAYER[layer + "pin"]).insert(
-        pya.DText(text, pya.DTrans(pya.DVector(snap((x1 + x2) / 2), snap((y1 + y2) / 2)))))
-
-
-pcells = {}
-
-
-def place(kind, x, y, **parameters):
-    key = (kind, tuple(sorted(parameters.items())))
-    if key not in pcells:
-        pcells[key] = layout.create_cell(kind, "SG13_dev", parameters)
-        if pcells[key] is None:
-            sys.exit(f"cccs: the kit has no PCell {kind}; set KLAYOUT_PATH to the kit's klayout folder")
-    top.insert(pya.DCellInstArray(pcells[key].cell_index(), pya.DTrans(pya.DVector(snap(x), snap(y)))))
-
-
-def micron(value):
-    return f"{snap(value):g}u"
-
-
-# BLOCKS
-# A block is one kit MOS PCell: nets of its contact columns left to right and of its gates.
-# A gate of None is an end dummy, tied to its outer column, so source, drain and gate are
-# one net and the match drops it.
-
-def block(kind, width, length, columns, gates, well):
-    assert len(columns) == len(gates) + 1
-    return {"kind": kind, "w": width, "l": length, "cols": columns, "gates": gates, "well": well}
-
-
-def block_width(item):
-    return len(item["gates"]) * (item["l"] + PITCH_EXTRA) + 0.3
-
-
-# ROWS
-# A row holds blocks side by side over one tap strip per well. Source and drain columns drop
-# in Metal1 to Metal2 lanes under the row (or to the tap), gate straps rise to lanes above it,
-# and lanes of nets shared between rows run left to the Metal3 trunks.
-
-rows = []
-
-
-def row(blocks, below, above, gaps=None, start=0.0):
-    rows.append({"blocks": blocks, "below": below, "above": above, "gaps": gaps or {}, "start": start})
-
-
-def row_nets(spec):
-    # a net with lanes both under and over one row counts twice, so a trunk joins the two
-    return (list(spec["below"]) + list(spec["above"])
-            + sorted({item["well"] for item in spec["blocks"]} - set(spec["below"])))
-
-
-def arrange(spec):
-    # block positions and one tap group per run of blocks on one well
-    is_p = spec["blocks"][0]["kind"] == "p"
-    x = spec["start"]
-    groups = []
-    for index, item in enumerate(spec["blocks"]):
-        x += spec["gaps"].get(index, 0.0)
-        if not groups or groups[-1]["well"] != item["well"]:
-            if groups:
-                x += 4.5 if is_p else 1.0
-            groups.append({"well": item["well"], "x1": x - 1.0, "x2": x})
-        item["x"] = x
-        x += block_width(item)
-        groups[-1]["x2"] = x
-        x += 1.0 if is_p else 0.6
-    return groups
-
-
-def supply_well(spec):
-    return spec["blocks"][0]["kind"] == "p" and all(item["well"] == "AVDD" for item in spec["blocks"])
-
-
-def draw_row(spec, y0, trunk_x, spans, well_continues):
-    blocks, below, above = spec["blocks"], spec["below"], spec["above"]
-    is_p = blocks[0]["kind"] == "p"
-    tap_y = y0 + 0.7
-    strap = (tap_y - 0.4, tap_y + 1.1)
-    spec["strap"] = strap
-    lane_below = {net: strap[1] + 0.5 + LANE / 2 + i * LANE_PITCH for i, net in enumerate(below)}
-    active_y = (max(lane_below.values()) if below else strap[1]) + LANE / 2 + 0.6
-    tallest = max(item["w"] for item in blocks)
-    lane_above = {net: active_y + tallest + 0.62 + 0.5 + LANE / 2 + i * LANE_PITCH
-                  for i, net in enumerate(above)}
-    lane_points = {(side, net): [] for side, nets in (("below", below), ("above", above)) for net in nets}
-
-    # placement and taps per well
-    groups = arrange(spec)
-    for group in groups:
-        group["top"] = active_y + max(item["w"] for item in blocks
-                                      if item["well"] == group["well"] and group["x1"] < item["x"] < group["x2"])
-    if supply_well(spec) or not is_p:
-        # Rows on the supply well alone share one width, so their wells stack without notches, and
-        # NMOS rows share another, so a tap over a tall row reaches the far ends of its fingers.
-        groups[0]["x1"], groups[0]["x2"] = spans[is_p]
-
-    for number, group in enumerate(groups):
-        length = group["x2"] - group["x1"]
-        place("ntap1" if is_p else "ptap1", group["x1"], tap_y, w=micron(length), l=micron(TAP))
-        box("m1", group["x1"], tap_y + 0.09, group["x2"], tap_y + TAP - 0.09)
-        box("m2", group["x1"], strap[0], group["x2"], strap[1])
-        for i in range(int(length // 1.0)):
-            via("via1", group["x1"] + 0.5 + i * 1.0, tap_y + TAP / 2)
-        if is_p:
-            group["nwell"] = [group["x1"] - 0.62, tap_y - 0.62, group["x2"] + 0.62, group["top"] + 0.62]
-        if number == 0 and group["well"] in trunk_x:
-            # the first tap of a row runs left to its trunk in Metal1 and Metal2
-            xt = trunk_x[group["well"]]
-            box("m1", xt - 0.5, tap_y + 0.09, group["x1"], tap_y + TAP - 0.09)
-            box("m2", xt - 0.5, strap[0], group["x1"], strap[1])
-            via_fill("via2", xt - 0.3, strap[0] + 0.1, xt + 0.3, strap[1] - 0.1)
-        elif group["well"] in lane_below:
-            # a later tap reaches its net through a Metal1 riser to the lane
-            xs = group["x1"] + 0.3
-            box("m1", xs - 0.15, tap_y + 0.09, xs + 0.15, lane_below[group["well"]] + LANE / 2)
-            via("via1", xs, lane_below[group["well"]])
-            lane_points["below", group["well"]].append(xs)
-        elif not any(group["well"] in item["cols"] for item in blocks):
-            sys.exit(f"cccs: tap of {group['well']} has no way to its net")
-
-    # devices, columns and gate straps
-    for item in blocks:
-        fingers = len(item["gates"])
-        pitch = item["l"] + PITCH_EXTRA
-        x0, w = item["x"], item["w"]
-        place("pmosHV" if item["kind"] == "p" else "nmosHV", x0, active_y,
-              w=micron(w * fingers), l=micron(item["l"]), ng=str(fingers))
-        column_x = [x0 + 0.15 + k * pitch for k in range(fingers + 1)]
-        gate_x = [x0 + 0.34 + k * pitch + item["l"] / 2 for k in range(fingers)]
-
-        for k, net in enumerate(item["cols"]):
-            xc = column_x[k]
-            bottom = None
-            if net in lane_below:
-                bottom = lane_below[net] - LANE / 2
-                via("via1", xc, lane_below[net])
-                lane_points["below", net].append(xc)
-            if net == item["well"]:
-                bottom = tap_y + 0.09
-            if bottom is None:
-                sys.exit(f"cccs: column net {net} has no lane in its row")
-            box("m1", xc - 0.15, bottom, xc + 0.15, active_y)
-
-        bar_y = active_y + w + 0.18
-        line = (bar_y + 0.09, bar_y + 0.39)
-        k = 0
-        while k < fingers:
-            net = item["gates"][k]
-            last = k
-            while last + 1 < fingers and item["gates"][last + 1] == net:
-                last += 1
-            x1 = gate_x[k] - item["l"] / 2
-            x2 = gate_x[last] + item["l"] / 2
-            box("poly", x1, bar_y, x2, bar_y + 0.44)
-            for g in range(k, last + 1):
-                box("cont", gate_x[g] - 0.08, bar_y + 0.14, gate_x[g] + 0.08, bar_y + 0.30)
-            if net is None:
-                # end dummies: the strap hooks over to the outer column
-                outer = column_x[0] if k == 0 else column_x[fingers]
-                box("m1", min(gate_x[k] - 0.15, outer - 0.15), line[0],
-                    max(gate_x[last] + 0.15, outer + 0.15), line[1])
-                box("m1", outer - 0.15, active_y + w - 0.1, outer + 0.15, line[1])
-                k = last + 1
-                continue
-            box("m1", min(x1, gate_x[k] - 0.15), line[0], max(x2, gate_x[k] + 0.15), line[1])
-            xs = gate_x[k]
-            if net in lane_above:
-                box("m1", xs - 0.15, line[0], xs + 0.15, lane_above[net] + LANE / 2)
-                via("via1", xs, lane_above[net])
-                lane_points["above", net].append(xs)
-            else:
-                # a gate that is a port of its own ends in a labelled Metal1 stub
-                box("m1", xs - 0.15, line[0], xs + 0.15, line[1] + 1.2)
-                label("m1", net, xs - 0.15, line[1] + 0.4, xs + 0.15, line[1] + 1.2)
-            k = last + 1
-
-    # lanes
-    for (side, net), points in lane_points.items():
-        y = lane_below[net] if side == "below" else lane_above[net]
-        x1 = min(points) - 0.3 if points else None
-        x2 = max(points) + 0.3 if points else None
-        if net in trunk_x:
-            x1 = min(x1 if x1 is not None else 0.0, trunk_x[net] - 0.3)
-            x2 = max(x2 if x2 is not None else 0.0, trunk_x[net] + 0.3)
-            via("via2", trunk_x[net], y)
-            trunk_y[net].append(y)
-        if x1 is None:
-            sys.exit(f"cccs: lane {net} connects nothing")
-        box("m2", x1, y - LANE / 2, x2, y + LANE / 2)
-        if net in PORTS and net not in trunk_x:
-            label("m2", net, max(x1, x2 - 1.0), y - LANE / 2, x2, y + LANE / 2)
-    if groups[0]["well"] in trunk_x:
-        trunk_y[groups[0]["well"]].append(tap_y + TAP / 2)
-
-    top_y = max(lane_above.values()) + LANE / 2 + 0.4 if above else active_y + tallest + 0.8
-    if is_p:
-        top_y = max(top_y, max(group["top"] for group in groups) + 0.62 + 1.9)
-        for group in groups:
-            if well_continues:
-                # the supply well runs on into the next row, whose tap then serves these tops too
-                group["nwell"][3] = top_y + 0.2
-            box("nwell", *group["nwell"])
-    return top_y
-
-
-trunk_y = {}
+rows.start("cccs", PORTS)
 
 
 # MIRROR ARRAYS
@@ -356,10 +105,6 @@ sink, sink_places = mirror_rows(SINK_TABLE, SINK_MIDDLE, 15, "NIN", "VSS", "NA",
 check_mirror(sink_places, "XMNMI", "XMNMO", "NA", "NB")
 for item in sink:
     row([item], ["NA", "NB"], ["NIN"])
-
-
-def alternating(first, second, fingers):
-    return [first if k % 2 == 0 else second for k in range(fingers + 1)]
 
 
 # SINK CASCODES
@@ -478,33 +223,9 @@ for index, item in enumerate(source):
 
 
 # TRUNKS
-# One vertical Metal3 trunk per net that joins rows, left of the rows.
-appearances = {}
-for spec in rows:
-    for net in row_nets(spec):
-        appearances[net] = appearances.get(net, 0) + 1
-trunk_nets = ["VSS", "AVDD"] + sorted(net for net, count in appearances.items()
-                                      if count > 1 and net not in ("VSS", "AVDD"))
-if "Y" not in trunk_nets:
-    trunk_nets.append("Y")
-TRUNK_WIDTH = {"VSS": 2.0, "AVDD": 2.0}
-trunk_x = {}
-edge = -3.0
-for net in trunk_nets:
-    width = TRUNK_WIDTH.get(net, LANE)
-    trunk_x[net] = edge - width / 2
-    edge -= width + 0.5
-    trunk_y[net] = []
-
-spans = {is_p: (-1.0, max(arrange(spec)[-1]["x2"] for spec in rows
-                          if (supply_well(spec) if is_p else spec["blocks"][0]["kind"] == "n")))
-         for is_p in (False, True)}
-y = 0.0
-for index, spec in enumerate(rows):
-    continues = supply_well(spec) and index + 1 < len(rows) and supply_well(rows[index + 1])
-    spec["bottom"] = y
-    y = draw_row(spec, y, trunk_x, spans, continues)
-    spec["top"] = y
+# One vertical Metal3 trunk per net that joins rows, left of the rows, and one for Y, which the
+# capacitor's top plate reaches.
+trunk_x, _ = rows.draw_rows(extra=["Y"])
 
 # CAPACITOR
 # XCC lies right of the sink cascode, input cell and amplifier rows, between the two mirror arrays
@@ -512,17 +233,18 @@ for index, spec in enumerate(rows):
 # Metal4 pad onto the VSS tap strap of the amplifier row, and its top plate reaches the Y trunk
 # through a TopMetal1 tab and a Metal5 island clear of the plate.
 w, l = SIZES["XCC"][1], SIZES["XCC"][2]
-window = (rows[len(sink) - 1]["top"], next(spec for spec in rows if source_cascode_out in spec["blocks"])["bottom"])
-beside = [spec for spec in rows if window[0] <= spec["bottom"] < window[1]]
+window = (rows.rows[len(sink) - 1]["top"],
+          next(spec for spec in rows.rows if source_cascode_out in spec["blocks"])["bottom"])
+beside = [spec for spec in rows.rows if window[0] <= spec["bottom"] < window[1]]
 left = max(item["x"] + block_width(item) for spec in beside for item in spec["blocks"])
-right = top.dbbox().right
+right = rows.top.dbbox().right
 cap_x, cap_y = (left + right - w) / 2, (window[0] + window[1] - l) / 2
 assert left + 5.0 < cap_x - 0.6 and cap_x + w + 0.6 < right and window[0] < cap_y - 0.6 < cap_y + l + 0.6 < window[1]
 place("cmim", cap_x, cap_y, w=micron(w), l=micron(l))
 
-strap = next(spec for spec in rows if amplifier in spec["blocks"])["strap"]
+strap = next(spec for spec in rows.rows if amplifier in spec["blocks"])["strap"]
 xp = cap_x + 2.0
-assert cap_y + 1.0 < strap[0] and strap[1] < cap_y + l - 1.0 and xp + 1.0 < spans[False][1]
+assert cap_y + 1.0 < strap[0] and strap[1] < cap_y + l - 1.0 and xp + 1.0 < rows.spans[False][1]
 box("m4", xp - 0.8, strap[0], xp + 0.8, strap[1])
 via_fill("via4", xp - 0.8, strap[0], xp + 0.8, strap[1])
 via_fill("via3", xp - 0.8, strap[0], xp + 0.8, strap[1])
@@ -537,26 +259,9 @@ box("topvia1", xy - 0.21, cap_y + l / 2 - 0.21, xy + 0.21, cap_y + l / 2 + 0.21)
 box("m4", xy - 0.5, tab[0] + 0.25, xy + 0.5, tab[1] - 0.25)
 via_fill("via4", xy - 0.5, tab[0] + 0.25, xy + 0.5, tab[1] - 0.25)
 via_fill("via3", xy - 0.3, cap_y + l / 2 - 0.5, xy + 0.3, cap_y + l / 2 + 0.5)
-trunk_y["Y"].append(cap_y + l / 2)
+rows.trunk_y["Y"].append(cap_y + l / 2)
+rows.draw_trunks(trunk_x)
 
-for net in trunk_nets:
-    width = TRUNK_WIDTH.get(net, LANE)
-    if not trunk_y[net]:
-        sys.exit(f"cccs: trunk {net} joins nothing")
-    y1, y2 = min(trunk_y[net]) - 1.0, max(trunk_y[net]) + 1.0
-    box("m3", trunk_x[net] - width / 2, y1, trunk_x[net] + width / 2, y2)
-    if net in PORTS:
-        label("m3", net, trunk_x[net] - width / 2, y1, trunk_x[net] + width / 2, y1 + 2.0)
-
-# THICK GATE OXIDE
-# Every device is an sg13_hv one, so one ThickGateOx covers all of them and their straps.
-devices = pya.Region(top.begin_shapes_rec(LAYER["activ"])) + pya.Region(top.begin_shapes_rec(LAYER["poly"]))
-frame = devices.bbox()
-top.shapes(LAYER["tgo"]).insert(frame.enlarged(int(0.86 / layout.dbu)))
-
-# WRITE
-out = globals().get("gds", "build/layout/cccs.gds")
-os.makedirs(os.path.dirname(out) or ".", exist_ok=True)
-layout.write(out)
-area = top.dbbox().width() * top.dbbox().height()
-print(f"cccs: {top.dbbox().width():.1f} x {top.dbbox().height():.1f} um, {area:.0f} um2, written to {out}")
+# THICK GATE OXIDE AND OUTPUT
+rows.cover_thick_oxide()
+rows.write(globals().get("gds", "build/layout/cccs.gds"))

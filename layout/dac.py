@@ -4,7 +4,7 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 import rows
-from rows import block, box, micron, place, row, via
+from rows import alternating, block, box, micron, place, row, via
 
 BITS = 6
 PORTS = ["AVDD", "VSS", "IBIAS", "PG", "PC", "X", "VMID"] + [f"{prefix}{bit}" for prefix in ("P", "PB", "N", "NB")
@@ -24,10 +24,6 @@ N_CASCODE = (4.0, 1.0)
 N_REFERENCE_CASCODE = (3.97, 1.0)
 SWITCH = (1.0, 0.5)
 UNITS = {**{f"b{bit}": 2 ** bit for bit in range(BITS)}, "R": 63.5, "N": 63.5}
-
-
-def alternating(first, second, fingers):
-    return [first if k % 2 == 0 else second for k in range(fingers + 1)]
 
 
 # MIRROR ARRAYS
@@ -252,6 +248,4 @@ for side, specs, names in (("pmos", array_rows["p"], p_groups), ("nmos", array_r
     print(f"dac: {side} array, reference centroids within {worst:.2f} um of the bank's")
     assert worst < 3.0, offsets
 
-out = globals().get("gds", "build/layout/dac.gds")
-os.makedirs(os.path.dirname(out) or ".", exist_ok=True)
-rows.write(out)
+rows.write(globals().get("gds", "build/layout/dac.gds"))

@@ -1,3 +1,4 @@
+import os
 import sys
 
 import pya
@@ -78,10 +79,17 @@ def micron(value):
     return f"{snap(value):g}u"
 
 
+def alternating(first, second, fingers):
+    return [first if k % 2 == 0 else second for k in range(fingers + 1)]
+
+
 # BLOCKS
 # A block is one kit MOS PCell: nets of its contact columns left to right and of its gates.
 # A gate of None is an end dummy, tied to its outer column, so source, drain and gate are
 # one net and the match drops it.
+
+PCELL = {"n": "nmosHV", "p": "pmosHV", "nl": "nmos", "pl": "pmos"}
+
 
 def block(kind, width, length, columns, gates, well):
     assert len(columns) == len(gates) + 1
@@ -90,6 +98,93 @@ def block(kind, width, length, columns, gates, well):
 
 def block_width(item):
     return len(item["gates"]) * (item["l"] + PITCH_EXTRA) + 0.3
+
+
+def row_levels(y0, below, above, tallest):
+    # heights of a row from its bottom y0: tap, strap, lanes under the devices, devices, lanes
+    # over them and the row's top
+    tap_y = y0 + 0.7
+    strap = (tap_y - 0.4, tap_y + 1.1)
+    below_y = [strap[1] + 0.5 + LANE / 2 + i * LANE_PITCH for i in range(below)]
+    active_y = (below_y[-1] if below_y else strap[1]) + LANE / 2 + 0.6
+    above_y = [active_y + tallest + 0.62 + 0.5 + LANE / 2 + i * LANE_PITCH for i in range(above)]
+    top_y = above_y[-1] + LANE / 2 + 0.4 if above_y else active_y + tallest + 0.8
+    return {"tap": tap_y, "strap": strap, "below": below_y, "active": active_y, "above": above_y, "top": top_y}
+
+
+def tap_strip(is_p, x1, x2, tap_y, strap):
+    length = x2 - x1
+    place("ntap1" if is_p else "ptap1", x1, tap_y, w=micron(length), l=micron(TAP))
+    box("m1", x1, tap_y + 0.09, x2, tap_y + TAP - 0.09)
+    box("m2", x1, strap[0], x2, strap[1])
+    for i in range(int(length // 1.0)):
+        via("via1", x1 + 0.5 + i * 1.0, tap_y + TAP / 2)
+
+
+def draw_device(item, x0, active_y, tap_y, lane_below, lane_above, lane_points, centred_risers=False, joined=()):
+    # Columns drop to their lanes under the row or to the tap, gate straps rise to lanes over it,
+    # and a gate that is a port with no lane ends in a labelled stub. Nets in joined are joined in
+    # diffusion and get no column. Returns the top of the highest stub.
+    fingers = len(item["gates"])
+    pitch = item["l"] + PITCH_EXTRA
+    w = item["w"]
+    place(PCELL[item["kind"]], x0, active_y, w=micron(w * fingers), l=micron(item["l"]), ng=str(fingers))
+    column_x = [x0 + 0.15 + k * pitch for k in range(fingers + 1)]
+    gate_x = [x0 + 0.34 + k * pitch + item["l"] / 2 for k in range(fingers)]
+
+    for k, net in enumerate(item["cols"]):
+        if net in joined:
+            continue
+        xc = column_x[k]
+        bottom = None
+        if net in lane_below:
+            bottom = lane_below[net] - LANE / 2
+            via("via1", xc, lane_below[net])
+            lane_points["below", net].append(xc)
+        if net == item["well"]:
+            bottom = tap_y + 0.09
+        if bottom is None:
+            sys.exit(f"{top.name}: column net {net} has no lane in its row")
+        box("m1", xc - 0.15, bottom, xc + 0.15, active_y)
+
+    bar_y = active_y + w + 0.18
+    line = (bar_y + 0.09, bar_y + 0.39)
+    # thin gates get a poly pad wide enough to enclose their contact
+    pad = max(0.0, (0.3 - item["l"]) / 2)
+    stub_top = active_y
+    k = 0
+    while k < fingers:
+        net = item["gates"][k]
+        last = k
+        while last + 1 < fingers and item["gates"][last + 1] == net:
+            last += 1
+        x1 = gate_x[k] - item["l"] / 2 - pad
+        x2 = gate_x[last] + item["l"] / 2 + pad
+        box("poly", x1, bar_y, x2, bar_y + 0.44)
+        for g in range(k, last + 1):
+            box("cont", gate_x[g] - 0.08, bar_y + 0.14, gate_x[g] + 0.08, bar_y + 0.30)
+        if net is None:
+            # end dummies: the strap hooks over to the outer column
+            outer = column_x[0] if k == 0 else column_x[fingers]
+            box("m1", min(gate_x[k] - 0.15, outer - 0.15), line[0],
+                max(gate_x[last] + 0.15, outer + 0.15), line[1])
+            box("m1", outer - 0.15, active_y + w - 0.1, outer + 0.15, line[1])
+            k = last + 1
+            continue
+        if net not in lane_above and net not in PORTS:
+            sys.exit(f"{top.name}: gate net {net} has no lane in its row")
+        box("m1", min(x1, gate_x[k] - 0.15), line[0], max(x2, gate_x[k] + 0.15), line[1])
+        xs = (gate_x[k] + gate_x[last]) / 2 if centred_risers else gate_x[k]
+        if net in lane_above:
+            box("m1", xs - 0.15, line[0], xs + 0.15, lane_above[net] + LANE / 2)
+            via("via1", xs, lane_above[net])
+            lane_points["above", net].append(xs)
+        else:
+            box("m1", xs - 0.15, line[0], xs + 0.15, line[1] + 1.2)
+            label("m1", net, xs - 0.15, line[1] + 0.4, xs + 0.15, line[1] + 1.2)
+            stub_top = max(stub_top, line[1] + 1.2)
+        k = last + 1
+    return stub_top
 
 
 # ROWS
@@ -135,15 +230,14 @@ def supply_well(spec):
 def draw_row(spec, y0, trunk_x, spans, well_continues):
     blocks, below, above = spec["blocks"], spec["below"], spec["above"]
     is_p = blocks[0]["kind"] == "p"
-    tap_y = y0 + 0.7
-    strap = (tap_y - 0.4, tap_y + 1.1)
-    lane_below = {net: strap[1] + 0.5 + LANE / 2 + i * LANE_PITCH for i, net in enumerate(below)}
-    active_y = (max(lane_below.values()) if below else strap[1]) + LANE / 2 + 0.6
     tallest = max(item["w"] for item in blocks)
-    lane_above = {net: active_y + tallest + 0.62 + 0.5 + LANE / 2 + i * LANE_PITCH
-                  for i, net in enumerate(above)}
+    levels = row_levels(y0, len(below), len(above), tallest)
+    tap_y, strap, active_y = levels["tap"], levels["strap"], levels["active"]
+    lane_below = dict(zip(below, levels["below"]))
+    lane_above = dict(zip(above, levels["above"]))
     lane_points = {(side, net): [] for side, nets in (("below", below), ("above", above)) for net in nets}
     spec["active_y"] = active_y
+    spec["strap"] = strap
 
     # placement and taps per well
     groups = arrange(spec)
@@ -156,12 +250,7 @@ def draw_row(spec, y0, trunk_x, spans, well_continues):
         groups[0]["x1"], groups[0]["x2"] = spans[is_p]
 
     for number, group in enumerate(groups):
-        length = group["x2"] - group["x1"]
-        place("ntap1" if is_p else "ptap1", group["x1"], tap_y, w=micron(length), l=micron(TAP))
-        box("m1", group["x1"], tap_y + 0.09, group["x2"], tap_y + TAP - 0.09)
-        box("m2", group["x1"], strap[0], group["x2"], strap[1])
-        for i in range(int(length // 1.0)):
-            via("via1", group["x1"] + 0.5 + i * 1.0, tap_y + TAP / 2)
+        tap_strip(is_p, group["x1"], group["x2"], tap_y, strap)
         if is_p:
             group["nwell"] = [group["x1"] - 0.62, tap_y - 0.62, group["x2"] + 0.62, group["top"] + 0.62]
         if number == 0 and group["well"] in trunk_x:
@@ -180,62 +269,8 @@ def draw_row(spec, y0, trunk_x, spans, well_continues):
             sys.exit(f"{top.name}: tap of {group['well']} has no way to its net")
 
     # devices, columns and gate straps
-    stub_top = active_y
-    for item in blocks:
-        fingers = len(item["gates"])
-        pitch = item["l"] + PITCH_EXTRA
-        x0, w = item["x"], item["w"]
-        place("pmosHV" if item["kind"] == "p" else "nmosHV", x0, active_y,
-              w=micron(w * fingers), l=micron(item["l"]), ng=str(fingers))
-        column_x = [x0 + 0.15 + k * pitch for k in range(fingers + 1)]
-        gate_x = [x0 + 0.34 + k * pitch + item["l"] / 2 for k in range(fingers)]
-
-        for k, net in enumerate(item["cols"]):
-            xc = column_x[k]
-            bottom = None
-            if net in lane_below:
-                bottom = lane_below[net] - LANE / 2
-                via("via1", xc, lane_below[net])
-                lane_points["below", net].append(xc)
-            if net == item["well"]:
-                bottom = tap_y + 0.09
-            if bottom is None:
-                sys.exit(f"{top.name}: column net {net} has no lane in its row")
-            box("m1", xc - 0.15, bottom, xc + 0.15, active_y)
-
-        bar_y = active_y + w + 0.18
-        line = (bar_y + 0.09, bar_y + 0.39)
-        k = 0
-        while k < fingers:
-            net = item["gates"][k]
-            last = k
-            while last + 1 < fingers and item["gates"][last + 1] == net:
-                last += 1
-            x1 = gate_x[k] - item["l"] / 2
-            x2 = gate_x[last] + item["l"] / 2
-            box("poly", x1, bar_y, x2, bar_y + 0.44)
-            for g in range(k, last + 1):
-                box("cont", gate_x[g] - 0.08, bar_y + 0.14, gate_x[g] + 0.08, bar_y + 0.30)
-            if net is None:
-                # end dummies: the strap hooks over to the outer column
-                outer = column_x[0] if k == 0 else column_x[fingers]
-                box("m1", min(gate_x[k] - 0.15, outer - 0.15), line[0],
-                    max(gate_x[last] + 0.15, outer + 0.15), line[1])
-                box("m1", outer - 0.15, active_y + w - 0.1, outer + 0.15, line[1])
-                k = last + 1
-                continue
-            box("m1", min(x1, gate_x[k] - 0.15), line[0], max(x2, gate_x[k] + 0.15), line[1])
-            xs = gate_x[k]
-            if net in lane_above:
-                box("m1", xs - 0.15, line[0], xs + 0.15, lane_above[net] + LANE / 2)
-                via("via1", xs, lane_above[net])
-                lane_points["above", net].append(xs)
-            else:
-                # a gate that is a port of its own ends in a labelled Metal1 stub
-                box("m1", xs - 0.15, line[0], xs + 0.15, line[1] + 1.2)
-                label("m1", net, xs - 0.15, line[1] + 0.4, xs + 0.15, line[1] + 1.2)
-                stub_top = max(stub_top, line[1] + 1.2)
-            k = last + 1
+    stub_top = max(draw_device(item, item["x"], active_y, tap_y, lane_below, lane_above, lane_points)
+                   for item in blocks)
 
     # lanes
     for (side, net), points in lane_points.items():
@@ -255,7 +290,7 @@ def draw_row(spec, y0, trunk_x, spans, well_continues):
     if groups[0]["well"] in trunk_x:
         trunk_y[groups[0]["well"]].append(tap_y + TAP / 2)
 
-    top_y = max(lane_above.values()) + LANE / 2 + 0.4 if above else active_y + tallest + 0.8
+    top_y = levels["top"]
     # a labelled gate stub keeps clear of the next row's tap
     top_y = max(top_y, stub_top + 1.0)
     if is_p:
@@ -269,6 +304,7 @@ def draw_row(spec, y0, trunk_x, spans, well_continues):
 
 
 trunk_y = {}
+spans = {}
 
 
 # TRUNKS
@@ -292,7 +328,6 @@ def draw_rows(extra=()):
         edge -= width + 0.5
         trunk_y[net] = []
 
-    spans = {}
     for is_p in (False, True):
         ends = [arrange(spec)[-1]["x2"] for spec in rows
                 if (supply_well(spec) if is_p else spec["blocks"][0]["kind"] == "n")]
@@ -300,7 +335,9 @@ def draw_rows(extra=()):
     y = 0.0
     for index, spec in enumerate(rows):
         continues = supply_well(spec) and index + 1 < len(rows) and supply_well(rows[index + 1])
+        spec["bottom"] = y
         y = draw_row(spec, y, trunk_x, spans, continues)
+        spec["top"] = y
     return trunk_x, y
 
 
@@ -322,11 +359,15 @@ TRUNK_WIDTH = {"VSS": 2.0, "AVDD": 2.0}
 # Every device is an sg13_hv one, so one ThickGateOx covers all of them and their straps.
 
 def cover_thick_oxide():
+    # covers what is drawn so far and returns the cover
     devices = pya.Region(top.begin_shapes_rec(LAYER["activ"])) + pya.Region(top.begin_shapes_rec(LAYER["poly"]))
-    top.shapes(LAYER["tgo"]).insert(devices.bbox().enlarged(int(0.86 / layout.dbu)))
+    frame = devices.bbox().enlarged(int(0.86 / layout.dbu))
+    top.shapes(LAYER["tgo"]).insert(frame)
+    return frame
 
 
 def write(path):
+    os.makedirs(os.path.dirname(path) or ".", exist_ok=True)
     layout.write(path)
     size = top.dbbox()
     print(f"{top.name}: {size.width():.1f} x {size.height():.1f} um, {size.width() * size.height():.0f} um2, written to {path}")
