@@ -97,7 +97,8 @@ with one term at a time at its design value.
 ## Layout
 
 The CCCS core is drawn by layout/cccs.py, a KLayout script that places the kit's PCells in rows
-and joins them with straight Metal1 and Metal2 lanes and Metal3 trunks. Both mirrors with the trim
+and joins them with straight Metal1 and Metal2 lanes and Metal3 trunks. The rows, lanes, taps and
+devices of all three drawn blocks come from the helpers in layout/rows.py. Both mirrors with the trim
 legs, the translinear pairs and the amplifier's input pair are common-centroid arrays with shorted
 dummies at their ends. signoff/cccs.toml checks its DRC in the kit's KLayout deck, its match against
 spice/cccs.spice and its extraction, and holds the core's sink gain (tb/cccs_core.sp) to a row.
@@ -133,7 +134,7 @@ the trim codes (11 to 18) are the same. The simulation has no gradient or stress
 so what the move gains, a common centroid that holds whatever shifts the units under the plate,
 does not show in these figures.
 
-The DAC is drawn by layout/dac.py on the same row and trunk helpers (layout/rows.py). It holds the
+The DAC is drawn by layout/dac.py on the same row and trunk helpers. It holds the
 PMOS reference and its replica for the NMOS bank's reference beside the PMOS bank, and the NMOS
 reference beside the NMOS bank. Each bank and its reference form one array of unit slots, in which
 rows of the references alternate with bank rows. The bank rows are point symmetric about the array's
