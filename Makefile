@@ -68,8 +68,9 @@ channel-mc: rtl layout extract
 	-$(SIGNOFF) sim -j $(JOBS) signoff/records/channel_mc.toml channel same_draw --corner slow_cold,fast_hot --samples 10 --out build/signoff/channel_mc
 	python3 scripts/channel_mc_table.py build/signoff/channel_mc/spec/channel build/signoff/channel_mc/spec/same_draw doc/channel_mc.md "make channel-mc at commit $$(git rev-parse --short HEAD)"
 
-# Records outside CI: each block's shortest bench once at every crossing of the ranges.
-CROSSING_BENCHES := trim_step loop_stability settling compliance steer_hold startup comparator level_up integrator dvdd_good_block power_sequence model_mc
+# Records outside CI: each block's shortest bench once at every crossing of the ranges, and the whole
+# channel at ff, -20 C and 3.6 V with bcs passives.
+CROSSING_BENCHES := channel trim_step loop_stability settling compliance steer_hold startup comparator level_up integrator dvdd_good_block power_sequence model_mc
 crossings: rtl layout extract
 	-$(SIGNOFF) sim -j $(JOBS) signoff/records/crossings.toml $(CROSSING_BENCHES) --out build/signoff/crossings
 	python3 scripts/crossings_table.py signoff/records/crossings.toml build/signoff/crossings/spec/values.csv doc/crossings.md "make crossings at commit $$(git rev-parse --short HEAD)"
