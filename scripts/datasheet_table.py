@@ -32,6 +32,7 @@ PARAMETERS = [
     (("cmp_offset",), "Comparator offset", "mV", 1e3),
 ]
 EXTRACTED_MARK = "extracted by the project"
+DRAWN = {"cccs": "core", "dac": "DAC", "comparator": "comparator"}
 
 # Benches that simulate nothing, and what their figure comes from
 NOT_SIMULATED = {"kit_rules": "drawn layout", "logic": "RTL with the model", "en_fall": "RTL",
@@ -119,15 +120,23 @@ def spread(entries):
 
 
 def source(spec_dir, bench):
-    """What the bench simulated: the extracted core beside schematic blocks, schematics, or no netlist."""
+    """What the bench simulated: the drawn blocks that it held extracted beside schematic blocks,
+    schematics, or no netlist."""
     if bench in NOT_SIMULATED:
         return NOT_SIMULATED[bench]
     netlists = sorted(Path(spec_dir, bench).glob("*/cells.spice"))
     if not netlists:
         raise TableError(f"no netlist of bench {bench} under {spec_dir}")
-    if any(EXTRACTED_MARK in netlist.read_text() for netlist in netlists):
-        return "extracted core, schematic blocks"
-    return "schematic"
+    drawn = set()
+    for netlist in netlists:
+        for line in netlist.read_text().splitlines():
+            if line.startswith("* ") and line.endswith(", " + EXTRACTED_MARK):
+                drawn.add(line[2:-len(EXTRACTED_MARK) - 2])
+    if not drawn:
+        return "schematic"
+    names = [DRAWN[cell] for cell in sorted(drawn, key=list(DRAWN).index)]
+    listed = names[0] if len(names) == 1 else ", ".join(names[:-1]) + " and " + names[-1]
+    return f"extracted {listed}, schematic blocks"
 
 
 def limit(spec):

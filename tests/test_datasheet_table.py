@@ -51,6 +51,20 @@ def test_least_typical_greatest_and_source(tmp_path, monkeypatch):
     assert quiescent.endswith("| 228.5 | 228.5 | 228.5 | uA | at most 300 | schematic |")
 
 
+def test_source_names_every_drawn_block_extracted(tmp_path):
+    spec = tmp_path / "spec"
+    for where, marks in (("tt", ["comparator", "cccs"]), ("tt_sample_1", ["dac", "cccs"])):
+        (spec / "channel" / where).mkdir(parents=True)
+        (spec / "channel" / where / "cells.spice").write_text(
+            "".join(f"* {cell}, extracted by the project\n* {cell}\n" for cell in marks) + "* bias\n")
+    assert datasheet_table.source(spec, "channel") == "extracted core, DAC and comparator, schematic blocks"
+    (spec / "settling" / "tt").mkdir(parents=True)
+    (spec / "settling" / "tt" / "cells.spice").write_text("* cccs, extracted by the project\n* steer\n")
+    assert datasheet_table.source(spec, "settling") == "extracted core, schematic blocks"
+    with pytest.raises(TableError):
+        datasheet_table.source(spec, "transfer")
+
+
 def test_worst_in_either_order(tmp_path, monkeypatch):
     monkeypatch.setattr(datasheet_table, "ROWS", ROWS[:1])
     for order in (("99.0", "101.0"), ("101.0", "99.0")):
