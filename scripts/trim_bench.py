@@ -215,16 +215,6 @@ def chain_fixture(held, driven=(), last=CHAIN[-1]):
     return lines + ["", "* ANALOG CHAIN OF THE CHANNEL, EXPANDED FIRST", *chain]
 
 
-def held_gates(code=0, trim=0, rounding=False):
-    """Code, trim and rounding lines held at one setting, as the trim benches drive them."""
-    lines = []
-    for name, level in {**levels(code, rounding), **trim_levels(trim)}.items():
-        lines += [f"V{name} d_{name} 0 {{{level}*vdd}}", f"R{name} d_{name} {name} {LINE_OHMS}",
-                  f"V{complement(name)} d_{complement(name)} 0 {{{1 - level}*vdd}}",
-                  f"R{complement(name)} d_{complement(name)} {complement(name)} {LINE_OHMS}"]
-    return lines
-
-
 def complement(name):
     return "rndb" if name == "rnd" else f"{name[0]}b{name[1:]}"
 
