@@ -74,10 +74,10 @@ def stimulus(events, vddl):
 
 # POWER-UP PACING
 # A bench source with a corner every 10 ns through the power-up puts a time point there, so that the
-# supply ramps and the DVDD-good detector's release are taken in steps of at most 10 ns while the
-# rest of the run uses the XSPICE trtol of 4. Without it, trtol 2, 3 or 7 stopped the run in the
-# power-up with a time step too small (vmid, or a trim line's buffer), and at the 1 that XSPICE sets
-# by itself three of ten slow_cold mismatch draws stopped there as well.
+# supply ramps and the DVDD-good detector's release are taken in steps of at most 10 ns. Without it,
+# trtol 2, 3 or 7 stopped the run in the power-up with a time step too small (vmid, or a trim line's
+# buffer), and at the 1 that XSPICE sets by itself three of ten slow_cold mismatch draws stopped
+# there as well.
 PACE_END_US = 7.5
 PACE_NS = 10
 
@@ -132,10 +132,10 @@ def deck(folder, vddl, codes):
         # reltol 3e-4: at 1e-3 the run stopped at slow_cold, in all six of the nominal and sampled runs
         # tried, with a time step too small as the DVDD-good detector trips or releases during the DVDD
         # ramp, and at 3e-4 all six passed. At 1e-3 a bypass full-scale pulse had moved by 0.0007% of
-        # full scale against 1e-4. xtrtol 2 in place of the 1 that XSPICE sets takes about a fifth
-        # fewer time points; at 4 the fast_hot search stopped with a time step too small on vmid
-        # once the DAC was enlarged, and at 7 the slow_cold search settled one code higher than at 1.
-        ".option method=gear reltol=3e-4 xtrtol=2",
+        # full scale against 1e-4. XSPICE keeps its own trtol of 1: with the DAC and comparator
+        # extracted, trtol 2 stopped the fast_hot search and the run at ff, -20 C, 3.6 V with a time
+        # step too small on vmid at a clock edge, and trtol 1 ran both through.
+        ".option method=gear reltol=3e-4",
         ".save " + " ".join(SAVED),
         ".control",
         f"tran 10n {stop_us}u 0 100n uic",

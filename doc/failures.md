@@ -532,3 +532,13 @@ the current, switched where the current crosses zero inside a step. A first-orde
 unequal halves then leaves no charge on a pulse (tests/test_model_run.py), as a linear channel
 whose tail reaches the electrode must not. With the switch taken at the start of the crossing step
 instead, 10 ns steps left 0.08% with one half three times slower than the other.
+
+## Channel stopping on vmid with the DAC and comparator extracted
+
+With the DAC's dummy rows drawn and the merged extractions written as widths and fingers, the
+channel bench at XSPICE trtol 2 stopped with a time step too small on vmid at a clock edge: the
+fast_hot run without mismatch at 12.5 us (make channel-mc at commit 5e74925, whose 20 draws all ran
+through) and the run at ff, -20 C, 3.6 V with bcs passives at 174.5 us, in the search. The same
+decks with 1 nF on VMID in place of 100 pF stopped at 21.5 us. With XSPICE's own trtol of 1 both
+ran through (1126 s and 1195 s of CPU), and so did the crossing with reltol 1e-4 at trtol 2
+(1333 s). The channel bench now runs at trtol 1.
