@@ -38,6 +38,10 @@ DRAWN = {"cccs": "core", "dac": "DAC", "comparator": "comparator"}
 NOT_SIMULATED = {"kit_rules": "drawn layout", "logic": "RTL with the model", "en_fall": "RTL",
                  "mode_change": "RTL", "flow": "routed logic", "model_mc": "model"}
 
+# Rows of the model_mc bench that its parameter sessions give, on transistors
+ROW_ORIGIN = {"model_cmp_offset": "comparator session, extracted comparator",
+              "model_cmp_offset_sigma": "comparator session, extracted comparator"}
+
 # ROWS
 # row, parameter, conditions
 ROWS = [
@@ -69,6 +73,9 @@ ROWS = [
     ("dvdd_fall_charge", "Electrode charge as DVDD falls", "1 V/ms during a full-scale phase"),
     ("dvdd_good_release", "DVDD-good release level", "DVDD rising at 1 V/ms"),
     ("model_agreement", "Model trim code error", "model against the transistor channel"),
+    ("model_same_draw", "Model sessions' draw against the channel's", "largest difference of a chain transistor's threshold shift, 3 draws at tt"),
+    ("model_cmp_offset", "Comparator offset over draws", "threshold against VMID, magnitude, 30 draws a corner"),
+    ("model_cmp_offset_sigma", "Comparator offset spread", "standard deviation over 30 draws, each corner"),
     ("flow_setup_slack", "Logic setup slack", "routed, slow and fast corners, 5% derate"),
     ("flow_hold_slack", "Logic hold slack", "routed, slow and fast corners, 5% derate"),
 ]
@@ -170,6 +177,7 @@ def table(spec_dir, run, configs=CONFIGS):
         origin = source(spec_dir, bench)
         if name == "model_agreement":
             origin = "model against " + origin
+        origin = ROW_ORIGIN.get(name, origin)
         unit = values[name][0][2]
         lines.append(f"| {parameter} | {conditions} | {number(least)} | {number(typical)} | {number(greatest)} | "
                      f"{unit} | {limit(rows[name])} | {origin} |")

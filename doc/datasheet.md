@@ -159,10 +159,17 @@ The curves are drawn by scripts/plots.py from the run folders of the same run (`
 
 ![CCCS core layout](cccs_layout.png)
 
+![DAC layout](dac_layout.png)
+
+![Comparator layout](comparator_layout.png)
+
 ## Limits of this datasheet
 
-- No noise figure is given. ngspice has no periodic noise analysis, and no .noise estimate of the
-  comparator or the output was run.
+- The comparator's noise is an estimate, not a simulation of the clocked comparator: ngspice has no
+  periodic noise analysis, and its devices are silent in a transient. No noise figure of the output
+  current is given.
 - The DVDD current comes from OpenSTA's default switching activity, not from a simulation of the
   logic's activity.
-- The output's compliance is simulated at slow_cold alone, where the headroom is least.
+- The output's compliance is held to its row at slow_cold, where the headroom is least, and printed
+  at fast_hot (3.6 V) and over the wider swing of 100 us phases. ELEC is forced through S_E in every
+  case, so the figure includes the switch.
