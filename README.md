@@ -89,7 +89,7 @@ with one term at a time at its design value.
 | spice/comparator.spice | StrongARM latch (input pair 128 um2 a side on a weak tail, latch and precharge 9 um2 a device), SR latch and DVDD output stage (drawn, layout/comparator.py) |
 | spice/level_up.spice | DVDD to AVDD level shifter with a hold footer and hold inputs that set its safe level |
 | spice/dvdd_good.spice | DVDD-good detector on AVDD: scaled replicas of the shifter pull-down for the trip and the release, hold latch and drivers |
-| spice/stimcal.spice | top level with estimated wire loads and a kit sg13g2_buf_1 on every ctrl output |
+| spice/stimcal.spice | top level: the analog chain first, in the order the model's parameter sessions expand it, a kit sg13g2_buf_1 on every ctrl output, the level shifters, the DVDD-good detector and estimated wire loads of the nets between blocks |
 | rtl/stimcal_ctrl.sv | calibration and stimulation control |
 | rtl/stimcal_ctrl_cosim.sv | one-vector wrapper for d_cosim |
 | model/stimcal_model.sv | real-number model of the channel around rtl/stimcal_ctrl.sv |
