@@ -21,6 +21,15 @@ def test_cells_are_judged_against_their_row():
     assert "3 cells are missed" in text
 
 
+def test_a_row_of_named_crossings_leaves_the_others_out():
+    rows = [{"name": "charge", "figure": "channel.charge", "max": 0.5, "corners": ["cold"]}]
+    text = crossings_table.table(rows, ["hot", "cold"], {("charge", "cold"): "0.7"}, "a run")
+    assert "| charge | at most 0.5 | not run | 0.7 (missed) |" in text
+    assert "1 cells are missed" in text
+    text = crossings_table.table(rows, ["hot", "cold"], {("charge", "hot"): "0.1"}, "a run")
+    assert "| charge | at most 0.5 | not run | no value |" in text
+
+
 def test_missing_or_garbled_inputs_fail(tmp_path):
     with pytest.raises(TableError):
         crossings_table.read_values(tmp_path / "none.csv")
