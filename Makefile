@@ -21,17 +21,13 @@ build/rtl/ctrl.vvp: $(RTL)
 # The drawn blocks and their pictures; the GDS stays in build/.
 layout: build/layout/cccs.gds doc/cccs_layout.png build/layout/dac.gds doc/dac_layout.png build/layout/comparator.gds doc/comparator_layout.png
 
-build/layout/cccs.gds: layout/cccs.py layout/rows.py
-	mkdir -p build/layout
-	KLAYOUT_PATH=$(KIT_KLAYOUT) $(KLAYOUT) -zz -r layout/cccs.py -rd gds=$@
+# The kit's PCell library writes each device's preprocessed code into the temporary folder and
+# deletes it after loading, so two builds at once (the planted faults build their copies together)
+# took each other's files away. Each drawing gets a temporary folder of its own in build/.
+PCELL_RUN = mkdir -p build/layout/tmp-$* && TMPDIR=$(CURDIR)/build/layout/tmp-$* KLAYOUT_PATH=$(KIT_KLAYOUT) $(KLAYOUT) -zz
 
-build/layout/dac.gds: layout/dac.py layout/rows.py
-	mkdir -p build/layout
-	KLAYOUT_PATH=$(KIT_KLAYOUT) $(KLAYOUT) -zz -r layout/dac.py -rd gds=$@
-
-build/layout/comparator.gds: layout/comparator.py layout/rows.py
-	mkdir -p build/layout
-	KLAYOUT_PATH=$(KIT_KLAYOUT) $(KLAYOUT) -zz -r layout/comparator.py -rd gds=$@
+build/layout/%.gds: layout/%.py layout/rows.py
+	$(PCELL_RUN) -r layout/$*.py -rd gds=$@
 
 doc/%_layout.png: build/layout/%.gds layout/picture.py
 	$(KLAYOUT) -zz -r layout/picture.py -rd gds=$< -rd png=$@

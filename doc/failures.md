@@ -542,3 +542,12 @@ through) and the run at ff, -20 C, 3.6 V with bcs passives at 174.5 us, in the s
 decks with 1 nF on VMID in place of 100 pF stopped at 21.5 us. With XSPICE's own trtol of 1 both
 ran through (1126 s and 1195 s of CPU), and so did the crossing with reltol 1e-4 at trtol 2
 (1333 s). The channel bench now runs at trtol 1.
+
+## Fault builds taking each other's PCell files
+
+In the first clean-clone run with the DAC drawn, the planted fault trim_legs_double_width failed to
+build: KLayout stopped with no file /tmp/rfpmosHV_code_pre.py. The kit's PCell library writes each
+device's preprocessed code into the temporary folder and deletes it after loading, and two faults
+(that one and dac_msb_short_unit) built their copies' layouts at the same time. Fix: the Makefile
+gives each drawing its own TMPDIR under build/layout, and two `make layout` in two copies at once
+both completed.
