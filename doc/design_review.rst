@@ -4,12 +4,14 @@ Design review
 The design review of the plan found ten faults (1 to 10), each worked as a concrete case by
 reading and hand calculation. A second reading of the plan added three cases (11 to 13), and a
 reading of the first transistor channel's netlists and of its landed run added six more (14 to 19).
-The model's runs over the mismatch draws added two (20 and 21).
+The model's runs over the mismatch draws added two (20 and 21), and a reading of the built
+channel with one run of a draw outside the project's seeds added three (22 to 24).
 We keep each with its failing case, its severity, the fix and the test or run that covers it. The
-status is that of the re-derived channel with the CCCS core drawn and extracted: every bench that
-holds the cccs simulates its extracted netlist, and every other block is its schematic with
-estimated wire loads. The figures come from the run of `make test` named in the README's results
-(commit 5b45ba6).
+status is that of the channel with the CCCS core, the DAC and the comparator drawn and extracted:
+every bench that holds one of them simulates its extracted netlist, and every other block is its
+schematic with estimated wire loads. The figures come from the clean-clone run of `.ci/run` at
+commit db0b644, the run that the README's results and the datasheet quote, unless a row names a
+record of its own.
 
 .. list-table::
    :header-rows: 1
@@ -35,8 +37,8 @@ estimated wire loads. The figures come from the run of `make test` named in the 
      - breaks charge_mismatch
      - Rounding leg of half a step, off while searching and on otherwise
      - channel bench (charge_mismatch_pct, trim_code); model_mc bench over 30 draws a corner
-     - met: 0.035 to 0.163% at the three corners, with the extracted core; the model 0.042 to
-       0.371% over 90 draws
+     - met: 0.101 to 0.217% at the three corners; the model 0.010 to
+       0.196% over 90 draws
    * - 3
      - At code 0 the residual current charges the electrode between pulses and nothing returns it
        to VMID.
@@ -52,14 +54,15 @@ estimated wire loads. The figures come from the run of `make test` named in the 
      - Stacks hold to 0.4 V from the rails, S_E under 100 ohm, VMID source 5 ohm
      - compliance deck prints 0.5 to 2.5 V and 0.35 to 2.65 V; long_phase deck, 100 us against 20 us
        phases, row long_phase_shift
-     - met: compliance 0.066% at slow_cold; long-phase shift 0.001 to 0.006% at the three corners
+     - met: compliance 0.066% at slow_cold (0.050% at fast_hot, 1.67
+       and 2.54% over 0.35 to 2.65 V, printed); long-phase shift 0.001 to 0.006%
    * - 5
      - The untrimmed pulse run under reset sees S_E open and a cleared code.
      - breaks the untrimmed figure
      - BYPASS and TRIM_IN pins load a trim and raise READY without a search
      - channel bench runs the untrimmed pulse in bypass at trim 0; logic bench, bypass case (TRIM_IN
        loaded at release and at RECAL, READY in 3 clocks, a full-scale pulse's charge at trim 5)
-     - done (4.13 to 4.27% untrimmed at the three corners); row logic_bench met (0 failures, around
+     - done (4.13 to 4.28% untrimmed at the three corners); row logic_bench met (0 failures, around
        the model with design values)
    * - 6
      - Charge counted per phase between code edges includes C times the swing of OUT and the pad,
@@ -76,7 +79,7 @@ estimated wire loads. The figures come from the run of `make test` named in the 
        detector
      - power_sequence deck, rows power_up_charge and dvdd_fall_charge; dvdd_good_block bench, rows
        for the release, the trip margin over the shifters, the static current and the held outputs
-     - met at the three corners (power-up 0.73 to 0.89 pC, after the fall 0.027 to 0.052 pC)
+     - met at the three corners (power-up 0.73 to 0.89 pC, after the fall 0.030 to 0.055 pC)
    * - 8
      - Calibration equalises full-scale charge, so a PMOS to NMOS bank mismatch leaves low codes
        out of balance.
@@ -85,7 +88,7 @@ estimated wire loads. The figures come from the run of `make test` named in the 
        cascoded copy beside it
      - function_train row (codes 63, 32, 16, 8, 1) on the channel bench at tt; model_mc long train at
        codes 63 to 1 over 30 draws a corner, project rows model_train_balance and its nominal row
-     - met: 0.163% (worst at code 63) at tt; the model's draws are case 20
+     - met: 0.163% at tt, codes 32 to 1 alone 0.159%; the model's draws are case 20
    * - 9
      - Small sink-mirror units give 2.8% at 3 sigma on the sink full scale, while large units slow
        the starved input pole.
@@ -93,16 +96,16 @@ estimated wire loads. The figures come from the run of `make test` named in the 
      - I_Q = 20 uA, units of 68 um2 (sink) and 35 um2 (source), PMOS reference mirrored by the bank
        directly
      - fullscale bench, 30 samples at three corners; settling deck at three corners
-     - met on the extracted core (sink 99.44 to 100.3 uA over 90 samples, settling 0.0015 to
-       0.0023% at 2 us)
+     - met on the extracted core and DAC (sink 99.43 to 100.63 uA over 90 samples, settling
+       0.0015 to 0.0023% at 2 us)
    * - 10
      - The CPU budget left out fault re-runs and the channel bench's time-out.
      - degrades margin
      - minutes = 45 on the channel bench; faults aimed at short benches
      - CI wall time and channel CPU time recorded with each landing
-     - recorded: the CI run at commit 5b45ba6 took 21.3 minutes of wall time on 8 cores and
-       2.19 CPU-hours; the channel bench 19.8, 16.9 and 17.9 minutes at tt, slow_cold and fast_hot;
-       the model's fault reruns only its nominal row at three corners, and the faults check took 27 s
+     - recorded: the run at commit db0b644 took 25.0 minutes of wall time on 8 cores and
+       2.37 CPU-hours; the channel bench 21.1, 18.3 and 18.3 minutes at tt, slow_cold and fast_hot;
+       the model's fault reruns only its nominal row at three corners
    * - 11
      - EN falling while MAG is still non-zero keeps S_E and S_D closed together, driving direct
        current through S_D, or loses the tail of the last phase.
@@ -121,7 +124,7 @@ estimated wire loads. The figures come from the run of `make test` named in the 
      - The IBIAS reference is 63.5 units (127 half-unit fingers) against the 63-unit banks; the
        sink mirror's mismatch is taken at the current it carries
      - fullscale bench, 30 samples at three corners
-     - met on the extracted core (sink 99.41 to 100.46 uA over 90 samples)
+     - met on the extracted core and DAC (sink 99.43 to 100.63 uA over 90 samples)
    * - 13
      - A channel bench that releases reset in bypass times READY as 3 clocks, so a power-up search
        that never starts still passes ready_cycles.
@@ -140,9 +143,9 @@ estimated wire loads. The figures come from the run of `make test` named in the 
        device 97.74 units, each LSB two 1.9u/5u devices in series, rounding leg half of one
      - trim_step bench, rows trim_mean_step and trim_untrimmed_balance at the three corners; channel
        bench residual; doc/channel_mc.md
-     - met on the extracted core: mean step 0.250 to 0.252% and untrimmed shortfall 3.95 to
-       4.05% at the three corners; trim codes 11 to 18 over 90 draws; make channel-mc at commit
-       b6be232: charge mismatch 0.009 to 0.156% over 20 draws
+     - met on the extracted core and DAC: mean step 0.250 to 0.251% and untrimmed shortfall
+       3.95 to 4.05% at the three corners; trim codes 12 to 19 over 90 draws;
+       make channel-mc at commit 5e74925: charge mismatch 0.001 to 0.150% over 20 draws
    * - 15
      - RECAL seen during a pulse opens S_E and closes S_D on the same clock with the code still up,
        so the phase loses its tail.
@@ -187,12 +190,11 @@ estimated wire loads. The figures come from the run of `make test` named in the 
      - misses the 30-minute aim
      - Each trim bench is one ngspice session that decides the search at stops of its transient, with
        the switch gates at the rails and no shifters; the extracted core is simulated with its
-       parallel units merged; the channel bench takes its power-up in steps of at most 10 ns and the rest at
-       trtol 2
+       parallel units merged; the channel bench takes its power-up in steps of at most 10 ns; the
+       model's parameter sessions expand only the first blocks of the analog chain that they need
      - CI wall and CPU time in the README
-     - met in the CI run at commit 5b45ba6, with the model, the flow and the logic bench added: 21.3
-       minutes of wall time on 8 cores and 2.19 CPU-hours, the channel bench paced through its
-       power-up at XSPICE trtol 2, step limits on the longer decks
+     - met in the run at commit db0b644, with the DAC and the comparator drawn and extracted: 25.0
+       minutes of wall time on 8 cores and 2.37 CPU-hours, the channel bench at XSPICE trtol 1
    * - 20
      - Over 30 fixed-seed draws a corner, the model's pulses at code 1 missed 0.5% in draws 8 and
        14 of every corner (up to 0.75%): the code-0 current left at the searched trim, which follows
@@ -202,16 +204,50 @@ estimated wire loads. The figures come from the run of `make test` named in the 
        times the gate area, at the same overdrive
      - model_mc bench, project rows model_train_balance (30 draws a corner) and
        model_train_balance_nominal; doc/failures.md, "Lower codes out of balance over mismatch draws"
-     - met in the CI run at commit 5b45ba6: lower codes 0.039 to 0.450% over 90 draws, 0.102 to
-       0.159% at nominal; full-scale pulses 0.042 to 0.371%
+     - met: lower codes 0.020 to 0.382% over 90 draws, 0.032 to
+       0.119% at nominal; full-scale pulses 0.010 to 0.196%. With the DAC extracted the
+       merged units first drew one width for a whole bank bit and missed 0.5% in 5 draws
+       (doc/failures.md); the merge now adds widths and fingers
    * - 21
      - The comparator's offset over the draws has a standard deviation of 2.4 to 3.4 mV, not the
        1.5 mV that the budget's 4.5 mV at 3 sigma assumes, so its share of the residual is about
        0.2% of full scale at 3 sigma rather than 0.09%.
      - erodes the stretch margin
-     - none yet: the full-scale row keeps its margin with this offset; a larger input pair was not
-       tried
+     - the comparator enlarged, case 22
      - model_mc bench, cmp_offset of each draw; model_charge_mismatch and its stretch row
-     - open as a budget line: model_charge_mismatch met (at most 0.371%), its stretch row missed in 5
-       of 90 draws
-
+     - closed with case 22: the stretch row met in all 90 draws (at most 0.196%)
+   * - 22
+     - The StrongARM latch devices (0.9 um2 each) set the offset rather than the 24 um2 pair: sigma
+       2.4 to 3.4 mV over the model's draws, and at slow_cold a step is 12.1 mV on INT, so 3 sigma
+       is 0.84 step.
+     - costs yield on charge_mismatch
+     - Input pair 128 um2 a side on a weak tail (1/2 um), so the pair runs at low overdrive and the
+       latch's share falls to 0.2 mV; latch and precharge devices 9 um2 each; the comparator drawn
+       with the pair as a cross-coupled quad and mirrored latch and wiring
+     - model_mc, project rows model_cmp_offset (every draw within 4.5 mV) and model_cmp_offset_sigma
+       (at most 1.2 mV a corner) on the channel's own draws; signoff/comparator.toml, systematic
+       offset, decision time and a noise estimate of the extracted comparator
+     - met: offset at most 2.02 mV over 90 draws, sigma 0.89 to 0.90 mV; the stretch row of
+       the model met in every draw (doc/balance_budget.md)
+   * - 23
+     - The core's 45 by 45 um capacitor covers about 10 of the 100 sink output units and none of the
+       25 input units, so the common centroid does not hold for a shift under the plate.
+     - erodes margin
+     - Capacitor moved beside the cascode and amplifier rows, over no device
+     - layout picture (doc/cccs_layout.png); signoff/cccs.toml DRC, LVS and core rows;
+       sink_full_scale over 90 draws
+     - done: the sink full scale over 30 draws at tt moved by under 1 nA with the move (README);
+       the simulation has no gradient, so what the move gains does not show
+   * - 24
+     - The model's block sessions expanded fewer devices, in another order, than the channel deck, so
+       the same seed drew other mismatch for them: seed 9191, first draw at tt, transistors at trim
+       16 with 0.32%, the model of that draw at 18.
+     - the model's mismatch figures are unvalidated
+     - The analog chain leads the top level; each session copies the chain's lines up to the last
+       block that it needs, ahead of every bench element
+     - same_draw bench, project row model_same_draw, and the planted fault
+       session_clock_ahead_of_chain.patch; make channel-mc tables the model's code beside each
+       draw's transistor code (doc/channel_mc.md)
+     - met: 0 mV difference over the 223 chain transistors in every session; make channel-mc at
+       commit 5e74925: the model's code equals the transistors' in all 20 draws; model_agreement
+       0 to 1 LSB at the three corners

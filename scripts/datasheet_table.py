@@ -120,7 +120,7 @@ def read_values(path):
 def spread(entries):
     """Least, typical and greatest value. Typical is the median of the typical corner's entries."""
     numbers = [value for _, value, _ in entries]
-    typical = [value for where, value, _ in entries if where.split()[0] == "tt"]
+    typical = [value for where, value, _ in entries if where.split()[0].rstrip(",") == "tt"]
     if not numbers:
         raise TableError("a row with no values")
     return min(numbers), statistics.median(typical) if typical else None, max(numbers)

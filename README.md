@@ -25,57 +25,68 @@ switches through level shifters.
 Every figure of the channel is in its datasheet, doc/datasheet.md, with its least, typical and
 greatest value over the corners and draws and what was simulated for it. They come from one run of
 `.ci/run` (`make test`, which runs `signoff run` on each configuration in signoff/) in a clean clone
-at commit 5b45ba6 on 2026-12-25, with an empty HOME. Both configurations end SIGNOFF PASS, and
-signoff/pending is empty. In that run every bench that holds the cccs simulates its extracted
-netlist (build/extracted/cccs_merged.spice, the core drawn by layout/cccs.py and extracted by Magic
-through `signoff extract`), and the other blocks are their schematics with estimated wire loads.
-signoff's own table says "met on the schematic" for every transistor row, because it counts a row as
-extracted only when all its cells are.
+at commit db0b644 on 2026-12-26, with an empty HOME. All four configurations (cccs, comparator,
+dac and stimcal) end SIGNOFF PASS, and signoff/pending is empty. In that run every bench that holds
+the CCCS core, the DAC or the comparator simulates its extracted netlist (Magic's extraction through
+`signoff extract`, the core's and the DAC's parallel units merged), and the other blocks are their
+schematics with estimated wire loads.
 
 | Row | Limit | Figure | Where | Source |
 |---|---|---|---|---|
-| charge_mismatch | at most 0.5% of full scale (stretch 0.3%) | 0.163 / 0.035 / 0.102% (trim 16 / 15 / 16) | tt / slow_cold / fast_hot | whole channel after its own calibration |
-| charge_mismatch_untrimmed | printed | 4.20 / 4.12 / 4.27% | tt / slow_cold / fast_hot | whole channel, bypass at trim 0 |
-| model_charge_mismatch | at most 0.5% (stretch 0.3%) | 0.065 to 0.371 / 0.070 to 0.329 / 0.042 to 0.294% | 30 draws a corner | model with this draw's block parameters; the stretch is missed in 5 of 90 draws |
-| model_train_balance (project row) | at most 0.5% | 0.063 to 0.450 / 0.045 to 0.388 / 0.039 to 0.325% | 30 draws a corner | model, codes 32 to 1 |
-| model_agreement | at most 1 LSB | 1 / 0 / 0 (model 15 / 15 / 16) | tt / slow_cold / fast_hot | model against the whole channel |
-| sink_full_scale | 98 to 102 uA | 99.44 to 100.3 uA | 90 draws | extracted core, schematic DAC and bias |
-| source_full_scale | 98 to 102 uA | 98.90 to 99.55 uA | 90 draws | extracted core, schematic DAC and bias |
-| transfer_error | at most 1.5% of full scale | 0.025 to 0.101% | 90 draws | extracted core, schematic DAC and bias |
-| compliance | at most 2% | 0.066% | slow_cold, 3.0 V, -20 C | extracted core in the whole channel |
-| settling_2pct, settling_0p1pct | at most 2%, 0.1% | 0.055 to 0.098%, 0.0015 to 0.0023% | three corners | extracted core |
+| charge_mismatch | at most 0.5% of full scale (stretch 0.3%) | 0.163 / 0.217 / 0.101% | tt / slow_cold / fast_hot | whole channel after its own calibration |
+| charge_mismatch_untrimmed | printed | 4.20 / 4.13 / 4.28% | tt / slow_cold / fast_hot | whole channel, bypass at trim 0 |
+| model_charge_mismatch | at most 0.5% (stretch 0.3%) | 0.010 to 0.196% | 90 draws | model with this draw's parameter sessions; the stretch is met in every draw |
+| model_train_balance (project row) | at most 0.5% | 0.020 to 0.382% | 90 draws | model, codes 32 to 1 |
+| model_cmp_offset, model_cmp_offset_sigma (project rows) | at most 4.5 mV, at most 1.2 mV | at most 2.02 mV, sigma 0.89 to 0.90 mV | 90 draws | comparator session on the channel's draw |
+| model_same_draw (project row) | at most 0.001 mV | 0 mV | 3 draws at tt | threshold shifts of the chain's transistors, sessions against the channel deck |
+| model_agreement | at most 1 LSB | 1 / 1 / 0 | tt / slow_cold / fast_hot | model against the whole channel |
+| sink_full_scale | 98 to 102 uA | 99.43 to 100.63 uA | 90 draws | extracted core and DAC, schematic bias |
+| source_full_scale | 98 to 102 uA | 98.88 to 99.72 uA | 90 draws | extracted core and DAC, schematic bias |
+| transfer_error | at most 1.5% of full scale | 0.015 to 0.079% | 90 draws | extracted core and DAC, schematic bias |
+| compliance | at most 2% | 0.066% | slow_cold, 3.0 V, -20 C | whole channel, ELEC forced through S_E |
+| settling_2pct, settling_0p1pct | at most 2%, 0.1% | 0.056 to 0.100%, 0.0015 to 0.0023% | three corners | extracted core |
 | ready_cycles | at most 260 clocks | 249 | three corners | whole channel |
 | quiescent_current | at most 300 uA | 228.5 uA | tt | whole channel |
-| function_amplitude, function_train | at most 2%, 0.5% | 0.80 to 0.83%, 0.163% at tt | | whole channel |
-| loop_phase_margin, bias_startup | at least 45 degrees, at most 20 us | 71.3 to 74.8 degrees, 4.61 to 4.88 us | three corners | extracted core; schematic bias |
+| function_amplitude, function_train | at most 2%, 0.5% | 0.80 to 0.84%, 0.163% at tt | | whole channel |
+| loop_phase_margin, bias_startup | at least 45 degrees, at most 20 us | 70.8 to 74.4 degrees, at most 5.01 us | three corners | extracted core; schematic bias, extracted DAC |
 | logic_bench, logic_reset | 0, 0 | 0 failures, 0 unknown outputs | RTL | logic bench around the model |
 | flow_setup_slack, flow_hold_slack, flow_violations | at least 0, at least 0, 0 | 19.64 ns, 0.124 ns, 0 | slow and fast Liberty, 5% derate | routed logic |
 
 The project rows (trim step, DVDD-good detection, power sequencing, idle charge, long phases, steer
-hold, the kit-rule counts and the directed logic benches) are all met and are in the datasheet or in
-the run's table. The four planted faults are caught in the same run: the Via4 array from the core
-capacitor's bottom plate left out (tests/faults/layout_cap_plate_via.patch, LVS in signoff/cccs.toml),
-the trim legs drawn at twice their width (tests/faults/trim_legs_double_width.patch, trim_mean_step),
-one unit dropped from the NMOS bank's MSB (tests/faults/dac_msb_short_unit.patch,
-model_train_balance_nominal through the model's parameter benches) and the rounding leg left on
-through the search (tests/faults/ctrl_round_leg_in_search.patch, logic_bench).
+hold, the lower codes alone, the kit-rule counts of the core and the DAC and the directed logic
+benches) are all met and are in the datasheet or in the run's table. The planted faults are caught
+in the same run (five of five): the Via4 array from the core capacitor's bottom plate left out
+(tests/faults/layout_cap_plate_via.patch, LVS in signoff/cccs.toml), the trim legs drawn at twice
+their width (tests/faults/trim_legs_double_width.patch, trim_mean_step), one unit dropped from the
+NMOS bank's MSB in netlist and layout (tests/faults/dac_msb_short_unit.patch,
+model_train_balance_nominal through the model's parameter sessions), the rounding leg left on
+through the search (tests/faults/ctrl_round_leg_in_search.patch, logic_bench), and the comparator
+session's clock buffer placed ahead of the analog chain (tests/faults/session_clock_ahead_of_chain.patch,
+model_same_draw).
 
-That run took 21.3 minutes of wall time on 8 cores and 2.19 CPU-hours (7,819 s user and 83 s system,
-from `/usr/bin/time -v`). The channel bench, one ngspice thread a corner, took 19.8, 16.9 and 17.9
-minutes at tt, slow_cold and fast_hot, and the tt run is the critical path. Summed from the run
-folders' file times, the 93 model_mc runs took 20.0 minutes and the 90 transfer runs 19.8. Earlier
-clean-clone runs of the same benches moved by 10 to 25% with the machine's load, so the margin to
-2.5 CPU-hours is thin on a slow day; on a 2-core machine the run needs about 66 to 80 minutes.
+That run took 25.0 minutes of wall time on 8 cores and 2.37 CPU-hours (8,461 s user and 83 s
+system, from `/usr/bin/time -v`). The channel bench, one ngspice thread a corner at XSPICE trtol 1,
+took 21.1, 18.3 and 18.3 minutes at tt, slow_cold and fast_hot, and the tt run is the critical path. Summed from the
+run folders' file times, the 93 model_mc runs took 26.3 minutes and the 90 transfer runs 17.1.
+The margin to 2.5 CPU-hours is thin, and earlier clean-clone runs of the same benches moved by 10 to
+25% with the machine's load; on a 2-core machine the run needs about 80 to 95 minutes.
 
-Two records are made outside CI and name their own runs, both before the DAC was enlarged (commit
-bea57f6): doc/crossings.md (`make crossings`, each block's shortest bench at the crossings of the
-specification's ranges, every cell met) and doc/channel_mc.md (`make channel-mc` at commit b6be232,
-the whole channel over ten fixed-seed mismatch draws at slow_cold and fast_hot: all 20 draws settle,
-at trim codes 13 to 17, with charge mismatch 0.009 to 0.156%). They were not run again here.
+Records made outside CI name their own runs:
 
-A third record, doc/balance_budget.md (`make balance-budget`), splits the charge mismatch of the
-five worst model_mc draws of each corner into its terms by running the model of each draw again
-with one term at a time at its design value.
+- doc/crossings.md: `make crossings` at commit 667dc20, each block's shortest bench and the model's
+  parameter sessions at the crossings of the specification's ranges, with the whole channel at ff,
+  -20 C, 3.6 V with bcs passives from commit bc4f72a (0.062%, the model's code equal to the
+  transistors'). Every cell is met.
+- doc/channel_mc.md: `make channel-mc` at commit 5e74925, the whole channel over ten fixed-seed
+  mismatch draws at slow_cold and at fast_hot with the model of each draw. All 20 draws settle at
+  trim codes 11 to 17 with charge mismatch 0.001 to 0.150%, the model's code equals the transistors'
+  in every draw, and the sessions drew the same devices as the channel deck (0 mV) in every draw.
+  The same make's fast_hot run without mismatch, outside the table, stopped with a time step too
+  small at XSPICE trtol 2, which led to trtol 1 (doc/failures.md).
+- doc/balance_budget.md: `make balance-budget` on the 90 model_mc draws at commit 40c6ada, which
+  splits the charge mismatch of the five worst draws of each corner into its terms by running the
+  model of each draw again with one term at a time at its design value. All 90 draws meet the
+  stretch figure of 0.3%.
 
 ## Blocks
 
