@@ -241,7 +241,7 @@ RETURN = ("Vvmid vmid_src 0 {vdd/2}", "Rvmid vmid_src vmid 5", "Cvmid vmid 0 100
 
 
 def chain_head(title, mid_rail=RETURN):
-    """Title, models and cells, and the supplies of a chain session."""
+    """Title, models and cells, and the supplies of a chain session that ends before the bias."""
     kit_cells = Path(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
     return [
         title,
@@ -253,8 +253,6 @@ def chain_head(title, mid_rail=RETURN):
         "Vavdd avdd 0 {vdd}",
         "Vdvdd dvdd 0 {vddl}",
         *mid_rail,
-        "Ibias ibias 0 25u",
-        "Ribias ibias 0 1G",
         "Ccmp cmp 0 10f",
     ]
 

@@ -215,10 +215,6 @@ def chain_fixture(held, driven=(), last=CHAIN[-1]):
     return lines + ["", "* ANALOG CHAIN OF THE CHANNEL, EXPANDED FIRST", *chain]
 
 
-def complement(name):
-    return "rndb" if name == "rnd" else f"{name[0]}b{name[1:]}"
-
-
 def blocks_fixture():
     return ["",
             "* BIAS, DAC AND CCCS",
