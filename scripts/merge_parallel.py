@@ -65,7 +65,10 @@ def merge(lines):
             if size not in params:
                 raise NetlistError(f"line {number}: {name} has no {size}")
             value(params[size])
-        count = value(params.pop("m", "1")) * value(params.pop("ng", "1"))
+        # w is the width of all of a device's fingers, so units are grouped by the width of one
+        fingers = value(params.pop("ng", "1"))
+        params["w"] = f"{value(params['w']) / fingers:.6g}"
+        count = value(params.pop("m", "1")) * fingers
         if count != int(count):
             raise NetlistError(f"line {number}: {name} has {count:g} fingers")
         junctions = {key: value(params.pop(key, "0")) for key in JUNCTION}

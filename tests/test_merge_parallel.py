@@ -64,8 +64,9 @@ def test_a_shorted_unit_keeps_its_junctions_on_its_net():
 
 
 def test_copies_and_fingers_of_an_extracted_line_count_alike():
+    # m copies of a 1 um device and one device of two 1 um fingers (w is the fingers' total)
     lines = [".subckt cell A B G VSS", "X0 A G B VSS sg13_hv_nmos w=1u l=1u m=3",
-             "X1 A G B VSS sg13_hv_nmos w=1u l=1u ng=2", ".ends cell"]
+             "X1 A G B VSS sg13_hv_nmos w=2u l=1u ng=2", ".ends cell"]
     (name, nets, model, params), = devices(merge_parallel.merge(lines))
     assert params["ng"] == "5" and merge_parallel.value(params["w"]) == pytest.approx(5e-6)
 
