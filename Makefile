@@ -3,7 +3,7 @@
 SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
-RTL := rtl/stimcal_ctrl.sv rtl/stimcal_ctrl_cosim.sv
+RTL := rtl/stimcal_registers.sv rtl/stimcal_ctrl.sv rtl/stimcal_ctrl_cosim.sv
 JOBS ?= $(shell nproc)
 KLAYOUT ?= klayout
 KIT_KLAYOUT = $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout

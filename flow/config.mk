@@ -3,7 +3,7 @@ STIMCAL_FLOW := $(abspath $(dir $(lastword $(MAKEFILE_LIST))))
 export DESIGN_NAME = stimcal_ctrl
 export PLATFORM = ihp-sg13g2
 
-export VERILOG_FILES = $(STIMCAL_FLOW)/../rtl/stimcal_ctrl.sv
+export VERILOG_FILES = $(STIMCAL_FLOW)/../rtl/stimcal_registers.sv $(STIMCAL_FLOW)/../rtl/stimcal_ctrl.sv
 export SYNTH_HDL_FRONTEND = slang
 export SDC_FILE = $(STIMCAL_FLOW)/constraint.sdc
 

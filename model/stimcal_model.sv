@@ -9,7 +9,12 @@ module stimcal_model (
   input  logic       en,
   input  logic       sign,
   input  logic [5:0] mag,
+  input  logic       prog,
+  input  logic       csn,
+  input  logic       sck,
+  input  logic       sdi,
   output logic       ready,
+  output logic       err,
   output logic [4:0] trim
 );
 
@@ -41,8 +46,8 @@ module stimcal_model (
   logic [5:0] dac_p, dac_n;
 
   stimcal_ctrl ctrl (
-    .clk, .rst_n, .recal, .bypass, .trim_in, .en, .sign, .mag, .cmp,
-    .ready, .trim, .round_on, .dac_p, .dac_n,
+    .clk, .rst_n, .recal, .bypass, .trim_in, .en, .sign, .mag, .cmp, .prog, .csn, .sck, .sdi,
+    .ready, .err, .trim, .round_on, .dac_p, .dac_n,
     .sel_e(s_e), .sel_r(s_r), .sel_i(s_i), .sel_d(s_d), .int_rst(int_reset), .cmp_clk(cmp_strobe)
   );
 

@@ -1,4 +1,4 @@
-// Calibration and stimulation control of the stimcal channel.
+// Calibration, stimulation and program control of the stimcal channel.
 `timescale 1ns/1ps
 module stimcal_ctrl (
   input  logic       clk,
@@ -10,7 +10,12 @@ module stimcal_ctrl (
   input  logic       sign,       // 1 sources into ELEC
   input  logic [5:0] mag,
   input  logic       cmp,        // 1 when INT is above VMID
+  input  logic       prog,       // 1 runs the committed program, SIGN and MAG ignored
+  input  logic       csn,
+  input  logic       sck,
+  input  logic       sdi,
   output logic       ready,
+  output logic       err,        // the last committed program was refused
   output logic [4:0] trim,       // trim legs and the TRIM pins
   output logic       round_on,   // half-step rounding leg
   output logic [5:0] dac_p,      // PMOS bank bits into X, sinking at OUT
@@ -25,6 +30,9 @@ module stimcal_ctrl (
 
   localparam int STEP_CLOCKS = 49;
   localparam int TAIL_CLOCKS = 4;
+
+  // stages of a programmed burst
+  typedef enum logic [1:0] {RISE, PLATEAU, FALL, REST} stage_t;
 
   // STOP holds a pulse cut short by RECAL until its tail is out
   typedef enum logic [1:0] {START, SEARCH, RUN, STOP} state_t;
@@ -53,6 +61,34 @@ module stimcal_ctrl (
   logic       e_on, e_on_next;
   logic [5:0] mag_next;
 
+  // program engine
+  logic        prog_armed, prog_armed_next;  // EN rose with READY high in program mode and is still high
+  logic        running, running_next;        // a period of the program is under way
+  logic [15:0] tick, tick_next;              // clock within the period
+  logic        fresh, fresh_next;            // the next period starts the program from its beginning
+  logic        resume, resume_next;          // stopped for RECAL, to continue after the search
+  logic        halt, halt_next;              // EN or PROG fell during the period
+  logic        recal_wait, recal_wait_next;  // RECAL seen during the period
+  logic [1:0]  shorted;                      // clocks of S_D closed, up to 2
+  logic        take;
+  stage_t      stage, stage_next;
+  logic [5:0]  level, level_next;            // code of the present period
+  logic [15:0] pulses, pulses_next;          // periods run in the present stage or ramp step
+
+  logic        pending, loaded;
+  logic [5:0]  amplitude;
+  logic [6:0]  phase;
+  logic [5:0]  gap;
+  logic [15:0] period;
+  logic        polarity;
+  logic [7:0]  ramp;
+  logic [15:0] on_count, off_count;
+
+  stimcal_registers registers (
+    .clk, .rst_n(rst_int_n), .csn, .sck, .sdi, .take, .pending, .loaded, .err,
+    .amplitude, .phase, .gap, .period, .polarity, .ramp, .on_count, .off_count
+  );
+
   // registered outputs
   logic [5:0] dac_p_next, dac_n_next;
   logic       sel_e_next, sel_r_next, sel_i_next, sel_d_next, int_rst_next, round_next;
@@ -70,6 +106,79 @@ module stimcal_ctrl (
     return (c < 48) && (c % 3 == 2);
   endfunction
 
+  // PROGRAM SCHEDULE
+  // Clock t of a period: S_D opens at 1, phase 1 from 2, each phase followed by its tail at code 0
+  // with S_E closed, GAP clocks on S_R between the tails and phase 2, S_E open at the pulse's last
+  // clock and S_D closed from the clock after it to the period's end.
+  function automatic logic [9:0] pulse_end();
+    return 10'd2 * phase + gap + 10'd10;
+  endfunction
+
+  function automatic logic in_phase_1(input logic [15:0] t);
+    return t >= 2 && t <= phase + 1;
+  endfunction
+
+  function automatic logic in_phase_2(input logic [15:0] t);
+    return t >= phase + gap + 6 && t <= 2 * phase + gap + 5;
+  endfunction
+
+  function automatic logic electrode_on(input logic [15:0] t);
+    return t >= 2 && t <= 2 * phase + gap + 9 && !(t >= phase + 6 && t < phase + gap + 6);
+  endfunction
+
+  // Stage entries skip stages that are empty: no ramps at RAMP 0 or AMPLITUDE 1, no plateau at ON 0
+  // unless OFF 0 runs it for good.
+  task automatic enter_rest;
+    stage_next  = REST;
+    pulses_next = '0;
+  endtask
+
+  task automatic enter_fall;
+    if (ramp != 0 && amplitude > 1) begin
+      stage_next  = FALL;
+      level_next  = amplitude - 1'b1;
+      pulses_next = '0;
+    end else enter_rest();
+  endtask
+
+  task automatic enter_plateau;
+    if (off_count == 0 || on_count != 0) begin
+      stage_next  = PLATEAU;
+      level_next  = amplitude;
+      pulses_next = '0;
+    end else enter_fall();
+  endtask
+
+  task automatic enter_rise;
+    if (ramp != 0 && amplitude > 1) begin
+      stage_next  = RISE;
+      level_next  = 6'd1;
+      pulses_next = '0;
+    end else enter_plateau();
+  endtask
+
+  task automatic advance;
+    pulses_next = pulses + 1'b1;
+    case (stage)
+      RISE:
+        if (pulses_next == ramp) begin
+          pulses_next = '0;
+          if (level + 1'b1 == amplitude) enter_plateau();
+          else level_next = level + 1'b1;
+        end
+      PLATEAU:
+        if (off_count != 0 && pulses_next == on_count) enter_fall();
+      FALL:
+        if (pulses_next == ramp) begin
+          pulses_next = '0;
+          if (level == 1) enter_rest();
+          else level_next = level - 1'b1;
+        end
+      REST:
+        if (pulses_next == off_count) enter_rise();
+    endcase
+  endtask
+
   always_comb begin
     state_next      = state;
     count_next      = count;
@@ -81,6 +190,20 @@ module stimcal_ctrl (
     e_on_next       = e_on;
     armed_next      = 1'b0;
     mag_next        = '0;
+
+    running_next    = running;
+    tick_next       = tick;
+    fresh_next      = fresh;
+    resume_next     = resume;
+    halt_next       = halt;
+    recal_wait_next = recal_wait;
+    stage_next      = stage;
+    level_next      = level;
+    pulses_next     = pulses;
+    take            = 1'b0;
+
+    // EN rose with READY high in program mode; kept through a search, so the program continues
+    prog_armed_next = en && prog && (prog_armed || (!en_q && ready));
 
     dac_p_next   = '0;
     dac_n_next   = '0;
@@ -131,18 +254,56 @@ module stimcal_ctrl (
           if (done) ready_next = 1'b1;
 
           // An EN already high when READY rises is a host pulse under way, which must not be
-          // picked up halfway, so only an EN rise seen with READY high arms a pulse.
-          if (state == RUN && !recal) armed_next = en && (armed || (!en_q && ready));
+          // picked up halfway, so only an EN rise seen with READY high arms a pulse. The same
+          // holds for an EN that was high before PROG changed or while a program finished.
+          if (state == RUN && !recal) armed_next = en && !prog && !running && (armed || (!en_q && ready));
 
-          // RECAL ends a pulse as EN falling does and restarts once S_E has opened
+          // RECAL ends a host pulse as EN falling does and restarts once S_E has opened. A
+          // program runs its period out first.
           if (recal) begin
             ready_next = 1'b0;
-            state_next = STOP;
+            if (running) recal_wait_next = 1'b1;
+            else         state_next      = STOP;
           end
           if (state_next == STOP && !e_on) state_next = START;
 
           // code applied one clock after an armed EN is seen, when S_D is already open
           if (armed && armed_next) mag_next = mag;
+
+          // PROGRAM
+          // A period once started runs to its end whatever EN, PROG, RECAL or a commit do.
+          if (running) begin
+            if (!prog_armed_next) halt_next = 1'b1;
+            if (tick == period - 1'b1) begin
+              take      = 1'b1;
+              tick_next = '0;
+              if (pending) fresh_next = 1'b1;
+              if (recal_wait_next || halt_next) begin
+                running_next    = 1'b0;
+                resume_next     = recal_wait_next && !halt_next && !pending;
+                halt_next       = 1'b0;
+                recal_wait_next = 1'b0;
+                if (recal_wait_next) state_next = START;
+              end
+            end else begin
+              tick_next = tick + 1'b1;
+              if (tick == 0) begin
+                if (fresh) enter_rise();
+                else       advance();
+                fresh_next = 1'b0;
+              end
+            end
+          end else begin
+            take = 1'b1;
+            if (pending || !resume) fresh_next = 1'b1;
+            if (pending) resume_next = 1'b0;
+            // S_D closed for at least 2 clocks before the clock that opens it
+            if (state == RUN && ready && !recal && prog_armed_next && (loaded || pending)
+                && !e_on && shorted == 2) begin
+              running_next = 1'b1;
+              tick_next    = '0;
+            end
+          end
           if (mag_next != 0) begin
             e_on_next       = 1'b1;
             idle_count_next = '0;
@@ -154,6 +315,8 @@ module stimcal_ctrl (
       endcase
     end
 
+    if (!prog_armed_next && !running_next) resume_next = 1'b0;
+
     // OUTPUT DECODE
     if (state_next == SEARCH) begin
       round_next   = 1'b0;
@@ -163,6 +326,20 @@ module stimcal_ctrl (
       if (count_next < 48) begin
         if (cathodic(count_next)) dac_p_next = '1;
         else                      dac_n_next = '1;
+      end
+    end else if (running_next) begin
+      if (stage_next != REST && tick_next >= 1 && tick_next <= pulse_end()) begin
+        sel_d_next = 1'b0;
+        sel_e_next = electrode_on(tick_next);
+        sel_r_next = !sel_e_next;
+        // phase 1 sinks through the PMOS bank when cathodic first
+        if (in_phase_1(tick_next)) begin
+          if (polarity) dac_n_next = level_next;
+          else          dac_p_next = level_next;
+        end else if (in_phase_2(tick_next)) begin
+          if (polarity) dac_p_next = level_next;
+          else          dac_n_next = level_next;
+        end
       end
     end else if (state_next == STOP || (state_next == RUN && ready_next)) begin
       dac_p_next = sign ? 6'd0 : mag_next;
@@ -184,6 +361,17 @@ module stimcal_ctrl (
       done       <= 1'b0;
       en_q       <= 1'b0;
       armed      <= 1'b0;
+      prog_armed <= 1'b0;
+      running    <= 1'b0;
+      tick       <= '0;
+      fresh      <= 1'b1;
+      resume     <= 1'b0;
+      halt       <= 1'b0;
+      recal_wait <= 1'b0;
+      shorted    <= '0;
+      stage      <= REST;
+      level      <= '0;
+      pulses     <= '0;
       idle_count <= '0;
       e_on       <= 1'b0;
       dac_p      <= '0;
@@ -203,6 +391,17 @@ module stimcal_ctrl (
       done       <= done_next;
       en_q       <= en;
       armed      <= armed_next;
+      prog_armed <= prog_armed_next;
+      running    <= running_next;
+      tick       <= tick_next;
+      fresh      <= fresh_next;
+      resume     <= resume_next;
+      halt       <= halt_next;
+      recal_wait <= recal_wait_next;
+      shorted    <= !sel_d_next ? 2'd0 : shorted == 2 ? shorted : shorted + 1'b1;
+      stage      <= stage_next;
+      level      <= level_next;
+      pulses     <= pulses_next;
       idle_count <= idle_count_next;
       e_on       <= e_on_next;
       dac_p      <= dac_p_next;

@@ -1,5 +1,6 @@
-"""Channel bench: power-up calibration, calibrated pulse train, idle electrode, untrimmed pulse in bypass,
-then the model on block parameters of the same corner for the trim code agreement.
+"""Channel bench: power-up calibration, calibrated pulse train, idle electrode, programmed pulses,
+untrimmed pulse in bypass, then the model on block parameters of the same corner for the trim code
+agreement.
 
 Run by signoff as a command bench; it writes its deck into $SIGNOFF_DIR around tb/channel.sp."""
 
@@ -9,9 +10,11 @@ import subprocess
 import sys
 from pathlib import Path
 
+import logic_case
 import measure
 import model_mc
 import model_run
+import program
 from measure import MeasureError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -29,8 +32,29 @@ TRAIN_US = 275
 TRAIN_CODES = (63, 32, 16, 8, 1)
 IDLE_CLOCKS = 50
 
+# PROGRAM
+# A rising ramp from code 1 at the shortest PERIOD, shifted in from the reset synchroniser's release
+# through the search and the train; two of its pulses run after the idle window at the searched trim.
+PROGRAM_PHASE = 20
+PROGRAM_PERIOD = program.shortest_period(PROGRAM_PHASE, 0)
+PROGRAM_WORDS = [("AMPLITUDE", 63), ("PHASE", PROGRAM_PHASE), ("PERIOD", PROGRAM_PERIOD), ("RAMP", 1), ("COMMIT", 0)]
+PROGRAM_PULSES = 2
+WORDS_US = RELEASE_US + 3
 
-def schedule(codes):
+
+def program_section(start):
+    """Events of the programmed pulses from start: PROG, then EN, which falls during the last pulse so
+    that the program stops at its period's end. The first period starts on the rising edge after EN
+    rises, so S_E closes 2.5 us after EN."""
+    events = [(start, "prog", 1), (start + 1, "en", 1)]
+    pulses = [(code, start + 1 + index * PROGRAM_PERIOD, "programmed")
+              for index, code in enumerate(program.ramp_codes(63, 1, PROGRAM_PULSES))]
+    end = start + 1 + PROGRAM_PULSES * PROGRAM_PERIOD
+    events += [(end - PROGRAM_PERIOD + 10, "en", 0), (end + 2, "prog", 0)]
+    return events, pulses, end + 3
+
+
+def schedule(codes, programmed=False):
     """Input events (time in us, pin, level) and the start of each pulse and of the idle window."""
     events = [(RELEASE_US, "rst_n", 1)]
     pulses, now = [], TRAIN_US
@@ -40,10 +64,19 @@ def schedule(codes):
     idle = now
     events += [(idle, "en", 1), (idle + IDLE_CLOCKS, "en", 0)]
     now = idle + IDLE_CLOCKS + 2
+    if programmed:
+        serial, words_end = program.serial_events(PROGRAM_WORDS, WORDS_US)
+        if words_end > now:
+            raise MeasureError(f"the program's words end at {words_end} us, after the idle window")
+        section, programmed_pulses, now = program_section(now)
+        events += serial + section
+        pulses += programmed_pulses
     events += [(now, "bypass", 1), (now, "recal", 1), (now + 1, "recal", 0)]
     now += 6
     pulses.append((63, now, "untrimmed"))
-    for code, start, _ in pulses:
+    for code, start, kind in pulses:
+        if kind == "programmed":
+            continue
         events += [(start, "en", 1), (start + 1, "mag", code), (start + 1, "sign", 0),
                    (start + 1 + PHASE_CLOCKS, "sign", 1), (start + 1 + 2 * PHASE_CLOCKS, "mag", 0),
                    (start + PULSE_CLOCKS, "en", 0)]
@@ -62,8 +95,9 @@ def pwl(events, pin, vddl, initial=0):
 
 def stimulus(events, vddl):
     lines = []
-    for pin in ("rst_n", "recal", "bypass", "en", "sign"):
+    for pin in ("rst_n", "recal", "bypass", "en", "sign", "prog", "sck", "sdi"):
         lines.append(f"V{pin} {pin} 0 pwl({pwl(events, pin, vddl)})")
+    lines.append(f"Vcsn csn 0 pwl({pwl(events, 'csn', vddl, initial=1)})")
     for bit in range(6):
         bit_events = [(time, "bit", (value >> bit) & 1) for time, name, value in events if name == "mag"]
         lines.append(f"Vm{bit} m{bit} 0 pwl({pwl(bit_events, 'bit', vddl)})")
@@ -114,8 +148,8 @@ SAVED = ["v(clk)", "v(rst_n)", "v(ready)", "v(se)", "v(etop)", "v(vmid)", "v(ele
          "v(tr0)", "v(tr1)", "v(tr2)", "v(tr3)", "v(tr4)"]
 
 
-def deck(folder, vddl, codes):
-    events, pulses, idle, stop_us = schedule(codes)
+def deck(folder, vddl, codes, programmed=False):
+    events, pulses, idle, stop_us = schedule(codes, programmed)
     body = (ROOT / "tb" / "channel.sp").read_text()
     if "$ROOT/build/rtl/ctrl.vvp" not in body:
         raise MeasureError("tb/channel.sp no longer names the logic's build")
@@ -151,7 +185,7 @@ def deck(folder, vddl, codes):
 
 def build_rtl(folder):
     subprocess.run(["iverilog", "-g2012", "-o", str(folder / "ctrl.vvp"),
-                    str(ROOT / "rtl" / "stimcal_ctrl.sv"), str(ROOT / "rtl" / "stimcal_ctrl_cosim.sv")],
+                    *map(str, logic_case.RTL), str(ROOT / "rtl" / "stimcal_ctrl_cosim.sv")],
                    check=True)
 
 
@@ -163,16 +197,32 @@ def simulate(folder):
         raise MeasureError(f"ngspice failed (exit {done.returncode}, {errors[:1]}); see {folder / 'channel.log'}")
 
 
-def pulse_figures(data, vddl, start_us):
-    """Net charge and the two phase currents of one biphasic pulse."""
+def pulse_figures(data, vddl, start_us, second=PHASE_CLOCKS):
+    """Net charge and the two phase currents of one biphasic pulse whose second phase starts second
+    clocks after the first."""
     time = data["time"]
     closed = measure.first_crossing(time, data["v(se)"], vddl / 2, True, after=start_us * 1e-6, before=(start_us + 3) * 1e-6)
     opened = measure.first_crossing(time, data["v(se)"], vddl / 2, False, after=closed)
     args = (time, data["v(etop)"], data["v(vmid)"], ELECTRODE_F)
     charge = measure.net_charge_pc(*args, closed - CLOCK, opened + CLOCK / 2)
     cathodic = measure.mean_current_ua(*args, closed + 10 * CLOCK, closed + (PHASE_CLOCKS - 0.2) * CLOCK)
-    anodic = measure.mean_current_ua(*args, closed + (PHASE_CLOCKS + 10) * CLOCK, closed + (2 * PHASE_CLOCKS - 0.2) * CLOCK)
+    anodic = measure.mean_current_ua(*args, closed + (second + 10) * CLOCK, closed + (second + PHASE_CLOCKS - 0.2) * CLOCK)
     return charge, cathodic, anodic
+
+
+def programmed_figures(data, vddl, pulses):
+    """Worst net charge of the programmed pulses in % of full scale over their phase, and the count of
+    pulses whose phase currents, read as codes of 100 uA / 63, are not the ramp's code."""
+    worst, errors = 0.0, 0
+    full_scale_pc = 100e-6 * PROGRAM_PHASE * CLOCK * 1e12
+    for code, start, _ in pulses:
+        charge, cathodic, anodic = pulse_figures(data, vddl, start, PROGRAM_PHASE + program.TAIL_CLOCKS)
+        worst = max(worst, abs(charge) / full_scale_pc * 100)
+        read = [round(-cathodic / (100 / 63)), round(anodic / (100 / 63))]
+        if read != [code, code]:
+            print(f"programmed pulse at {start} us reads codes {read}, the ramp's is {code}", file=sys.stderr)
+            errors += 1
+    return {"programmed_charge_pct": worst, "programmed_code_errors": errors}
 
 
 def figures(data, vddl, pulses, idle):
@@ -184,7 +234,12 @@ def figures(data, vddl, pulses, idle):
     result["trim_code"] = measure.decode_bits(time, bits, vddl / 2, ready_at + CLOCK / 2)
 
     train, lower = [], []
+    programmed = [pulse for pulse in pulses if pulse[2] == "programmed"]
+    if programmed:
+        result.update(programmed_figures(data, vddl, programmed))
     for code, start, kind in pulses:
+        if kind == "programmed":
+            continue
         charge, cathodic, anodic = pulse_figures(data, vddl, start)
         mismatch = abs(charge) / FULL_SCALE_PC * 100
         if kind == "untrimmed":
@@ -216,10 +271,11 @@ def model_agreement(folder, trim_code):
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     vddl = float(os.environ["SIGNOFF_VDDL"])
-    # The train at lower codes is the typical corner's record alone.
-    codes = TRAIN_CODES if os.environ.get("SIGNOFF_CORNER") == "tt" else TRAIN_CODES[:1]
+    # The train at lower codes and the programmed pulses are the typical corner's record alone.
+    typical = os.environ.get("SIGNOFF_CORNER") == "tt"
+    codes = TRAIN_CODES if typical else TRAIN_CODES[:1]
     build_rtl(folder)
-    pulses, idle = deck(folder, vddl, codes)
+    pulses, idle = deck(folder, vddl, codes, programmed=typical)
     simulate(folder)
     data = measure.load_wrdata(folder / "channel.data", SAVED)
     result = figures(data, vddl, pulses, idle)

@@ -11,7 +11,7 @@ import logic_case
 from logic_case import CaseError
 
 ROOT = Path(__file__).resolve().parents[1]
-SOURCES = [ROOT / "rtl" / "stimcal_ctrl.sv", ROOT / "model" / "stimcal_model.sv"]
+MODEL = ROOT / "model" / "stimcal_model.sv"
 PARAMS = ROOT / "tests" / "cases" / "model_nominal.params"
 BENCHES = [
     (ROOT / "tb" / "logic_bench.sv", "failures"),
@@ -19,11 +19,11 @@ BENCHES = [
 ]
 
 
-def run(folder, rtl=SOURCES[0], params=PARAMS):
+def run(folder, rtl=logic_case.RTL, params=PARAMS):
     """Counts of both benches by figure name; either bench failing to run or to finish is an error."""
     if not Path(params).is_file():
         raise CaseError(f"no parameter file {params}")
-    sources = [rtl, *SOURCES[1:]]
+    sources = [*rtl, MODEL]
     return {count: logic_case.run(bench, folder, rtl=sources, plusargs=[f"+params={params}"], count=count)
             for bench, count in BENCHES}
 

@@ -14,11 +14,25 @@ import tempfile
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
-RTL = [ROOT / "rtl" / "stimcal_ctrl.sv"]
+RTL = [ROOT / "rtl" / "stimcal_registers.sv", ROOT / "rtl" / "stimcal_ctrl.sv"]
 
 
 class CaseError(Exception):
     """A logic bench that could not be run or whose output cannot be read."""
+
+
+def patched_rtl(patch, folder):
+    """The logic's sources copied into folder with one deliberate test bug applied."""
+    if not shutil.which("patch"):
+        raise CaseError("patch is not on PATH")
+    copy = Path(folder) / "copy"
+    shutil.rmtree(copy, ignore_errors=True)
+    shutil.copytree(ROOT / "rtl", copy / "rtl")
+    done = subprocess.run(["patch", "-s", "-p1", "-d", str(copy), "-i", str(ROOT / patch)],
+                          capture_output=True, text=True)
+    if done.returncode != 0:
+        raise CaseError(f"{patch} does not apply: {(done.stdout + done.stderr).strip()}")
+    return [copy / "rtl" / path.name for path in RTL]
 
 
 def read_output(lines, count="sequence_errors"):

@@ -8,7 +8,7 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
-SOURCES = [ROOT / "rtl" / "stimcal_ctrl.sv", ROOT / "model" / "stimcal_model.sv"]
+SOURCES = [ROOT / "rtl" / "stimcal_registers.sv", ROOT / "rtl" / "stimcal_ctrl.sv", ROOT / "model" / "stimcal_model.sv"]
 FULL_SCALE = 63
 FULL_SCALE_A = 100e-6
 CLOCK_S = 1e-6
@@ -65,6 +65,7 @@ def bench(events, stop_us):
         "  logic clk = 0, rst_n = 0, recal = 0, bypass = 0, en = 0, sign = 0;",
         "  logic [4:0] trim_in = 0, trim;",
         "  logic [5:0] mag = 0;",
+        "  logic prog = 0, csn = 1, sck = 0, sdi = 0, err;",
         "  logic ready;",
         "  int clocks = 0, released_at = 0;",
         "  real q_edge = 0, q_edge_before = 0, q_start = 0;",

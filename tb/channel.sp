@@ -27,10 +27,14 @@ Celec etop vmid 100n
 Rfaradaic etop vmid 1G
 
 * CALIBRATION LOGIC
-Ain [clk rst_n recal bypass ti4 ti3 ti2 ti1 ti0 en sign m5 m4 m3 m2 m1 m0 cmp]
-+ [d_clk d_rst_n d_recal d_bypass d_ti4 d_ti3 d_ti2 d_ti1 d_ti0 d_en d_sign d_m5 d_m4 d_m3 d_m2 d_m1 d_m0 d_cmp] to_logic
-Actrl [d_clk d_rst_n d_recal d_bypass d_ti4 d_ti3 d_ti2 d_ti1 d_ti0 d_en d_sign d_m5 d_m4 d_m3 d_m2 d_m1 d_m0 d_cmp]
-+ [q_ready q_tr4 q_tr3 q_tr2 q_tr1 q_tr0 q_rnd q_p5 q_p4 q_p3 q_p2 q_p1 q_p0 q_n5 q_n4 q_n3 q_n2 q_n1 q_n0 q_se q_sr q_si q_sd q_irst q_cclk] ctrl
+* ERR stays a digital node; no bench reads it on the analog side.
+Ain [clk rst_n recal bypass ti4 ti3 ti2 ti1 ti0 en sign m5 m4 m3 m2 m1 m0 cmp prog csn sck sdi]
++ [d_clk d_rst_n d_recal d_bypass d_ti4 d_ti3 d_ti2 d_ti1 d_ti0 d_en d_sign d_m5 d_m4 d_m3 d_m2 d_m1 d_m0 d_cmp
++ d_prog d_csn d_sck d_sdi] to_logic
+Actrl [d_clk d_rst_n d_recal d_bypass d_ti4 d_ti3 d_ti2 d_ti1 d_ti0 d_en d_sign d_m5 d_m4 d_m3 d_m2 d_m1 d_m0 d_cmp
++ d_prog d_csn d_sck d_sdi]
++ [q_ready q_tr4 q_tr3 q_tr2 q_tr1 q_tr0 q_rnd q_p5 q_p4 q_p3 q_p2 q_p1 q_p0 q_n5 q_n4 q_n3 q_n2 q_n1 q_n0 q_se q_sr q_si q_sd q_irst q_cclk
++ q_err] ctrl
 Aout [q_ready q_tr4 q_tr3 q_tr2 q_tr1 q_tr0 q_rnd q_p5 q_p4 q_p3 q_p2 q_p1 q_p0 q_n5 q_n4 q_n3 q_n2 q_n1 q_n0 q_se q_sr q_si q_sd q_irst q_cclk]
 + [ready tr4 tr3 tr2 tr1 tr0 rnd p5 p4 p3 p2 p1 p0 n5 n4 n3 n2 n1 n0 se sr si sd irst cclk] to_analog
 Cready ready 0 10f

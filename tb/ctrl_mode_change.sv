@@ -9,6 +9,7 @@ module mode_change_tb;
   logic       clk = 0, rst_n = 0, recal = 0, bypass = 1, en = 0, sign = 0;
   logic [4:0] trim_in = 5'd7;
   logic [5:0] mag = 0;
+  logic       prog = 0, csn = 1, sck = 0, sdi = 0, err;
   logic       cmp;
   logic       ready, round_on, sel_e, sel_r, sel_i, sel_d, int_rst, cmp_clk;
   logic [4:0] trim;

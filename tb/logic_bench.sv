@@ -22,6 +22,7 @@ module logic_bench;
   logic       clk = 0, rst_n = 0, recal = 0, bypass = 0, en = 0, sign = 0;
   logic [4:0] trim_in = 0;
   logic [5:0] mag = 0;
+  logic       prog = 0, csn = 1, sck = 0, sdi = 0, err;
   logic       ready;
   logic [4:0] trim;
   int         failures = 0;

@@ -10,10 +10,10 @@ module logic_reset;
   localparam int BENCH_CLOCKS   = 500;
 
   logic       clk;
-  logic       rst_n, recal, bypass, en, sign;
+  logic       rst_n, recal, bypass, en, sign, prog, csn, sck, sdi;
   logic [4:0] trim_in;
   logic [5:0] mag;
-  logic       ready;
+  logic       ready, err;
   logic [4:0] trim;
   int         unknown = 0;
   bit         counting = 0;
@@ -59,7 +59,9 @@ module logic_reset;
       count_unknown("ctrl.sel_d", dut.ctrl.sel_d, 1);
       count_unknown("ctrl.int_rst", dut.ctrl.int_rst, 1);
       count_unknown("ctrl.cmp_clk", dut.ctrl.cmp_clk, 1);
+      count_unknown("ctrl.err", dut.ctrl.err, 1);
       count_unknown("ready", ready, 1);
+      count_unknown("err", err, 1);
       count_unknown("trim", trim, 5);
     end
   end
@@ -78,6 +80,10 @@ module logic_reset;
     en      = 0;
     sign    = 0;
     mag     = 0;
+    prog    = 0;
+    csn     = 1;
+    sck     = 0;
+    sdi     = 0;
     repeat (DEFINED_CLOCKS) @(negedge clk);
 
     rst_n = 1;

@@ -37,6 +37,10 @@ Vti1 ti1 0 0
 Vti2 ti2 0 0
 Vti3 ti3 0 0
 Vti4 ti4 0 0
+Vprog prog 0 0
+Vcsn csn 0 {vddl}
+Vsck sck 0 0
+Vsdi sdi 0 0
 
 .option method=gear reltol=1e-4 rshunt=1e12
 .tran 10n 26u 0 50n uic

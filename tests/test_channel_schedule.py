@@ -12,6 +12,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "scripts"))
 import channel  # noqa: E402
+import logic_case  # noqa: E402
 import model_run  # noqa: E402
 
 # the trial code at which the modelled source stops being weak, as at tt in the channel bench
@@ -30,6 +31,7 @@ def bench(events, stop_us):
         "  logic clk = 0, rst_n = 0, recal = 0, bypass = 0, en = 0, sign = 0;",
         "  logic [4:0] trim_in = 0, trim;",
         "  logic [5:0] mag = 0, dac_p, dac_n;",
+        "  logic prog = 0, csn = 1, sck = 0, sdi = 0, err;",
         "  logic cmp, ready, round_on, sel_e, sel_r, sel_i, sel_d, int_rst, cmp_clk;",
         "  stimcal_ctrl dut (.*);",
         f"  assign cmp = (trim > {BALANCED_TRIM});",
@@ -49,7 +51,7 @@ def play(tmp_path, events, stop_us):
     for tool in ("iverilog", "vvp"):
         assert shutil.which(tool), f"{tool} is not on PATH"
     (tmp_path / "schedule.sv").write_text(bench(events, stop_us))
-    subprocess.run(["iverilog", "-g2012", "-o", str(tmp_path / "schedule.vvp"), str(ROOT / "rtl" / "stimcal_ctrl.sv"),
+    subprocess.run(["iverilog", "-g2012", "-o", str(tmp_path / "schedule.vvp"), *map(str, logic_case.RTL),
                     str(tmp_path / "schedule.sv")], check=True)
     done = subprocess.run(["vvp", "-n", str(tmp_path / "schedule.vvp")], capture_output=True, text=True)
     assert done.returncode == 0, done.stderr
@@ -108,3 +110,27 @@ def test_a_pulse_raised_before_ready_is_not_delivered(tmp_path):
     changes = play(tmp_path, early, start + channel.PULSE_CLOCKS)
     assert level(changes, "ready", start - 10) == ["1"]
     assert electrode_switch(changes) == ([], [])
+
+
+def test_the_programmed_pulses_follow_the_ramp_at_the_searched_trim(tmp_path):
+    events, pulses, idle, stop_us = channel.schedule(channel.TRAIN_CODES, programmed=True)
+    changes = play(tmp_path, events, stop_us)
+    closed, opened = electrode_switch(changes)
+    programmed = [pulse for pulse in pulses if pulse[2] == "programmed"]
+    assert [code for code, _, _ in programmed] == [1, 2]
+    assert len(closed) == len(pulses) == len(channel.TRAIN_CODES) + 3
+
+    # the first period starts on the edge after EN rises: S_D opens a clock later, S_E another
+    length = 2 * channel.PROGRAM_PHASE + 2 * 4
+    for code, start, _ in programmed:
+        close = [at for at in closed if start < at < start + 3]
+        assert close == [start + 2.5], f"S_E closed at {close} for the programmed pulse from {start} us"
+        assert [at for at in opened if start < at < start + channel.PROGRAM_PERIOD] == [start + 2.5 + length]
+        assert level(changes, "code", start + 10) == [str(code), "0"]
+        assert level(changes, "code", start + 2.5 + channel.PROGRAM_PHASE + 4 + 10) == ["0", str(code)]
+
+    # the program stops at its second period's end: no third pulse before the bypass section
+    recal_us = next(time for time, pin, value in events if pin == "recal" and value == 1)
+    last = programmed[-1][1]
+    assert not [at for at in closed if last + 3 < at < recal_us]
+    assert level(changes, "ready", programmed[0][1]) == ["1"]

@@ -1,7 +1,7 @@
 """The logic co-simulated through the channel bench's own bridges keeps the RTL's clock count.
 
 A deck of ctrl alone, with the bridge models read out of tb/channel.sp, releases reset at 10 us
-with BYPASS low and CMP low. The RTL takes 2 clocks to synchronise the release, 1 to start, and
+with BYPASS, CMP and the serial pins low. The RTL takes 2 clocks to synchronise the release, 1 to start, and
 49 clocks a bit step, so the comparator strobe rises every 49 us and READY rises on the 249th
 rising edge after release (at 258.5 us with edges at k + 0.5 us)."""
 
@@ -11,8 +11,8 @@ import subprocess
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
-INPUTS = "d_clk d_rst_n d_recal d_bypass d_ti4 d_ti3 d_ti2 d_ti1 d_ti0 d_en d_sign d_m5 d_m4 d_m3 d_m2 d_m1 d_m0 d_cmp"
-OUTPUTS = "ready tr4 tr3 tr2 tr1 tr0 rnd p5 p4 p3 p2 p1 p0 n5 n4 n3 n2 n1 n0 se sr si sd irst cclk"
+INPUTS = "d_clk d_rst_n d_recal d_bypass d_ti4 d_ti3 d_ti2 d_ti1 d_ti0 d_en d_sign d_m5 d_m4 d_m3 d_m2 d_m1 d_m0 d_cmp d_prog d_csn d_sck d_sdi"
+OUTPUTS = "ready tr4 tr3 tr2 tr1 tr0 rnd p5 p4 p3 p2 p1 p0 n5 n4 n3 n2 n1 n0 se sr si sd irst cclk err"
 
 
 def bridge_models():
@@ -25,15 +25,15 @@ def bridge_models():
 def test_cosim_counts_each_clock_once(tmp_path):
     for tool in ("iverilog", "ngspice"):
         assert shutil.which(tool), f"{tool} is not on PATH"
-    subprocess.run(["iverilog", "-g2012", "-o", str(tmp_path / "ctrl.vvp"), str(ROOT / "rtl" / "stimcal_ctrl.sv"),
-                    str(ROOT / "rtl" / "stimcal_ctrl_cosim.sv")], check=True)
+    subprocess.run(["iverilog", "-g2012", "-o", str(tmp_path / "ctrl.vvp"), str(ROOT / "rtl" / "stimcal_registers.sv"),
+                    str(ROOT / "rtl" / "stimcal_ctrl.sv"), str(ROOT / "rtl" / "stimcal_ctrl_cosim.sv")], check=True)
     deck = [
         "ctrl alone through the channel bench's bridges",
         ".param vddl=1.2",
         "Vclk clk 0 pulse(0 1.2 0.5u 2n 2n 498n 1u)",
         "Vrst rst_n 0 pwl(0 0 10u 0 10.002u 1.2)",
         "Vlo lo 0 0",
-        "Ain [clk rst_n" + " lo" * 16 + f"] [{INPUTS}] to_logic",
+        "Ain [clk rst_n" + " lo" * 20 + f"] [{INPUTS}] to_logic",
         f"Actrl [{INPUTS}] [" + " ".join("q_" + name for name in OUTPUTS.split()) + "] ctrl",
         "Aout [" + " ".join("q_" + name for name in OUTPUTS.split()) + f"] [{OUTPUTS}] to_analog",
         '.model ctrl d_cosim simulation="ivlng" sim_args=["ctrl.vvp"]',

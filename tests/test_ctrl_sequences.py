@@ -1,7 +1,5 @@
 """Directed Icarus benches of the control logic, through scripts/logic_case.py."""
 
-import shutil
-import subprocess
 import sys
 from pathlib import Path
 
@@ -16,23 +14,13 @@ EN_FALL = ROOT / "tb" / "ctrl_en_fall.sv"
 MODE_CHANGE = ROOT / "tb" / "ctrl_mode_change.sv"
 
 
-def patched_rtl(patch, tmp_path):
-    """A copy of the RTL with one deliberate test bug applied."""
-    assert shutil.which("patch"), "patch is not on PATH"
-    copy = tmp_path / "copy"
-    (copy / "rtl").mkdir(parents=True)
-    shutil.copy(ROOT / "rtl" / "stimcal_ctrl.sv", copy / "rtl")
-    subprocess.run(["patch", "-s", "-p1", "-d", str(copy), "-i", str(ROOT / "tests" / "cases" / patch)], check=True)
-    return [copy / "rtl" / "stimcal_ctrl.sv"]
-
-
 def test_en_falling_keeps_the_tail_then_shorts_the_electrode(tmp_path):
     assert logic_case.run(EN_FALL, tmp_path) == 0
 
 
 @pytest.mark.parametrize("patch", ["ctrl_tail_3_clocks.patch", "ctrl_sd_on_en_low.patch"])
 def test_en_falling_bench_counts_a_planted_bug(patch, tmp_path):
-    assert logic_case.run(EN_FALL, tmp_path, rtl=patched_rtl(patch, tmp_path)) > 0
+    assert logic_case.run(EN_FALL, tmp_path, rtl=logic_case.patched_rtl(f"tests/cases/{patch}", tmp_path)) > 0
 
 
 def test_recal_and_ready_keep_the_pulse_rules(tmp_path):
@@ -46,7 +34,7 @@ def test_recal_and_ready_keep_the_pulse_rules(tmp_path):
     "ctrl_restart_stale_trial.patch",      # RECAL during the search
 ])
 def test_mode_change_bench_counts_a_planted_bug(patch, tmp_path):
-    assert logic_case.run(MODE_CHANGE, tmp_path, rtl=patched_rtl(patch, tmp_path)) > 0
+    assert logic_case.run(MODE_CHANGE, tmp_path, rtl=logic_case.patched_rtl(f"tests/cases/{patch}", tmp_path)) > 0
 
 
 def test_output_reading():

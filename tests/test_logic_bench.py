@@ -1,7 +1,5 @@
 """Logic bench and reset test around the channel model, through scripts/logic_bench.py."""
 
-import shutil
-import subprocess
 import sys
 from pathlib import Path
 
@@ -12,16 +10,6 @@ sys.path.insert(0, str(ROOT / "scripts"))
 import logic_bench  # noqa: E402
 import logic_case  # noqa: E402
 from logic_case import CaseError  # noqa: E402
-
-
-def patched_rtl(patch, tmp_path):
-    """A copy of the RTL with one deliberate test bug applied."""
-    assert shutil.which("patch"), "patch is not on PATH"
-    copy = tmp_path / "copy"
-    (copy / "rtl").mkdir(parents=True)
-    shutil.copy(ROOT / "rtl" / "stimcal_ctrl.sv", copy / "rtl")
-    subprocess.run(["patch", "-s", "-p1", "-d", str(copy), "-i", str(ROOT / patch)], check=True)
-    return copy / "rtl" / "stimcal_ctrl.sv"
 
 
 def test_logic_passes_both_benches(tmp_path):
@@ -43,11 +31,11 @@ def test_logic_passes_both_benches(tmp_path):
     "tests/cases/ctrl_restart_stale_trial.patch",
 ])
 def test_logic_bench_counts_a_planted_bug(patch, tmp_path):
-    assert logic_bench.run(tmp_path, rtl=patched_rtl(patch, tmp_path))["failures"] > 0
+    assert logic_bench.run(tmp_path, rtl=logic_case.patched_rtl(patch, tmp_path))["failures"] > 0
 
 
 def test_reset_test_counts_an_unreset_register(tmp_path):
-    figures = logic_bench.run(tmp_path, rtl=patched_rtl("tests/cases/ctrl_round_unreset.patch", tmp_path))
+    figures = logic_bench.run(tmp_path, rtl=logic_case.patched_rtl("tests/cases/ctrl_round_unreset.patch", tmp_path))
     assert figures["unknown_outputs"] > 0
 
 
