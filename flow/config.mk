@@ -9,8 +9,8 @@ export SDC_FILE = $(STIMCAL_FLOW)/constraint.sdc
 
 # FLOORPLAN
 # The power ring needs a core of 100 um or more, 20 um inside the die.
-export DIE_AREA = 0 0 140 140
-export CORE_AREA = 20 20 120 120
+export DIE_AREA = 0 0 340 340
+export CORE_AREA = 20 20 320 320
 export PLACE_DENSITY = 0.5
 export MAKE_TRACKS = $(STIMCAL_FLOW)/make_tracks.tcl
 export FASTROUTE_TCL = $(STIMCAL_FLOW)/fastroute.tcl

@@ -6,7 +6,7 @@ set_clock_uncertainty -setup 0.2 [get_clocks clk]
 set_clock_uncertainty -hold 0.05 [get_clocks clk]
 
 # PORTS
-set host_inputs [get_ports {recal bypass trim_in[*] en sign mag[*]}]
+set host_inputs [get_ports {recal bypass trim_in[*] en sign mag[*] prog csn sck sdi}]
 set_driving_cell -lib_cell sg13g2_buf_4 -pin X [all_inputs]
 set_load 0.01 [all_outputs]
 

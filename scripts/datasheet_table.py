@@ -50,6 +50,7 @@ ROWS = [
     ("model_charge_mismatch", "Charge mismatch over mismatch draws", "full-scale pulses of 20 us and 100 us phases, 30 draws a corner"),
     ("model_train_balance", "Charge mismatch at lower codes over draws", "codes 32, 16, 8 and 1, 20 us and 100 us phases, 30 draws a corner"),
     ("function_lower_codes", "Charge mismatch, lower codes", "codes 32, 16, 8 and 1, worst pulse"),
+    ("programmed_charge", "Charge mismatch, programmed pulses", "first two pulses of a rising ramp in program mode, codes 1 and 2, 20 us a phase, shortest PERIOD"),
     ("function_amplitude", "Phase current error", "code 63, either phase, against 100 uA"),
     ("sink_full_scale", "Sinking full scale", "code -63, trim 0, OUT at VMID, 30 draws a corner"),
     ("source_full_scale", "Sourcing full scale", "code +63, searched trim with rounding leg, 30 draws a corner"),

@@ -50,3 +50,50 @@ def test_lower_codes_leave_out_the_full_scale_pulse(first, second):
     assert figures["untrimmed_charge_mismatch_pct"] == pytest.approx(4.0, abs=0.01)
     assert figures["trim_code"] == 16
     assert figures["ready_cycles"] == 249
+
+
+def programmed_run(pulses, charges_pct, codes):
+    """Waveforms of programmed pulses: S_E closed 2.5 us after each start for both phases and their
+    tails, each phase at its code, the second phase's tail end leaving the given net charge."""
+    stop_us = pulses[-1][1] + channel.PROGRAM_PERIOD + 5
+    time = np.arange(0, stop_us * 1e-6, 0.05e-6)
+    se = np.zeros_like(time)
+    current = np.zeros_like(time)
+    phase = channel.PROGRAM_PHASE * 1e-6
+    for (_, start, _), charge, code in zip(pulses, charges_pct, codes):
+        closed = (start + 2.5) * 1e-6
+        se[(time >= closed) & (time < closed + 2 * phase + 8e-6)] = VDDL
+        amplitude = 100e-6 * code / 63
+        extra = charge / 100 * 100e-6 * channel.PROGRAM_PHASE / 4
+        current[(time >= closed) & (time < closed + phase)] = -amplitude
+        current[(time >= closed + phase + 4e-6) & (time < closed + 2 * phase + 4e-6)] = amplitude
+        current[(time >= closed + 2 * phase + 4e-6) & (time < closed + 2 * phase + 8e-6)] = extra
+    etop = 1.65 + np.concatenate(([0.0], np.cumsum((current[1:] + current[:-1]) / 2 * np.diff(time)))) / channel.ELECTRODE_F
+    return {"time": time, "v(se)": se, "v(etop)": etop, "v(vmid)": np.full_like(time, 1.65)}
+
+
+def programmed_pulses():
+    _, pulses, _, _ = channel.schedule(channel.TRAIN_CODES, programmed=True)
+    return [pulse for pulse in pulses if pulse[2] == "programmed"]
+
+
+@pytest.mark.parametrize("charges", [(0.3, -0.1), (0.1, -0.3)])
+def test_programmed_pulses_give_the_worst_charge_either_order(charges):
+    pulses = programmed_pulses()
+    figures = channel.programmed_figures(programmed_run(pulses, charges, [1, 2]), VDDL, pulses)
+    assert figures["programmed_charge_pct"] == pytest.approx(0.3, abs=0.01)
+    assert figures["programmed_code_errors"] == 0
+
+
+@pytest.mark.parametrize("codes, errors", [([2, 1], 2), ([1, 4], 1), ([1, 2], 0)])
+def test_programmed_codes_out_of_ramp_order_count(codes, errors):
+    pulses = programmed_pulses()
+    figures = channel.programmed_figures(programmed_run(pulses, [0.0, 0.0], codes), VDDL, pulses)
+    assert figures["programmed_code_errors"] == errors
+
+
+def test_a_programmed_pulse_that_never_closes_the_switch_fails():
+    pulses = programmed_pulses()
+    data = programmed_run(pulses[:1], [0.0], [1])
+    with pytest.raises(channel.MeasureError):
+        channel.programmed_figures(data, VDDL, pulses)

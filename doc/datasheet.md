@@ -40,8 +40,11 @@ at 3.6 V and 85 C.
 | RECAL | DVDD | a high level sampled on CLK drops READY and restarts calibration once released |
 | BYPASS, TRIM_IN[4:0] | DVDD | high at release or RECAL: TRIM_IN is loaded and READY rises without a search |
 | EN | DVDD | brackets a pulse, which only an EN rise seen while READY is high arms; while low, ELEC is shorted to VMID through S_D |
-| SIGN, MAG[5:0] | DVDD | registered code, SIGN = 1 sources into ELEC, MAG 63 is full scale |
+| SIGN, MAG[5:0] | DVDD | registered code, SIGN = 1 sources into ELEC, MAG 63 is full scale; ignored while PROG is high |
 | READY, TRIM[4:0] | DVDD | trim code set, trim code in use |
+| PROG | DVDD | 0 host mode, 1 program mode |
+| CSN, SCK, SDI | DVDD | serial write port of the program registers |
+| ERR | DVDD | high after a COMMIT whose program was refused, until a COMMIT is accepted |
 
 ## Operation
 
@@ -57,9 +60,102 @@ closed for a tail of four clocks so that the output's settling charge reaches th
 closes only after S_E has opened. RECAL during a pulse ends it in the same way before the search
 starts. An EN that was already high when READY rose arms nothing until it falls and rises again.
 
+In program mode the channel runs a stimulation program of its own, described below.
+
 While DVDD is missing, a DVDD-good detector on AVDD holds every level shifter at its safe level:
 S_R, S_D and the integrator reset closed, S_E, S_I, the DAC lines, the trim lines and the rounding
 leg open.
+
+## Program mode
+
+With PROG high the host writes a program over the serial port and starts and stops it with EN.
+SIGN and MAG are ignored. Every pulse is balanced by construction: two phases at the same code and
+width, each followed by the four-clock tail.
+
+### Serial port
+
+CSN, SCK and SDI are sampled on CLK through two-flop synchronisers, so the port runs in the clock's
+own domain. CSN low frames one word of 24 bits, taken MSB first on SCK rising. A frame with fewer or
+more than 24 SCK rises is dropped whole when CSN rises.
+
+| Word bits | Field |
+|---|---|
+| 23:19 | register address |
+| 18:16 | reserved, written as 0 |
+| 15:0 | data; bits above the register's width are ignored |
+
+| Timing, in CLK periods | Min |
+|---|---|
+| SCK high, SCK low | 2 |
+| SCK period (250 kHz at a 1 MHz clock) | 4 |
+| SDI stable before and after SCK rising | 2 |
+| CSN falling to the first SCK rising | 2 |
+| last SCK rising to CSN rising | 2 |
+| CSN high between words | 2 |
+
+### Registers
+
+| Address | Register | Bits | Range | Reset | Meaning |
+|---|---|---|---|---|---|
+| 0 | AMPLITUDE | 6 | 1 to 63 | 0 | code of the plateau |
+| 1 | PHASE | 7 | 1 to 100 | 0 | width of each phase in clocks |
+| 2 | GAP | 6 | 0 to 63 | 0 | clocks on S_R between the first tail and the second phase |
+| 3 | PERIOD | 16 | 2 PHASE + GAP + 12 to 65535 | 0 | pulse period in clocks |
+| 4 | POLARITY | 1 | | 0 | 0 cathodic (sinking) phase first, 1 anodic first |
+| 5 | RAMP | 8 | 0 to 255 | 0 | pulses at each code of the rising and falling ramps, 0 for none |
+| 6 | ON | 16 | 0 to 65535 | 0 | pulses of a burst at the plateau |
+| 7 | OFF | 16 | 0 to 65535 | 0 | silent periods between bursts, 0 for a plateau without end |
+| 8 | COMMIT | 0 | | | a write hands the staged set to the engine |
+
+Writes go to a staged set. A write to COMMIT checks the staged set at once. It is refused, ERR rises
+and nothing else changes when PHASE is 0 or above 100, AMPLITUDE is 0, or PERIOD is shorter than
+2 PHASE + GAP + 12. Otherwise ERR falls and the set is copied to a committed set, which the engine
+takes at the next pulse boundary, or at once while no program runs. Words written after a COMMIT
+stay staged until the next one, so a change of several registers never reaches the electrode half
+applied. Reset clears every register, so a program must be written and committed after each reset.
+
+### Pulses and bursts
+
+A period of PERIOD clocks starts at a rising edge of CLK. With P = PHASE and G = GAP, counted in
+clocks from the period's start:
+
+| Clock | S_D | S_E | Code |
+|---|---|---|---|
+| 0 | closed | open | 0 |
+| 1 | open | open | 0 |
+| 2 to P + 1 | open | closed | first phase |
+| P + 2 to P + 5 | open | closed | 0, tail |
+| P + 6 to P + G + 5 | open | open (S_R closed) | 0, gap |
+| P + G + 6 to 2P + G + 5 | open | closed | second phase, other sign |
+| 2P + G + 6 to 2P + G + 9 | open | closed | 0, tail |
+| 2P + G + 10 | open | open | 0 |
+| 2P + G + 11 to PERIOD − 1 | closed | open | 0 |
+
+Through the gap OUT runs into VMID through S_R, as between host phases, so the output's code-0
+current does not reach the electrode. At the shortest PERIOD, S_D shorts ELEC to VMID for 2 clocks
+between pulses.
+
+The codes follow a burst. With RAMP above 0 and AMPLITUDE above 1, the first RAMP pulses run at code
+1, the next RAMP at code 2, and so on up to AMPLITUDE − 1. ON pulses at AMPLITUDE follow, then the
+ramp down from AMPLITUDE − 1 to 1, then OFF silent periods with S_D closed, and the burst starts
+again. RAMP 0 leaves out both ramps. OFF 0 runs the plateau without end.
+
+### EN, PROG, RECAL and COMMIT
+
+| Event | Effect |
+|---|---|
+| EN rises with PROG and READY high | the program starts from its first pulse at the next rising edge, once S_D has been closed for 2 clocks and a program is committed |
+| EN or PROG falls | the period under way runs to its end, then the program stops with S_D closed; a later EN rise starts it again from its first pulse |
+| RECAL | READY falls at once, the period under way runs to its end, the search runs, and after READY the program goes on with the pulse after the last one if EN and PROG stayed high |
+| COMMIT accepted | the period under way runs to its end, and the new program starts from its first pulse in the next period |
+| COMMIT refused | ERR rises, the program under way runs on |
+| RST_N low, DVDD lost | everything stops at once, S_D closed |
+
+A pulse whose first phase has started always completes with its balancing phase and both tails.
+EN already high when PROG rises, or when READY rises, starts nothing until it falls and rises again.
+A host pulse in progress when PROG rises ends as for EN falling.
+
+![Programmed ramp from the model](program_ramp.png)
 
 ## Electrical characteristics
 
@@ -177,6 +273,8 @@ The curves are drawn by scripts/plots.py from the run folders of the same run (`
 ![Charge mismatch over mismatch draws](plot_charge_mismatch.png)
 
 ![Calibrated biphasic pulse](plot_pulse.png)
+
+The programmed ramp is in the program-mode section.
 
 ![Compliance](plot_compliance.png)
 
