@@ -1,6 +1,8 @@
 // Real-number model of the stimcal channel around its own control logic.
 `timescale 1ns/1ps
-module stimcal_model (
+module stimcal_model #(
+  parameter real STEP_NS = 10.0       // divides the 500 ns half clock
+) (
   input  logic       clk,
   input  logic       rst_n,
   input  logic       recal,
@@ -18,7 +20,6 @@ module stimcal_model (
   output logic [4:0] trim
 );
 
-  localparam real STEP_NS     = 10.0;
   localparam real R_ELECTRODE = 10e3;
   localparam real C_ELECTRODE = 100e-9;
 
@@ -196,6 +197,8 @@ module stimcal_model (
     if (tau_p63 <= 0 || tau_n63 <= 0) $fatal(1, "stimcal_model: tau_p63 and tau_n63 must be positive");
     if (c_int <= 0) $fatal(1, "stimcal_model: c_int must be positive");
     if (trim_span() == 0) $fatal(1, "stimcal_model: the trim-31 and trim-0 tables have the same balance");
+    if (STEP_NS <= 0 || $rtoi(500.0 / STEP_NS) * STEP_NS != 500.0)
+      $fatal(1, "stimcal_model: a step of %g ns does not divide the 500 ns half clock", STEP_NS);
 
     decay_p         = $exp(-STEP_NS * 1e-9 / tau_p63);
     decay_n         = $exp(-STEP_NS * 1e-9 / tau_n63);
@@ -263,7 +266,8 @@ module stimcal_model (
     end
 
   // TIME STEP
-  // Steps fall 5 ns away from every clock edge and input change, so each one sees settled switches.
+  // Steps fall half a step away from every clock edge and input change, so each one sees settled
+  // switches. The step must divide the 500 ns half clock for that to hold.
   task automatic advance;
     real dt, target, i_mean, discharged, tau_now, tau_next, crossing, rest;
     bit  sourcing;

@@ -11,6 +11,8 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 import measure  # noqa: E402
+import program  # noqa: E402
+import program_long  # noqa: E402
 import trim_bench  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
@@ -127,11 +129,42 @@ def compliance(spec, out, run):
     save(fig, out / "plot_compliance.png", run)
 
 
+# PROGRAMMED RAMP
+def program_ramp(spec, out, run):
+    folder = spec / "program_design" / "tt"
+    times, codes, currents = program_long.read_trace(folder / "program_ramp.csv")
+    values, _ = program_long.SETS[0]
+    period = program.shortest_period(values["PHASE"], values["GAP"])
+    times, codes, currents = np.array(times) - times[0], np.array(codes), np.array(currents)
+    fig, (top, middle, bottom) = plt.subplots(3, 1, figsize=(6.4, 6.4))
+    top.sharex(middle)
+    fig.suptitle(f"Programmed ramp, model on design values\nAMPLITUDE {values['AMPLITUDE']}, RAMP {values['RAMP']}, "
+                 f"ON {values['ON']}, OFF {values['OFF']}, PHASE {values['PHASE']}, GAP {values['GAP']}, "
+                 f"PERIOD {period}, POLARITY {values['POLARITY']}", fontsize=9)
+    phases = codes != 0
+    top.plot(times[phases] / 1e3, np.abs(codes[phases]), ".", markersize=1.5)
+    top.set_ylabel("code of each phase")
+    middle.step(times / 1e3, currents, where="post", linewidth=0.4)
+    middle.set_ylabel("electrode (uA)")
+    middle.set_xlabel("time from EN (ms)")
+
+    # four periods from the last step of the rise
+    plateau = times[np.argmax(np.abs(codes) == values["AMPLITUDE"])]
+    first = plateau - 2 * period
+    shown = (times >= first) & (times <= first + 4 * period)
+    bottom.step(times[shown] - first, currents[shown], where="post", linewidth=0.8)
+    bottom.set_ylabel("electrode (uA)")
+    bottom.set_xlabel("time (us), codes 61 to 63")
+    for axis in (top, middle, bottom):
+        axis.grid(alpha=0.3)
+    save(fig, out / "program_ramp.png", run)
+
+
 def main():
     if len(sys.argv) != 4:
         raise MeasureError("usage: plots.py SPEC_FOLDER OUT_FOLDER RUN")
     spec, out, run = Path(sys.argv[1]), Path(sys.argv[2]), sys.argv[3]
-    for draw in (transfer, mismatch, pulse, compliance):
+    for draw in (transfer, mismatch, pulse, compliance, program_ramp):
         draw(spec, out, run)
 
 

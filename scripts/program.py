@@ -63,3 +63,17 @@ def ramp_codes(amplitude, ramp, count):
     for code in range(1, amplitude):
         codes += [code] * ramp
     return (codes + [amplitude] * count)[:count]
+
+
+def burst_codes(amplitude, ramp, on, off, count):
+    """Codes of the first count periods of a program from its start, 0 for a silent period: the rise
+    from code 1, the plateau, the fall and the silent periods, over and over. OFF 0 holds the plateau
+    for good, and RAMP 0 or AMPLITUDE 1 leaves out the rise and the fall."""
+    if not 1 <= amplitude < 64:
+        raise ValueError(f"AMPLITUDE {amplitude} is not a code from 1 to 63")
+    sloped = ramp > 0 and amplitude > 1
+    rise = [code for code in range(1, amplitude) for _ in range(ramp)] if sloped else []
+    if off == 0:
+        return (rise + [amplitude] * count)[:count]
+    burst = rise + [amplitude] * on + rise[::-1] + [0] * off
+    return (burst * (count // len(burst) + 1))[:count]
