@@ -148,24 +148,25 @@ def program_ramp(spec, out, run):
     middle.set_ylabel("electrode (uA)")
     middle.set_xlabel("time from EN (ms)")
 
-    # four periods from the last step of the rise
+    # four periods around the end of the rise
     plateau = times[np.argmax(np.abs(codes) == values["AMPLITUDE"])]
     first = plateau - 2 * period
     shown = (times >= first) & (times <= first + 4 * period)
     bottom.step(times[shown] - first, currents[shown], where="post", linewidth=0.8)
     bottom.set_ylabel("electrode (uA)")
-    bottom.set_xlabel("time (us), codes 61 to 63")
+    bottom.set_xlabel("time from two periods before the plateau (us)")
     for axis in (top, middle, bottom):
         axis.grid(alpha=0.3)
     save(fig, out / "program_ramp.png", run)
 
 
 def main():
-    if len(sys.argv) != 4:
-        raise MeasureError("usage: plots.py SPEC_FOLDER OUT_FOLDER RUN")
+    plots = {draw.__name__: draw for draw in (transfer, mismatch, pulse, compliance, program_ramp)}
+    if len(sys.argv) < 4 or any(name not in plots for name in sys.argv[4:]):
+        raise MeasureError(f"usage: plots.py SPEC_FOLDER OUT_FOLDER RUN [{' '.join(plots)}]")
     spec, out, run = Path(sys.argv[1]), Path(sys.argv[2]), sys.argv[3]
-    for draw in (transfer, mismatch, pulse, compliance, program_ramp):
-        draw(spec, out, run)
+    for name in sys.argv[4:] or plots:
+        plots[name](spec, out, run)
 
 
 if __name__ == "__main__":
