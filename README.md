@@ -413,6 +413,47 @@ one term at its design value, and counts the draws that meet the stretch figure 
 90 draws at commit 40c6ada every draw meets it (worst 0.196%, at slow_cold), and the largest share
 is the trim quantisation that the rounding leg holds within half a step.
 
+### Long programs
+
+The benches program_design and program_long (scripts/program_long.py) run the model over six
+programs written through the serial port, 1782 pulses in 92,500 clocks: a ramp of 63 steps (RAMP 1)
+with ON and OFF, ramps and bursts with GAP 0 and GAP 63, plateaus that never end, phases of 10 to 20
+clocks, both polarities, each at the shortest PERIOD. The next program's words go into the staged set
+while the present one runs, and its COMMIT follows the stop. The bench checks every pulse's code and
+polarity against the program's sequence, counts its net charge on the 100 nF while S_D is open, and
+reads the 100 nF's voltage against VMID as S_D closes after each program's last pulse. program_design
+runs on the design values and writes the first burst of the ramp to program_ramp.csv in its run
+folder, which `make plots` draws as doc/program_ramp.png. program_long measures the parameters of each
+corner and draw first, as model_mc does.
+
+The model's step is its parameter STEP_NS, 10 ns unless a bench sets it, and these benches run at
+100 ns, which keeps every step 50 ns away from the clock's edges. A short program of 33 pulses at both
+steps (tests/test_program_long.py) moves no pulse's charge by more than 0.00011% of full scale, with
+unequal halves, time constants and output conductances, and 0.00009% with the parameters of
+slow_cold draw 1. Each pulse's tails hold code 0 on the electrode for 8 clocks, so the code-0 current
+at the searched trim adds its charge in proportion to 8 over PHASE. It is 0.014 to 0.130 uA in
+magnitude over the nine runs below, up to 0.10% of full scale at PHASE 10 and half that at 20. The
+same current also runs through both phases of a low-code pulse, since the trim balances it against
+the gain error at full scale only. At tt without mismatch, -0.037 uA over the 28 clocks of a code-1
+pulse at PHASE 10 is 0.104% of full scale, and code 1 is that run's worst pulse (0.105%).
+
+| Run | Worst pulse (% of full scale) | End voltage (mV) | Code-0 current (uA) |
+|---|---|---|---|
+| design values | 0.126 (code 63) | 4.95 | 0 |
+| tt, slow_cold, fast_hot without mismatch | 0.105 / 0.040 / 0.186 | 3.83 / 1.21 / 7.79 | -0.037 / -0.014 / 0.049 |
+| tt, slow_cold, fast_hot, draws 1 and 2 | 0.160 to 0.233 / 0.186 to 0.351 / 0.113 to 0.159 | 5.56 to 6.39 / 7.50 to 9.29 / 2.21 to 6.30 | 0.023 to 0.130 in magnitude |
+
+Every row is met (at most 0.5% and 50 mV). The worst, 0.351% at slow_cold draw 1, is a code-8 pulse
+of 10-clock phases, the imbalance of the lower codes that model_train_balance also holds. The figures come from
+`signoff sim signoff/stimcal.toml program_design program_long --corner CORNER --samples 2 -j 2` at
+commit dabced7, one command a corner. A program_long run takes about 22 CPU-s, 16 s of parameter
+sessions and 6 s of model, so both benches cost about 210 CPU-s in a whole run on this machine
+under load. Fewer clocks of program are the lever if CI needs it. The picture below, from the model on
+design values, was drawn from the tt command's run folder by `python3 scripts/plots.py SPEC doc RUN
+program_ramp`, which draws only the plots that it names.
+
+![Programmed ramp](doc/program_ramp.png)
+
 ## Logic bench
 
 tb/logic_bench.sv runs the logic around the model with the design values of
