@@ -265,13 +265,14 @@ tb/blocks/comparator.sp, decides within 19.5 ns at tt, the slowest at VMID less 
 | en_fall | scripts/logic_case.py with tb/ctrl_en_fall.sv | directed Icarus bench of EN falling during a phase |
 | mode_change | scripts/logic_case.py with tb/ctrl_mode_change.sv | directed Icarus bench of RECAL during a phase, held high and during the search, and of READY rising while EN is high |
 | model_mc | scripts/model_mc.py with scripts/model_params.py and scripts/model_run.py | the model's parameters from sessions on the channel's analog chain at this corner and mismatch draw, then the model over its calibration and the train of codes 63, 32, 16, 8 and 1 with 20 us and 100 us phases; the comparator offset of the draw |
+| program_design, program_long | scripts/program_long.py with scripts/program.py | the model over six programs written through the serial port, 1782 pulses at a model step of 100 ns, on the design values or on this corner's and draw's parameter sessions: the worst pulse's net charge and the electrode's voltage at the end of each program |
 | same_draw | scripts/same_draw.py | the threshold shift that ngspice draws for every transistor of the analog chain, read in the channel deck and in each parameter session of the same corner and seed |
 | flow | scripts/flow.py with flow/ | the logic through the kit's stock ORFS flow, timed at the slow and fast Liberty corners with a 5% derate |
 | logic | scripts/logic_bench.py with tb/logic_bench.sv and tb/logic_reset.sv | self-checking Icarus bench of the logic around the channel model, and the reset test |
 | kit_rules, kit_rules_dac | scripts/kit_rules.py on build/layout/cccs.gds and build/layout/dac.gds | our own count on the drawn CCCS core and DAC of two kit rules beside the kit's deck: N+ active in PWell farther than 20 um from a contacted substrate tie (LU.b), and gaps beside wide Metal1 to Metal5 and TopMetal2 lines (M1.e, M1.f, Mn.e, Mn.f, TM2.bR) |
 
 Measurement code lives in scripts/ (measure.py, trim_bench.py, kit_rules.py, merge_parallel.py,
-model_params.py, model_run.py, balance_budget.py and the record tables); tests/ holds its tests, with planted-bug patches in tests/cases/ and the planted
+model_params.py, model_run.py, program_long.py, balance_budget.py and the record tables); tests/ holds its tests, with planted-bug patches in tests/cases/ and the planted
 faults of the sign-off in tests/faults/.
 
 ## Pins
