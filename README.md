@@ -265,13 +265,14 @@ tb/blocks/comparator.sp, decides within 19.5 ns at tt, the slowest at VMID less 
 | en_fall | scripts/logic_case.py with tb/ctrl_en_fall.sv | directed Icarus bench of EN falling during a phase |
 | mode_change | scripts/logic_case.py with tb/ctrl_mode_change.sv | directed Icarus bench of RECAL during a phase, held high and during the search, and of READY rising while EN is high |
 | model_mc | scripts/model_mc.py with scripts/model_params.py and scripts/model_run.py | the model's parameters from sessions on the channel's analog chain at this corner and mismatch draw, then the model over its calibration and the train of codes 63, 32, 16, 8 and 1 with 20 us and 100 us phases; the comparator offset of the draw |
+| program_design, program_long | scripts/program_long.py with scripts/program.py | the model over six programs written through the serial port, 1782 pulses at a model step of 100 ns, on the design values or on this corner's and draw's parameter sessions: the worst pulse's net charge and the electrode's voltage at the end of each program |
 | same_draw | scripts/same_draw.py | the threshold shift that ngspice draws for every transistor of the analog chain, read in the channel deck and in each parameter session of the same corner and seed |
 | flow | scripts/flow.py with flow/ | the logic through the kit's stock ORFS flow, timed at the slow and fast Liberty corners with a 5% derate |
 | logic | scripts/logic_bench.py with tb/logic_bench.sv and tb/logic_reset.sv | self-checking Icarus bench of the logic around the channel model, and the reset test |
 | kit_rules, kit_rules_dac | scripts/kit_rules.py on build/layout/cccs.gds and build/layout/dac.gds | our own count on the drawn CCCS core and DAC of two kit rules beside the kit's deck: N+ active in PWell farther than 20 um from a contacted substrate tie (LU.b), and gaps beside wide Metal1 to Metal5 and TopMetal2 lines (M1.e, M1.f, Mn.e, Mn.f, TM2.bR) |
 
 Measurement code lives in scripts/ (measure.py, trim_bench.py, kit_rules.py, merge_parallel.py,
-model_params.py, model_run.py, balance_budget.py and the record tables); tests/ holds its tests, with planted-bug patches in tests/cases/ and the planted
+model_params.py, model_run.py, program_long.py, balance_budget.py and the record tables); tests/ holds its tests, with planted-bug patches in tests/cases/ and the planted
 faults of the sign-off in tests/faults/.
 
 ## Pins
@@ -412,6 +413,47 @@ of the five worst draws of each corner into its terms by running the model of th
 one term at its design value, and counts the draws that meet the stretch figure of 0.3%. Over the
 90 draws at commit 40c6ada every draw meets it (worst 0.196%, at slow_cold), and the largest share
 is the trim quantisation that the rounding leg holds within half a step.
+
+### Long programs
+
+The benches program_design and program_long (scripts/program_long.py) run the model over six
+programs written through the serial port, 1782 pulses in 92,500 clocks: a ramp of 63 steps (RAMP 1)
+with ON and OFF, ramps and bursts with GAP 0 and GAP 63, plateaus that never end, phases of 10 to 20
+clocks, both polarities, each at the shortest PERIOD. The next program's words go into the staged set
+while the present one runs, and its COMMIT follows the stop. The bench checks every pulse's code and
+polarity against the program's sequence, counts its net charge on the 100 nF while S_D is open, and
+reads the 100 nF's voltage against VMID as S_D closes after each program's last pulse. program_design
+runs on the design values and writes the first burst of the ramp to program_ramp.csv in its run
+folder, which `make plots` draws as doc/program_ramp.png. program_long measures the parameters of each
+corner and draw first, as model_mc does.
+
+The model's step is its parameter STEP_NS, 10 ns unless a bench sets it, and these benches run at
+100 ns, which keeps every step 50 ns away from the clock's edges. A short program of 33 pulses at both
+steps (tests/test_program_long.py) moves no pulse's charge by more than 0.00011% of full scale, with
+unequal halves, time constants and output conductances, and 0.00009% with the parameters of
+slow_cold draw 1. Each pulse's tails hold code 0 on the electrode for 8 clocks, so the code-0 current
+at the searched trim adds its charge in proportion to 8 over PHASE. It is 0.014 to 0.130 uA in
+magnitude over the nine runs below, up to 0.10% of full scale at PHASE 10 and half that at 20. The
+same current also runs through both phases of a low-code pulse, since the trim balances it against
+the gain error at full scale only. At tt without mismatch, -0.037 uA over the 28 clocks of a code-1
+pulse at PHASE 10 is 0.104% of full scale, and code 1 is that run's worst pulse (0.105%).
+
+| Run | Worst pulse (% of full scale) | End voltage (mV) | Code-0 current (uA) |
+|---|---|---|---|
+| design values | 0.126 (code 63) | 4.95 | 0 |
+| tt, slow_cold, fast_hot without mismatch | 0.105 / 0.040 / 0.186 | 3.83 / 1.21 / 7.79 | -0.037 / -0.014 / 0.049 |
+| tt, slow_cold, fast_hot, draws 1 and 2 | 0.160 to 0.233 / 0.186 to 0.351 / 0.113 to 0.159 | 5.56 to 6.39 / 7.50 to 9.29 / 2.21 to 6.30 | 0.023 to 0.130 in magnitude |
+
+Every row is met (at most 0.5% and 50 mV). The worst, 0.351% at slow_cold draw 1, is a code-8 pulse
+of 10-clock phases, the imbalance of the lower codes that model_train_balance also holds. The figures come from
+`signoff sim signoff/stimcal.toml program_design program_long --corner CORNER --samples 2 -j 2` at
+commit dabced7, one command a corner. A program_long run takes about 22 CPU-s, 16 s of parameter
+sessions and 6 s of model, so both benches cost about 210 CPU-s in a whole run on this machine
+under load. Fewer clocks of program are the lever if CI needs it. The picture below, from the model on
+design values, was drawn from the tt command's run folder by `python3 scripts/plots.py SPEC doc RUN
+program_ramp`, which draws only the plots that it names.
+
+![Programmed ramp](doc/program_ramp.png)
 
 ## Logic bench
 
