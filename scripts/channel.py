@@ -168,8 +168,9 @@ def deck(folder, vddl, codes, programmed=False):
         # ramp, and at 3e-4 all six passed. At 1e-3 a bypass full-scale pulse had moved by 0.0007% of
         # full scale against 1e-4. XSPICE keeps its own trtol of 1: with the DAC and comparator
         # extracted, trtol 2 stopped the fast_hot search and the run at ff, -20 C, 3.6 V with a time
-        # step too small on vmid at a clock edge, and trtol 1 ran both through.
-        ".option method=gear reltol=3e-4",
+        # step too small on vmid at a clock edge, and trtol 1 ran both through. KLU took 11% less CPU
+        # at tt with the same figures, and 9% less at slow_cold and fast_hot.
+        ".option method=gear reltol=3e-4 klu",
         ".save " + " ".join(SAVED),
         ".control",
         f"tran 10n {stop_us}u 0 100n uic",
