@@ -279,11 +279,11 @@ module stimcal_ctrl (
               tick_next = '0;
               if (pending) fresh_next = 1'b1;
               if (recal_wait_next || halt_next) begin
+                if (recal_wait_next) state_next = START;
                 running_next    = 1'b0;
                 resume_next     = recal_wait_next && !halt_next && !pending;
                 halt_next       = 1'b0;
                 recal_wait_next = 1'b0;
-                if (recal_wait_next) state_next = START;
               end
             end else begin
               tick_next = tick + 1'b1;

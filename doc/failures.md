@@ -551,3 +551,11 @@ device's preprocessed code into the temporary folder and deletes it after loadin
 (that one and dac_msb_short_unit) built their copies' layouts at the same time. Fix: the Makefile
 gives each drawing its own TMPDIR under build/layout, and two `make layout` in two copies at once
 both completed.
+
+## RECAL during a program leaving READY low for good
+
+The logic bench's program cases raised RECAL while a program ran. The period ran out and the
+program stopped, but the search never started: the logic stayed in RUN with READY low until the
+next RECAL. At the period's end the engine cleared its RECAL flag and only then tested it to send
+the logic to START. Fix: the test comes before the flag is cleared. The bench now raises RECAL at
+every clock of a period and checks that READY returns and the program goes on where it was.
