@@ -11,7 +11,7 @@ module logic_bench;
   localparam int  RECAL_CLOCKS  = 1 + SEARCH_CLOCKS + 1;
   localparam int  TAIL_CLOCKS   = 4;
   localparam int  PHASE_CLOCKS  = 20;
-  localparam int  BENCH_CLOCKS  = 6000;
+  localparam int  BENCH_CLOCKS  = 16000;
   localparam real CLOCK         = 1e-6;
   localparam real FULL_SCALE    = 100e-6;
 
@@ -31,7 +31,7 @@ module logic_bench;
 
   always #500 clk = !clk;
 
-  // The cases take about 4000 clocks; a bench still running after BENCH_CLOCKS prints a line
+  // The cases take about 13000 clocks; a bench still running after BENCH_CLOCKS prints a line
   // that is neither a FAIL nor the count, which the runner refuses.
   initial begin
     repeat (BENCH_CLOCKS) @(posedge clk);
@@ -130,7 +130,7 @@ module logic_bench;
     if (dut.s_i && dut.round_on) fail("integrating with the rounding leg on");
     if (!dut.round_on && (dut.s_e || !dut.s_d)) fail("S_E closed or S_D open during the search");
     if (ready && (dut.s_i || !dut.int_reset)) fail("integrator in use with READY high");
-    if (ready && (dut.dac_p != 0 || dut.dac_n != 0) && !dut.s_e) fail("code set with S_E open");
+    if (dut.round_on && (dut.dac_p != 0 || dut.dac_n != 0) && !dut.s_e) fail("code set with S_E open");
   end
 
   // STIMULUS
@@ -157,6 +157,7 @@ module logic_bench;
     rst_n = 0;
     #1;
     expect_bits({"READY in reset ", what}, ready, 0);
+    expect_bits({"ERR in reset ", what}, err, 0);
     expect_bits({"S_E in reset ", what}, dut.s_e, 0);
     expect_bits({"S_R in reset ", what}, dut.s_r, 1);
     expect_bits({"S_I in reset ", what}, dut.s_i, 0);
@@ -292,10 +293,358 @@ module logic_bench;
     join_none
   endtask
 
+  // PROGRAM MODE
+  // Words are shifted as the channel bench shifts them: SDI changes as SCK falls, SCK is 2 clocks
+  // high and 2 low, CSN falls 2 clocks before the first bit and rises a clock after the last SCK
+  // fall, then stays high 2 clocks. The word is written on the rising edge after that.
+  localparam int WORD_BITS    = 24;
+  localparam int SCK_HALF     = 2;
+  localparam int SERIAL_LEAD  = 2;
+  localparam int SERIAL_TRAIL = 1;
+  localparam int SERIAL_GAP   = 2;
+  localparam int WORD_CLOCKS  = SERIAL_LEAD + 2 * SCK_HALF * WORD_BITS + SERIAL_TRAIL + SERIAL_GAP;
+
+  localparam int AMPLITUDE = 0;
+  localparam int PHASE     = 1;
+  localparam int GAP       = 2;
+  localparam int PERIOD    = 3;
+  localparam int POLARITY  = 4;
+  localparam int RAMP      = 5;
+  localparam int ON        = 6;
+  localparam int OFF       = 7;
+  localparam int COMMIT    = 8;
+
+  typedef struct packed {
+    int amplitude;
+    int phase;
+    int gap;
+    int period;
+    int polarity;
+    int ramp;
+    int on_count;
+    int off_count;
+  } program_t;
+
+  function automatic program_t program_set(int amplitude, int phase, int gap, int period, int polarity,
+                                           int ramp, int on_count, int off_count);
+    program_t set;
+    set.amplitude = amplitude;
+    set.phase     = phase;
+    set.gap       = gap;
+    set.period    = period;
+    set.polarity  = polarity;
+    set.ramp      = ramp;
+    set.on_count  = on_count;
+    set.off_count = off_count;
+    return set;
+  endfunction
+
+  function automatic int shortest_period(int phase, int gap);
+    return 2 * phase + gap + 12;
+  endfunction
+
+  function automatic string describe(program_t set);
+    return $sformatf("AMPLITUDE %0d PHASE %0d GAP %0d PERIOD %0d POLARITY %0d RAMP %0d ON %0d OFF %0d",
+                     set.amplitude, set.phase, set.gap, set.period, set.polarity, set.ramp, set.on_count,
+                     set.off_count);
+  endfunction
+
+  // Data bits above a register's width are dropped
+  function automatic program_t with_word(program_t set, int address, int data);
+    case (address)
+      AMPLITUDE: set.amplitude = data % 64;
+      PHASE:     set.phase     = data % 128;
+      GAP:       set.gap       = data % 64;
+      PERIOD:    set.period    = data % 65536;
+      POLARITY:  set.polarity  = data % 2;
+      RAMP:      set.ramp      = data % 256;
+      ON:        set.on_count  = data % 65536;
+      OFF:       set.off_count = data % 65536;
+      default: ;
+    endcase
+    return set;
+  endfunction
+
+  function automatic bit refused(program_t set);
+    return set.phase == 0 || set.phase > 100 || set.amplitude == 0
+           || set.period < shortest_period(set.phase, set.gap);
+  endfunction
+
+  // Code of period n of a set's burst, 0 for a silent period
+  function automatic int burst_code(program_t set, int n);
+    int ramp_periods, cycle;
+    ramp_periods = (set.ramp > 0 && set.amplitude > 1) ? set.ramp * (set.amplitude - 1) : 0;
+    if (set.off_count == 0) return n < ramp_periods ? n / set.ramp + 1 : set.amplitude;
+    cycle = 2 * ramp_periods + set.on_count + set.off_count;
+    n = n % cycle;
+    if (n < ramp_periods) return n / set.ramp + 1;
+    n -= ramp_periods;
+    if (n < set.on_count) return set.amplitude;
+    n -= set.on_count;
+    if (n < ramp_periods) return set.amplitude - 1 - n / set.ramp;
+    return 0;
+  endfunction
+
+  // Register sets as the port should hold them
+  program_t staged, committed, running_set;
+  bit       set_pending  = 0;
+  bit       err_expected = 0;
+  int       commit_clock;              // clock whose rising edge wrote the pending set
+  bit       engine_on    = 0;          // a program is meant to be running
+  int       position;                  // periods since the running set's burst began
+  int       period_start;              // clocks at the first clock of the period under check
+  bit       words_done;
+
+  // One frame of length bits, MSB first, from a falling edge; returns on the falling edge before
+  // the rising edge that writes it
+  task automatic shift_frame(logic [31:0] frame, int length);
+    csn = 0;
+    repeat (SERIAL_LEAD) @(negedge clk);
+    for (int k = length - 1; k >= 0; k--) begin
+      sdi = frame[k];
+      repeat (SCK_HALF) @(negedge clk);
+      sck = 1;
+      repeat (SCK_HALF) @(negedge clk);
+      sck = 0;
+    end
+    sdi = 0;
+    repeat (SERIAL_TRAIL) @(negedge clk);
+    csn = 1;
+    repeat (SERIAL_GAP) @(negedge clk);
+  endtask
+
+  function automatic logic [31:0] word(int address, int data);
+    return (address << 19) | (data & 16'hffff);
+  endfunction
+
+  // A word, with ERR checked before it and after a COMMIT. An accepted set is taken at once while
+  // no program runs.
+  task automatic write_word(int address, int data);
+    expect_bits("ERR before a word", err, err_expected);
+    shift_frame(word(address, data), WORD_BITS);
+    if (address == COMMIT) begin
+      err_expected = refused(staged);
+      if (!err_expected) begin
+        committed    = staged;
+        set_pending  = 1;
+        commit_clock = clocks;
+        if (!engine_on) begin
+          running_set = committed;
+          set_pending = 0;
+        end
+      end
+      @(negedge clk);
+      expect_bits({"ERR after COMMIT of ", describe(staged)}, err, err_expected);
+    end else begin
+      staged = with_word(staged, address, data);
+    end
+  endtask
+
+  // Words for the registers that differ from the staged set, then COMMIT
+  task automatic load_program(program_t set);
+    if (set.amplitude != staged.amplitude) write_word(AMPLITUDE, set.amplitude);
+    if (set.phase != staged.phase)         write_word(PHASE, set.phase);
+    if (set.gap != staged.gap)             write_word(GAP, set.gap);
+    if (set.period != staged.period)       write_word(PERIOD, set.period);
+    if (set.polarity != staged.polarity)   write_word(POLARITY, set.polarity);
+    if (set.ramp != staged.ramp)           write_word(RAMP, set.ramp);
+    if (set.on_count != staged.on_count)   write_word(ON, set.on_count);
+    if (set.off_count != staged.off_count) write_word(OFF, set.off_count);
+    write_word(COMMIT, 0);
+  endtask
+
+  // Registers at their reset values, as RST_N leaves them
+  task automatic forget_program;
+    staged       = '0;
+    committed    = '0;
+    running_set  = '0;
+    set_pending  = 0;
+    err_expected = 0;
+    engine_on    = 0;
+  endtask
+
+  // Waits from a falling edge until a word started there is written on clock k of a period
+  task automatic wait_to_write_at(int k);
+    int write_clock;
+    write_clock = period_start + k;
+    while (write_clock - WORD_CLOCKS < clocks) write_clock += running_set.period;
+    while (clocks < write_clock - WORD_CLOCKS) @(negedge clk);
+  endtask
+
+  // EN rising at a falling edge with PROG high: the first period starts at the next rising edge
+  task automatic start_program;
+    en           = 1;
+    position     = 0;
+    period_start = clocks + 1;
+    engine_on    = 1;
+  endtask
+
+  // EN falling on the last clock of a period stops the program at its end. A program going on
+  // would open S_D on the second clock.
+  task automatic stop_program(string what);
+    en        = 0;
+    engine_on = 0;
+    expect_no_pulse({"after ", what}, 5);
+  endtask
+
+  // Outputs at clocks from to to of the period under check, from the running set and the code of
+  // its burst; the first clock that differs is reported
+  task automatic check_ticks(string what, int from, int to);
+    int   code, phase, gap, want_p, want_n;
+    logic want_d, want_e;
+    bit   reported;
+    code     = burst_code(running_set, position);
+    phase    = running_set.phase;
+    gap      = running_set.gap;
+    reported = 0;
+    for (int t = from; t <= to; t++) begin
+      @(negedge clk);
+      period_start = clocks - t;
+      want_d = !(code > 0 && t >= 1 && t <= 2 * phase + gap + 10);
+      want_e = code > 0 && ((t >= 2 && t <= phase + 5) || (t >= phase + gap + 6 && t <= 2 * phase + gap + 9));
+      want_p = 0;
+      want_n = 0;
+      if (code > 0 && t >= 2 && t <= phase + 1) begin
+        if (running_set.polarity) want_n = code;
+        else                      want_p = code;
+      end
+      if (code > 0 && t >= phase + gap + 6 && t <= 2 * phase + gap + 5) begin
+        if (running_set.polarity) want_p = code;
+        else                      want_n = code;
+      end
+      if (!reported && (dut.s_d !== want_d || dut.s_e !== want_e || dut.dac_p !== want_p || dut.dac_n !== want_n)) begin
+        fail($sformatf("%s: clock %0d of period %0d at code %0d has S_D %b, S_E %b, code %0d/%0d, expected %b, %b, %0d/%0d",
+                       what, t, position, code, dut.s_d, dut.s_e, dut.dac_p, dut.dac_n, want_d, want_e, want_p, want_n));
+        reported = 1;
+      end
+    end
+  endtask
+
+  // A committed set is taken at the first boundary after the clock that wrote it. The decision
+  // waits 1 ns so that a word written on the boundary's own clock is seen.
+  task automatic next_period;
+    #1;
+    if (set_pending && commit_clock < clocks) begin
+      running_set = committed;
+      set_pending = 0;
+      position    = 0;
+    end else begin
+      position++;
+    end
+  endtask
+
+  task automatic check_period(string what);
+    check_ticks(what, 0, running_set.period - 1);
+    next_period();
+  endtask
+
+  // READY after a RECAL that a program let run out, and no pulse meanwhile
+  task automatic wait_ready_after_period(string what, bit searching, int want);
+    int  waited;
+    bit  reported;
+    waited   = 0;
+    reported = 0;
+    do begin
+      @(negedge clk);
+      waited++;
+      if (!reported && (dut.s_e !== 0 || dut.s_d !== 1 || (!searching && (dut.dac_p !== 0 || dut.dac_n !== 0)))) begin
+        fail($sformatf("pulse before READY %s", what));
+        reported = 1;
+      end
+    end while (!ready && waited < want + 10);
+    if (!ready) fail({"READY never rose ", what});
+    else expect_number({"clocks from the period's end to READY ", what}, waited, want);
+  endtask
+
+  // PULSE LOG
+  // Each pulse's first phase as a signed code, positive sourcing, and its length in clocks
+  int log_code [$];
+  int log_length [$];
+  int phase_code = 0, phase_length = 0;
+  bit awaiting_phase = 0;
+
+  always @(posedge clk) begin : pulse_log
+    int code;
+    #1;
+    code = int'(dut.dac_n) - int'(dut.dac_p);
+    if (phase_code != 0 && (code != phase_code || dut.s_d)) begin
+      log_code.push_back(phase_code);
+      log_length.push_back(phase_length);
+      phase_code = 0;
+    end
+    if (dut.s_d) awaiting_phase = 1;
+    else if (awaiting_phase && code != 0) begin
+      phase_code     = code;
+      phase_length   = 0;
+      awaiting_phase = 0;
+    end
+    if (phase_code != 0) phase_length++;
+  end
+
+  task automatic clear_log;
+    log_code.delete();
+    log_length.delete();
+  endtask
+
+  // The log against the first periods of a set's burst: the pulses at each code, each one's
+  // first phase on the bank of its polarity and for PHASE clocks
+  task automatic expect_burst_log(string what, program_t set, int periods);
+    int want [64], got [64];
+    int pulses;
+    foreach (want[c]) begin
+      want[c] = 0;
+      got[c]  = 0;
+    end
+    pulses = 0;
+    for (int n = 0; n < periods; n++)
+      if (burst_code(set, n) != 0) begin
+        want[burst_code(set, n)]++;
+        pulses++;
+      end
+    expect_number({"pulses of ", what}, log_code.size(), pulses);
+    foreach (log_code[k]) begin
+      got[log_code[k] < 0 ? -log_code[k] : log_code[k]]++;
+      if ((log_code[k] > 0) != (set.polarity == 1))
+        fail($sformatf("%s: pulse %0d starts at code %0d, against POLARITY %0d", what, k, log_code[k], set.polarity));
+      if (log_length[k] != set.phase)
+        fail($sformatf("%s: pulse %0d has a first phase of %0d clocks, PHASE is %0d", what, k, log_length[k], set.phase));
+    end
+    for (int c = 0; c < 64; c++)
+      if (got[c] != want[c]) fail($sformatf("%s: %0d pulses at code %0d, expected %0d", what, got[c], c, want[c]));
+  endtask
+
+  // S_D closed at least 2 clocks before each programmed pulse
+  int shorted_clocks = 0;
+
+  always @(posedge clk) begin
+    #1;
+    if (dut.s_d) shorted_clocks++;
+    else begin
+      if (prog && shorted_clocks > 0 && shorted_clocks < 2)
+        fail($sformatf("S_D closed for %0d clock before a programmed pulse", shorted_clocks));
+      shorted_clocks = 0;
+    end
+  end
+
+  // Net charge of each programmed pulse, from S_D opening to S_D closing
+  real q_open = 0, q_pulse = 0;
+
+  always @(negedge dut.s_d) q_open  = q_edge;
+  always @(posedge dut.s_d) q_pulse = q_edge - q_open;
+
+  // Charge of a pulse at a code of the tables, sinking and sourcing PHASE clocks each, with the
+  // code-0 current over the two tails
+  function automatic real programmed_charge(int sink_index, int source_index, int code, int phase, int trim_code);
+    return (phase_current(sink_index, -code, trim_code) + phase_current(source_index, code, trim_code)) * phase * CLOCK
+           + 2 * TAIL_CLOCKS * CLOCK * phase_current(5, 0, trim_code);
+  endfunction
+
   // CASES
   initial begin
-    int  found, mark;
-    real charge;
+    int       found, mark;
+    real      charge, zero_t0, zero_t31;
+    program_t set;
+    bit       searching;
 
     wait (dut.loaded);
     expected_codes();
@@ -514,6 +863,239 @@ module logic_bench;
     release_reset(0, 0);
     wait_ready("after reset in the tail after RECAL", released_at, READY_LIMIT, READY_CLOCKS);
     expect_number("trim found after reset in the tail after RECAL", trim, found);
+
+    // PROGRAM MODE
+    // Programs run in bypass at the trim found, so that RECAL reloads it at once, and with a host
+    // code set that program mode must ignore. The sets follow each other so that few words change.
+    forget_program();
+    bypass  = 1;
+    trim_in = found;
+    sign    = 1;
+    mag     = 45;
+    prog    = 1;
+    @(negedge clk);
+
+    // PERIOD ONE SHORT OF THE LIMIT WITH NO PROGRAM
+    set = program_set(3, 2, 1, shortest_period(2, 1), 0, 2, 2, 2);
+    write_word(AMPLITUDE, set.amplitude);
+    write_word(PHASE, set.phase);
+    write_word(GAP, set.gap);
+    write_word(RAMP, set.ramp);
+    write_word(ON, set.on_count);
+    write_word(OFF, set.off_count);
+    write_word(PERIOD, set.period - 1);
+    write_word(COMMIT, 0);
+    en = 1;
+    expect_no_pulse("with EN risen after the only COMMIT was refused", set.period + 2);
+    en = 0;
+    @(negedge clk);
+
+    // RAMP AND BURST AT THE SHORTEST PERIOD
+    load_program(set);
+    expect_bits("ERR after a set accepted with nothing running", err, 0);
+    clear_log();
+    start_program();
+    repeat (14) check_period("burst of 2 at 3 with a ramp of 2 and 2 off");
+    stop_program("the burst with a ramp");
+    expect_burst_log("the burst with a ramp", set, 14);
+
+    // GAP 63 WITH A CODE-0 CURRENT
+    // The design values carry no code-0 current, so this case sets the model's code-0 entries to
+    // 0.2 uA, the largest a model_mc draw shows at its calibrated trim, and puts them back after it.
+    // The gap's S_R current must not reach the electrode. A burst of 2 and 1 off, without a ramp.
+    zero_t0  = dut.iout_t0[5];
+    zero_t31 = dut.iout_t31[5];
+    dut.iout_t0[5]  = 0.2e-6;
+    dut.iout_t31[5] = 0.2e-6;
+    set = program_set(1, 10, 63, shortest_period(10, 63), 0, 0, 2, 1);
+    load_program(set);
+    clear_log();
+    start_program();
+    repeat (2) begin
+      check_period("GAP 63 at code 1");
+      expect_charge("pulse at code 1 with GAP 63", q_pulse, programmed_charge(4, 6, 1, set.phase, found), set.phase);
+    end
+    check_period("GAP 63 at code 1, off");
+    stop_program("GAP 63 at code 1");
+    expect_burst_log("the burst at code 1", set, 3);
+    set.amplitude = 63;
+    set.polarity  = 1;
+    load_program(set);
+    start_program();
+    repeat (2) begin
+      check_period("GAP 63 at code 63");
+      expect_charge("pulse at code 63 with GAP 63", q_pulse, programmed_charge(0, 10, 63, set.phase, found), set.phase);
+    end
+    stop_program("GAP 63 at code 63");
+    dut.iout_t0[5]  = zero_t0;
+    dut.iout_t31[5] = zero_t31;
+
+    // TWO WORDS OF A CHANGE ACROSS A BOUNDARY
+    // AMPLITUDE is written 30 clocks before a boundary and PHASE a word later, then COMMIT. No
+    // pulse may mix the two sets, and the new one starts at a boundary.
+    set = program_set(20, 60, 4, 220, 1, 0, 2, 0);
+    load_program(set);
+    clear_log();
+    start_program();
+    words_done = 0;
+    fork
+      begin
+        wait_to_write_at(set.period - 30);
+        write_word(AMPLITUDE, 60);
+        write_word(PHASE, 20);
+        write_word(COMMIT, 0);
+        words_done = 1;
+      end
+    join_none
+    while (!words_done) check_period("change from AMPLITUDE 20 PHASE 60 to AMPLITUDE 60 PHASE 20");
+    repeat (2) check_period("AMPLITUDE 60 PHASE 20 after the change");
+    foreach (log_code[k]) begin
+      if (log_code[k] == 60 && log_length[k] == 60)
+        fail("pulse at AMPLITUDE 60 with PHASE 60, a mixture of the old and new sets");
+      else if (!(log_code[k] == 20 && log_length[k] == 60) && !(log_code[k] == 60 && log_length[k] == 20))
+        fail($sformatf("pulse at code %0d for %0d clocks, of neither set", log_code[k], log_length[k]));
+    end
+    if (log_code.size() < 2 || log_code[log_code.size() - 1] != 60)
+      fail("the change to AMPLITUDE 60 PHASE 20 never ran");
+
+    // REFUSED PROGRAMS
+    // Each raises ERR and the running program goes on; the last COMMIT is accepted and lowers it.
+    // PERIOD 220 holds PHASE 101, so that only its PHASE refuses it.
+    words_done = 0;
+    fork
+      begin
+        write_word(AMPLITUDE, 0);
+        write_word(COMMIT, 0);
+        write_word(AMPLITUDE, 60);
+        write_word(PHASE, 0);
+        write_word(COMMIT, 0);
+        write_word(PHASE, 101);
+        write_word(COMMIT, 0);
+        write_word(PHASE, 20);
+        write_word(COMMIT, 0);
+        words_done = 1;
+      end
+    join_none
+    while (!words_done) check_period("refused programs");
+    repeat (2) check_period("after the refused programs");
+    expect_bits("ERR after an accepted COMMIT", err, 0);
+    stop_program("the refused programs");
+
+    // EN, PROG, RECAL AND COMMIT AT EVERY CLOCK OF A PERIOD
+    // A ramp of 1 period a code to a plateau shows whether the program goes on or starts afresh.
+    set = program_set(4, 1, 1, shortest_period(1, 1), 1, 1, 2, 0);
+    load_program(set);
+
+    // EN falling: the period runs out, then nothing until EN rises again, which starts afresh
+    for (int k = 0; k < set.period; k++) begin
+      start_program();
+      check_ticks($sformatf("EN falling at clock %0d", k), 0, k);
+      en = 0;
+      check_ticks($sformatf("EN falling at clock %0d", k), k + 1, set.period - 1);
+      engine_on = 0;
+      expect_no_pulse($sformatf("after EN fell at clock %0d", k), set.period + 2);
+    end
+
+    // PROG falling with EN high: no host pulse at MAG either
+    for (int k = 0; k < set.period; k++) begin
+      start_program();
+      check_ticks($sformatf("PROG falling at clock %0d", k), 0, k);
+      prog = 0;
+      check_ticks($sformatf("PROG falling at clock %0d", k), k + 1, set.period - 1);
+      engine_on = 0;
+      expect_no_pulse($sformatf("after PROG fell at clock %0d with EN high", k), set.period + 2);
+      en = 0;
+      @(negedge clk);
+      prog = 1;
+      @(negedge clk);
+    end
+
+    // RECAL: the period runs out, the bypass load or the search runs, and after READY the ramp
+    // goes on where it was. The search runs once, from RECAL in the first phase.
+    for (int k = 0; k < set.period; k++) begin
+      searching = (k == 2);
+      bypass    = !searching;
+      start_program();
+      check_ticks($sformatf("RECAL at clock %0d", k), 0, k);
+      raise_recal(1);
+      check_ticks($sformatf("RECAL at clock %0d", k), k + 1, set.period - 1);
+      next_period();
+      wait_ready_after_period($sformatf("after RECAL at clock %0d", k), searching,
+                              1 + (searching ? RECAL_CLOCKS : 1));
+      expect_number($sformatf("trim after RECAL at clock %0d of a program", k), trim, found);
+      check_period($sformatf("ramp going on after RECAL at clock %0d", k));
+      stop_program($sformatf("the ramp after RECAL at clock %0d", k));
+    end
+    bypass = 1;
+
+    // COMMIT of the same set: it is taken at the period's end and starts the ramp afresh
+    start_program();
+    words_done = 0;
+    fork
+      begin
+        for (int k = 0; k < set.period; k++) begin
+          wait_to_write_at(k);
+          write_word(COMMIT, 0);
+        end
+        words_done = 1;
+      end
+    join_none
+    while (!words_done) check_period("COMMIT at each clock of a period");
+    repeat (2) check_period("after COMMIT at each clock of a period");
+
+    // WORDS OF 23 AND 25 BITS
+    // Either would write RAMP 0 if taken: the 23-bit frame follows a word whose last bit is 0.
+    words_done = 0;
+    fork
+      begin
+        shift_frame(word(RAMP, 0), WORD_BITS - 1);
+        shift_frame(word(RAMP, 0) | 32'h100_0000, WORD_BITS + 1);
+        write_word(COMMIT, 0);
+        words_done = 1;
+      end
+    join_none
+    while (!words_done) check_period("words of 23 and 25 bits");
+    repeat (3) check_period("COMMIT after words of 23 and 25 bits");
+    stop_program("words of 23 and 25 bits");
+
+    // RESET IN A PROGRAMMED PULSE
+    // A refused COMMIT leaves ERR high, which the reset clears with the registers.
+    write_word(PHASE, 0);
+    write_word(COMMIT, 0);
+    start_program();
+    check_ticks("program before reset", 0, 2);
+    reset_now("in a programmed pulse");
+    en = 0;
+    release_reset(1, found);
+    forget_program();
+    wait_ready("after reset in a programmed pulse", released_at, READY_LIMIT, BYPASS_CLOCKS);
+    write_word(COMMIT, 0);
+    en = 1;
+    expect_no_pulse("with EN risen after reset and a COMMIT without words", 2 * set.period);
+    en = 0;
+
+    // RESET IN THE MIDDLE OF A WORD
+    // The word's end after the release makes a short frame, dropped, and a COMMIT is refused.
+    words_done = 0;
+    fork
+      begin
+        shift_frame(word(AMPLITUDE, 40), WORD_BITS);
+        words_done = 1;
+      end
+    join_none
+    repeat (WORD_CLOCKS / 2) @(negedge clk);
+    reset_now("in the middle of a word");
+    release_reset(1, found);
+    forget_program();
+    wait (words_done);
+    @(negedge clk);
+    write_word(COMMIT, 0);
+    en = 1;
+    expect_no_pulse("with EN risen after reset in a word", 2 * set.period);
+    en   = 0;
+    prog = 0;
+    sign = 0;
+    mag  = 0;
 
     $display("failures = %0d", failures);
     $finish;

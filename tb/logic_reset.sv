@@ -7,7 +7,8 @@ module logic_reset;
   localparam int HELD_CLOCKS    = 4;         // reset asserted, the other inputs still unknown
   localparam int DEFINED_CLOCKS = 2;         // reset asserted, every input defined
   localparam int RUN_CLOCKS     = 320;       // after the release: search, READY and a pulse
-  localparam int BENCH_CLOCKS   = 500;
+  localparam int PROGRAM_CLOCKS = 100;       // periods of a short program after its words
+  localparam int BENCH_CLOCKS   = 1200;
 
   logic       clk;
   logic       rst_n, recal, bypass, en, sign, prog, csn, sck, sdi;
@@ -66,6 +67,25 @@ module logic_reset;
     end
   end
 
+  // One word on the serial port, SDI changing as SCK falls, SCK 2 clocks high and 2 low
+  task automatic write_word(logic [4:0] address, logic [15:0] data);
+    logic [23:0] bits;
+    bits = {address, 3'b000, data};
+    csn  = 0;
+    repeat (2) @(negedge clk);
+    for (int k = 23; k >= 0; k--) begin
+      sdi = bits[k];
+      repeat (2) @(negedge clk);
+      sck = 1;
+      repeat (2) @(negedge clk);
+      sck = 0;
+    end
+    sdi = 0;
+    @(negedge clk);
+    csn = 1;
+    repeat (2) @(negedge clk);
+  endtask
+
   // STIMULUS
   // Inputs change on falling edges.
   initial begin
@@ -99,6 +119,20 @@ module logic_reset;
     repeat (8) @(negedge clk);
     en = 0;
     repeat (RUN_CLOCKS - 260) @(negedge clk);
+
+    // a ramp to 5 at PHASE 3, GAP 2 and the shortest PERIOD
+    write_word(5'd0, 16'd5);
+    write_word(5'd1, 16'd3);
+    write_word(5'd2, 16'd2);
+    write_word(5'd3, 16'd20);
+    write_word(5'd5, 16'd1);
+    write_word(5'd8, 16'd0);
+    prog = 1;
+    @(negedge clk);
+    en = 1;
+    repeat (PROGRAM_CLOCKS) @(negedge clk);
+    en = 0;
+    repeat (30) @(negedge clk);
 
     $display("unknown_outputs = %0d", unknown);
     $finish;
