@@ -29,6 +29,12 @@ def test_logic_passes_both_benches(tmp_path):
     "tests/cases/ctrl_en_level_arms.patch",
     "tests/cases/ctrl_recal_start_unheld.patch",
     "tests/cases/ctrl_restart_stale_trial.patch",
+    "tests/cases/registers_copy_on_write.patch",        # two words of a change across a boundary
+    "tests/cases/ctrl_se_through_gap.patch",
+    "tests/cases/registers_refusal_short.patch",        # PERIOD one short of the limit
+    "tests/cases/ctrl_pulse_cut_on_en_fall.patch",
+    "tests/cases/registers_short_word.patch",           # a word of 23 bits
+    "tests/cases/registers_commit_mid_pulse.patch",
 ])
 def test_logic_bench_counts_a_planted_bug(patch, tmp_path):
     assert logic_bench.run(tmp_path, rtl=logic_case.patched_rtl(patch, tmp_path))["failures"] > 0
@@ -53,7 +59,7 @@ def test_model_stopping_on_a_bad_parameter_fails(tmp_path):
 
 @pytest.mark.parametrize("count, lines", [
     ("failures", []),                                                # printed nothing
-    ("failures", ["bench still running after 6000 clocks"]),         # stopped by its clock limit
+    ("failures", ["bench still running after 16000 clocks"]),         # stopped by its clock limit
     ("failures", ["FAIL: a", "failures = 0"]),
     ("unknown_outputs", ["failures = 0"]),                           # the other bench's count
     ("unknown_outputs", ["FAIL: ctrl.ready[0] unknown at 1 ns"]),
