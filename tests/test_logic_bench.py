@@ -35,6 +35,7 @@ def test_logic_passes_both_benches(tmp_path):
     "tests/cases/ctrl_pulse_cut_on_en_fall.patch",
     "tests/cases/registers_short_word.patch",           # a word of 23 bits
     "tests/cases/registers_commit_mid_pulse.patch",
+    "tests/cases/ctrl_recal_flag_cleared.patch",        # RECAL during a program
 ])
 def test_logic_bench_counts_a_planted_bug(patch, tmp_path):
     assert logic_bench.run(tmp_path, rtl=logic_case.patched_rtl(patch, tmp_path))["failures"] > 0
