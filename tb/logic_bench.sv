@@ -130,7 +130,7 @@ module logic_bench;
     if (dut.s_i && dut.round_on) fail("integrating with the rounding leg on");
     if (!dut.round_on && (dut.s_e || !dut.s_d)) fail("S_E closed or S_D open during the search");
     if (ready && (dut.s_i || !dut.int_reset)) fail("integrator in use with READY high");
-    if (dut.round_on && (dut.dac_p != 0 || dut.dac_n != 0) && !dut.s_e) fail("code set with S_E open");
+    if (ready && (dut.dac_p != 0 || dut.dac_n != 0) && !dut.s_e) fail("code set with S_E open");
   end
 
   // STIMULUS
