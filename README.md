@@ -435,15 +435,39 @@ leg off and that READY is low after RECAL is sampled high. Its cases are these:
   40 us at -32, 20 us at +16 and 20 us at +63 against its charge from the tables
 - reset asserted during each of these, with every switch and code in its safe state at once
 
-tb/logic_reset.sv starts with every input and the clock unknown, asserts RST_N and starts the
-clock, defines the other inputs, releases reset and runs a search and a pulse. At each clock it
-counts the bits of stimcal_ctrl's outputs and of the model's READY and TRIM that are X or Z. A
-bench that stops at its clock limit or prints no count fails the command.
+The program cases follow, in bypass at the trim found and with a host code set that program mode
+must ignore. They shift each word as the channel bench does and keep the sets that the registers
+should hold (staged, committed and running) beside the logic. Each clock of a period is checked
+against the running set and the code of its burst, S_E, S_D and both banks, and a committed set is
+expected from the first boundary after the clock that wrote it. S_D must also have been closed for
+at least 2 clocks before each programmed pulse.
 
-`signoff sim signoff/stimcal.toml logic --corner tt` at commit 0e0e702 gave 0 failures and 0
-unknown outputs, rows logic_bench and logic_reset met, in 2.1 s of wall time. The planted logic fault
+- PERIOD one short of 2 PHASE + GAP + 12 with no program: ERR high and nothing on an EN rise
+- a ramp and burst (AMPLITUDE 3, RAMP 2, ON 2, OFF 2) at the shortest PERIOD, period by period,
+  with the pulses at each code, their polarity and their phase length counted against the burst
+- GAP 63 at codes 1 and 63, with the model's code-0 entries set to 0.2 uA for this case alone:
+  each pulse's net charge within 0.02% of full scale of the phases' charge from the tables plus
+  the code-0 current over the two tails, not over the gap
+- AMPLITUDE 20 with PHASE 60 running, AMPLITUDE 60 and PHASE 20 written a word apart with a
+  boundary between them, then COMMIT: no pulse of a mixture, and the new set from a boundary
+- AMPLITUDE 0, PHASE 0 and PHASE 101 refused while that program runs on, then accepted with ERR low
+- EN falling, PROG falling, RECAL and a COMMIT of the same set at each of the 15 clocks of a period
+  of PHASE 1 and GAP 1: the period runs out with both tails, then the program stops, goes on where
+  it was after READY (the search once, the bypass load at the other clocks), or starts afresh
+- frames of 23 and 25 bits dropped
+- reset in a programmed pulse and in the middle of a word: every switch safe and ERR low at once,
+  and a COMMIT without new words refused
+
+tb/logic_reset.sv starts with every input and the clock unknown, asserts RST_N and starts the
+clock, defines the other inputs, releases reset and runs a search, a pulse and a short program.
+At each clock it counts the bits of stimcal_ctrl's outputs and of the model's READY, ERR and TRIM
+that are X or Z. A bench that stops at its clock limit or prints no count fails the command.
+
+`signoff sim signoff/stimcal.toml logic --corner tt` at commit 8e2c5a9 gave 0 failures and 0
+unknown outputs, rows logic_bench and logic_reset met, in 7.2 s of wall time, most of it the
+model's 13,100 clocks in the logic bench. The planted logic fault
 tests/faults/ctrl_round_leg_in_search.patch leaves the rounding leg on through the search. The
-logic bench counts 567 failures with it, every one from the check on integrations. The code stays
+logic bench counts 647 failures with it, every one from the check on integrations. The code stays
 within the tie of the design values (15 or 16), so no code or charge check sees it. The planted
 cases in tests/cases/, each applied to a copy by tests/test_logic_bench.py, are all caught:
 
@@ -451,11 +475,18 @@ cases in tests/cases/, each applied to a copy by tests/test_logic_bench.py, are 
 |---|---|---|
 | ctrl_sd_with_se_opening | S_D closes on the edge that opens S_E | S_D as S_E opens (3) |
 | ctrl_bit_kept_when_strong | comparator read with the wrong polarity | trim 0 after the search (1) |
-| ctrl_make_before_break | S_R decoded from the registered S_I | S_I and S_R together, OUT on no switch, trim 31 (1701) |
+| ctrl_make_before_break | S_R decoded from the registered S_I | S_I and S_R together, OUT on no switch, trim 31 (1941) |
 | ctrl_sign_swapped | SIGN selects the banks the wrong way round | codes on the wrong bank, charge of the mixed-code pulse (203) |
 | ctrl_bypass_keeps_trim | BYPASS does not load TRIM_IN | trim after each load (8) |
 | ctrl_round_unreset | rounding leg's register not reset | reset test, 8 unknown outputs; logic bench (2) |
-| ctrl_tail_3_clocks, ctrl_sd_on_en_low, ctrl_recal_cuts_tail, ctrl_en_level_arms, ctrl_recal_start_unheld, ctrl_restart_stale_trial | the directed benches' cases | 13, 32, 11, 64, 2 and 1 failures |
+| ctrl_tail_3_clocks, ctrl_sd_on_en_low, ctrl_recal_cuts_tail, ctrl_en_level_arms, ctrl_recal_start_unheld, ctrl_restart_stale_trial | the directed benches' cases | 13, 32, 98, 731, 2 and 1 failures |
+| registers_copy_on_write | every word copies the staged set into the running set | a refused set running, every case after it (314) |
+| ctrl_se_through_gap | S_E closed through the gap | periods, charge of the GAP 63 pulses (224) |
+| registers_refusal_short | PERIOD refused only below 2 PHASE + GAP + 10 | ERR, pulses after a refused COMMIT, S_D closed 1 clock (39) |
+| ctrl_pulse_cut_on_en_fall | EN or PROG falling ends the period at once | EN and PROG at each clock (26) |
+| registers_short_word | a frame of 23 bits written | periods after the short frame (4) |
+| registers_commit_mid_pulse | a committed set taken on the next clock | COMMIT at each clock, the two-word change, refusals (57) |
+| ctrl_recal_flag_cleared | RECAL flag cleared before its test at a period's end | READY never back, the ramp not going on (177) |
 
 ## Logic implementation
 
