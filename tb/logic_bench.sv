@@ -27,7 +27,10 @@ module logic_bench;
   logic [4:0] trim;
   int         failures = 0;
 
-  stimcal_model dut (.*);
+  // The model steps every 100 ns, as on the long programs: the bench runs some 13,000 clocks, and
+  // the coarser step moves a pulse's charge by under 0.0002% of full scale against the 0.02% that
+  // the bench allows.
+  stimcal_model #(.STEP_NS(100.0)) dut (.*);
 
   always #500 clk = !clk;
 
