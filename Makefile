@@ -100,7 +100,18 @@ $(MC_RUN)/spec/values.csv: | build/extracted/cccs_merged.spice
 balance-budget: $(MC_RUN)/spec/values.csv
 	python3 scripts/balance_budget.py $(MC_RUN)/spec/model_mc doc/balance_budget.md "signoff $(MC_ARGUMENTS)" $(MC_COMMIT)
 
-test: rtl unit signoff pending
+# The channel's typical run is the critical path of a whole run, so stimcal's configuration starts
+# first, and the project's tests and the drawn blocks' configurations run beside it at a lower
+# priority. Its report is printed once it ends.
+test: rtl layout extract
+	@mkdir -p build; status=0; \
+	$(SIGNOFF) run -j $(JOBS) signoff/stimcal.toml > build/stimcal-run.log 2>&1 & stimcal=$$!; \
+	nice -n 10 python3 -m pytest -q tests || status=1; \
+	for config in $(filter-out signoff/stimcal.toml,$(CONFIGS)); do nice -n 10 $(SIGNOFF) run -j 2 $$config || status=1; done; \
+	wait $$stimcal || status=1; \
+	cat build/stimcal-run.log; \
+	$(MAKE) --no-print-directory pending; \
+	exit $$status
 
 clean:
 	rm -rf build

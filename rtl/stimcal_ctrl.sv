@@ -34,6 +34,13 @@ module stimcal_ctrl (
   // stages of a programmed burst
   typedef enum logic [1:0] {RISE, PLATEAU, FALL, REST} stage_t;
 
+  // clocks of a programmed period: LEAD at its first clock, OPEN with S_D opened, the phases and
+  // their tails, CLOSE with S_E open and S_D still open, then SHORT to the period's end
+  typedef enum logic [3:0] {LEAD, OPEN, FIRST, TAIL_1, GAP, SECOND, TAIL_2, CLOSE, SHORT} segment_t;
+
+  // a burst's move at the start of a period
+  typedef enum logic [1:0] {COUNT, HOLD, STEP, ENTER} move_t;
+
   // STOP holds a pulse cut short by RECAL until its tail is out
   typedef enum logic [1:0] {START, SEARCH, RUN, STOP} state_t;
 
@@ -64,7 +71,9 @@ module stimcal_ctrl (
   // program engine
   logic        prog_armed, prog_armed_next;  // EN rose with READY high in program mode and is still high
   logic        running, running_next;        // a period of the program is under way
-  logic [15:0] tick, tick_next;              // clock within the period
+  segment_t    segment, segment_next;
+  logic [6:0]  segment_left, segment_left_next;  // clocks of the segment after this one
+  logic [15:0] period_left, period_left_next;    // clocks of the period after this one
   logic        fresh, fresh_next;            // the next period starts the program from its beginning
   logic        resume, resume_next;          // stopped for RECAL, to continue after the search
   logic        halt, halt_next;              // EN or PROG fell during the period
@@ -73,7 +82,11 @@ module stimcal_ctrl (
   logic        take;
   stage_t      stage, stage_next;
   logic [5:0]  level, level_next;            // code of the present period
-  logic [15:0] pulses, pulses_next;          // periods run in the present stage or ramp step
+  logic [15:0] remaining, remaining_next;    // periods of the stage or ramp step after this one
+  logic        boundary;                     // the period's last clock
+  move_t       move;
+  stage_t      target;
+  logic [15:0] reload;
 
   logic        pending, loaded;
   logic [5:0]  amplitude;
@@ -106,78 +119,19 @@ module stimcal_ctrl (
     return (c < 48) && (c % 3 == 2);
   endfunction
 
-  // PROGRAM SCHEDULE
-  // Clock t of a period: S_D opens at 1, phase 1 from 2, each phase followed by its tail at code 0
-  // with S_E closed, GAP clocks on S_R between the tails and phase 2, S_E open at the pulse's last
-  // clock and S_D closed from the clock after it to the period's end.
-  function automatic logic [9:0] pulse_end();
-    return 10'd2 * phase + gap + 10'd10;
+  // PROGRAM SEQUENCE
+  // A stage entered empty passes on to the next: no ramps at RAMP 0 or AMPLITUDE 1, no plateau at
+  // ON 0 unless OFF 0 runs it for good. The set's values come in as arguments, so that always_comb
+  // sees every one of them change.
+  function automatic stage_t entered(input stage_t stage, input logic [5:0] amplitude, input logic [7:0] ramp,
+                                     input logic [15:0] on_count, input logic [15:0] off_count);
+    logic ramps;
+    ramps = ramp != 0 && amplitude > 1;
+    if (stage == RISE && !ramps) stage = PLATEAU;
+    if (stage == PLATEAU && off_count != 0 && on_count == 0) stage = FALL;
+    if (stage == FALL && !ramps) stage = REST;
+    return stage;
   endfunction
-
-  function automatic logic in_phase_1(input logic [15:0] t);
-    return t >= 2 && t <= phase + 1;
-  endfunction
-
-  function automatic logic in_phase_2(input logic [15:0] t);
-    return t >= phase + gap + 6 && t <= 2 * phase + gap + 5;
-  endfunction
-
-  function automatic logic electrode_on(input logic [15:0] t);
-    return t >= 2 && t <= 2 * phase + gap + 9 && !(t >= phase + 6 && t < phase + gap + 6);
-  endfunction
-
-  // Stage entries skip stages that are empty: no ramps at RAMP 0 or AMPLITUDE 1, no plateau at ON 0
-  // unless OFF 0 runs it for good.
-  task automatic enter_rest;
-    stage_next  = REST;
-    pulses_next = '0;
-  endtask
-
-  task automatic enter_fall;
-    if (ramp != 0 && amplitude > 1) begin
-      stage_next  = FALL;
-      level_next  = amplitude - 1'b1;
-      pulses_next = '0;
-    end else enter_rest();
-  endtask
-
-  task automatic enter_plateau;
-    if (off_count == 0 || on_count != 0) begin
-      stage_next  = PLATEAU;
-      level_next  = amplitude;
-      pulses_next = '0;
-    end else enter_fall();
-  endtask
-
-  task automatic enter_rise;
-    if (ramp != 0 && amplitude > 1) begin
-      stage_next  = RISE;
-      level_next  = 6'd1;
-      pulses_next = '0;
-    end else enter_plateau();
-  endtask
-
-  task automatic advance;
-    pulses_next = pulses + 1'b1;
-    case (stage)
-      RISE:
-        if (pulses_next == ramp) begin
-          pulses_next = '0;
-          if (level + 1'b1 == amplitude) enter_plateau();
-          else level_next = level + 1'b1;
-        end
-      PLATEAU:
-        if (off_count != 0 && pulses_next == on_count) enter_fall();
-      FALL:
-        if (pulses_next == ramp) begin
-          pulses_next = '0;
-          if (level == 1) enter_rest();
-          else level_next = level - 1'b1;
-        end
-      REST:
-        if (pulses_next == off_count) enter_rise();
-    endcase
-  endtask
 
   always_comb begin
     state_next      = state;
@@ -192,15 +146,21 @@ module stimcal_ctrl (
     mag_next        = '0;
 
     running_next    = running;
-    tick_next       = tick;
+    segment_next      = segment;
+    segment_left_next = segment_left;
+    period_left_next  = period_left;
     fresh_next      = fresh;
     resume_next     = resume;
     halt_next       = halt;
     recal_wait_next = recal_wait;
     stage_next      = stage;
     level_next      = level;
-    pulses_next     = pulses;
+    remaining_next  = remaining;
     take            = 1'b0;
+    move            = HOLD;
+    target          = RISE;
+    reload          = '0;
+    boundary        = segment == SHORT && period_left == 0;
 
     // EN rose with READY high in program mode; kept through a search, so the program continues
     prog_armed_next = en && prog && (prog_armed || (!en_q && ready));
@@ -274,9 +234,9 @@ module stimcal_ctrl (
           // A period once started runs to its end whatever EN, PROG, RECAL or a commit do.
           if (running) begin
             if (!prog_armed_next) halt_next = 1'b1;
-            if (tick == period - 1'b1) begin
-              take      = 1'b1;
-              tick_next = '0;
+            if (boundary) begin
+              take         = 1'b1;
+              segment_next = LEAD;
               if (pending) fresh_next = 1'b1;
               if (recal_wait_next || halt_next) begin
                 if (recal_wait_next) state_next = START;
@@ -286,12 +246,98 @@ module stimcal_ctrl (
                 recal_wait_next = 1'b0;
               end
             end else begin
-              tick_next = tick + 1'b1;
-              if (tick == 0) begin
-                if (fresh) enter_rise();
-                else       advance();
-                fresh_next = 1'b0;
-              end
+              // PROGRAM PERIOD
+              // The burst moves on at LEAD, after a boundary has handed over a committed set, so
+              // both it and the period's length come from the set that runs.
+              period_left_next = period_left - 1'b1;
+              if (segment_left != 0) segment_left_next = segment_left - 1'b1;
+              case (segment)
+                LEAD: begin
+                  // the burst: count down, step a ramp's code, or enter a stage
+                  move   = COUNT;
+                  target = RISE;
+                  if (fresh) move = ENTER;
+                  else case (stage)
+                    RISE:
+                      if (remaining == 0 && level + 1'b1 == amplitude) begin
+                        move   = ENTER;
+                        target = PLATEAU;
+                      end else if (remaining == 0) move = STEP;
+                    PLATEAU:
+                      if (off_count == 0) move = HOLD;
+                      else if (remaining == 0) begin
+                        move   = ENTER;
+                        target = FALL;
+                      end
+                    FALL:
+                      if (remaining == 0 && level == 1) begin
+                        move   = ENTER;
+                        target = REST;
+                      end else if (remaining == 0) move = STEP;
+                    default:
+                      if (remaining == 0) move = ENTER;
+                  endcase
+                  if (move == ENTER) stage_next = entered(target, amplitude, ramp, on_count, off_count);
+                  case (stage_next)
+                    PLATEAU: reload = on_count;
+                    REST:    reload = off_count;
+                    default: reload = {8'd0, ramp};
+                  endcase
+                  case (move)
+                    COUNT: remaining_next = remaining - 1'b1;
+                    STEP: begin
+                      level_next     = stage == RISE ? level + 1'b1 : level - 1'b1;
+                      remaining_next = reload - 1'b1;
+                    end
+                    ENTER: begin
+                      case (stage_next)
+                        RISE:    level_next = 6'd1;
+                        PLATEAU: level_next = amplitude;
+                        FALL:    level_next = amplitude - 1'b1;
+                        default: level_next = '0;
+                      endcase
+                      remaining_next = reload - 1'b1;
+                    end
+                    default: ;
+                  endcase
+                  fresh_next       = 1'b0;
+                  period_left_next = period - 2'd2;
+                  if (stage_next == REST) segment_next = SHORT;
+                  else                    segment_next = OPEN;
+                end
+                OPEN: begin
+                  segment_next      = FIRST;
+                  segment_left_next = phase - 1'b1;
+                end
+                FIRST:
+                  if (segment_left == 0) begin
+                    segment_next      = TAIL_1;
+                    segment_left_next = TAIL_CLOCKS - 1;
+                  end
+                TAIL_1:
+                  if (segment_left == 0 && gap == 0) begin
+                    segment_next      = SECOND;
+                    segment_left_next = phase - 1'b1;
+                  end else if (segment_left == 0) begin
+                    segment_next      = GAP;
+                    segment_left_next = gap - 1'b1;
+                  end
+                GAP:
+                  if (segment_left == 0) begin
+                    segment_next      = SECOND;
+                    segment_left_next = phase - 1'b1;
+                  end
+                SECOND:
+                  if (segment_left == 0) begin
+                    segment_next      = TAIL_2;
+                    segment_left_next = TAIL_CLOCKS - 1;
+                  end
+                TAIL_2:
+                  if (segment_left == 0) segment_next = CLOSE;
+                CLOSE:
+                  segment_next = SHORT;
+                default: ;
+              endcase
             end
           end else begin
             take = 1'b1;
@@ -301,7 +347,7 @@ module stimcal_ctrl (
             if (state == RUN && ready && !recal && prog_armed_next && (loaded || pending)
                 && !e_on && shorted == 2) begin
               running_next = 1'b1;
-              tick_next    = '0;
+              segment_next = LEAD;
             end
           end
           if (mag_next != 0) begin
@@ -328,18 +374,17 @@ module stimcal_ctrl (
         else                      dac_n_next = '1;
       end
     end else if (running_next) begin
-      if (stage_next != REST && tick_next >= 1 && tick_next <= pulse_end()) begin
-        sel_d_next = 1'b0;
-        sel_e_next = electrode_on(tick_next);
-        sel_r_next = !sel_e_next;
-        // phase 1 sinks through the PMOS bank when cathodic first
-        if (in_phase_1(tick_next)) begin
-          if (polarity) dac_n_next = level_next;
-          else          dac_p_next = level_next;
-        end else if (in_phase_2(tick_next)) begin
-          if (polarity) dac_p_next = level_next;
-          else          dac_n_next = level_next;
-        end
+      sel_d_next = segment_next == LEAD || segment_next == SHORT;
+      sel_e_next = segment_next == FIRST || segment_next == TAIL_1 || segment_next == SECOND
+                   || segment_next == TAIL_2;
+      sel_r_next = !sel_e_next;
+      // the first phase sinks through the PMOS bank when cathodic first
+      if (segment_next == FIRST) begin
+        if (polarity) dac_n_next = level_next;
+        else          dac_p_next = level_next;
+      end else if (segment_next == SECOND) begin
+        if (polarity) dac_p_next = level_next;
+        else          dac_n_next = level_next;
       end
     end else if (state_next == STOP || (state_next == RUN && ready_next)) begin
       dac_p_next = sign ? 6'd0 : mag_next;
@@ -363,7 +408,9 @@ module stimcal_ctrl (
       armed      <= 1'b0;
       prog_armed <= 1'b0;
       running    <= 1'b0;
-      tick       <= '0;
+      segment      <= LEAD;
+      segment_left <= '0;
+      period_left  <= '0;
       fresh      <= 1'b1;
       resume     <= 1'b0;
       halt       <= 1'b0;
@@ -371,7 +418,7 @@ module stimcal_ctrl (
       shorted    <= '0;
       stage      <= REST;
       level      <= '0;
-      pulses     <= '0;
+      remaining  <= '0;
       idle_count <= '0;
       e_on       <= 1'b0;
       dac_p      <= '0;
@@ -393,7 +440,9 @@ module stimcal_ctrl (
       armed      <= armed_next;
       prog_armed <= prog_armed_next;
       running    <= running_next;
-      tick       <= tick_next;
+      segment      <= segment_next;
+      segment_left <= segment_left_next;
+      period_left  <= period_left_next;
       fresh      <= fresh_next;
       resume     <= resume_next;
       halt       <= halt_next;
@@ -401,7 +450,7 @@ module stimcal_ctrl (
       shorted    <= !sel_d_next ? 2'd0 : shorted == 2 ? shorted : shorted + 1'b1;
       stage      <= stage_next;
       level      <= level_next;
-      pulses     <= pulses_next;
+      remaining  <= remaining_next;
       idle_count <= idle_count_next;
       e_on       <= e_on_next;
       dac_p      <= dac_p_next;

@@ -505,9 +505,10 @@ clock, defines the other inputs, releases reset and runs a search, a pulse and a
 At each clock it counts the bits of stimcal_ctrl's outputs and of the model's READY, ERR and TRIM
 that are X or Z. A bench that stops at its clock limit or prints no count fails the command.
 
-`signoff sim signoff/stimcal.toml logic --corner tt` at commit 8e2c5a9 gave 0 failures and 0
-unknown outputs, rows logic_bench and logic_reset met, in 7.2 s of wall time, most of it the
-model's 13,100 clocks in the logic bench. The planted logic fault
+`signoff sim signoff/stimcal.toml logic --corner tt` at commit 0dd4ef4 gave 0 failures and 0
+unknown outputs, rows logic_bench and logic_reset met. The logic bench runs the model at its
+100 ns step over 13,100 clocks in 1.7 s; at the model's own 10 ns it took 6.9 s and gave the same
+counts for every planted case below. The planted logic fault
 tests/faults/ctrl_round_leg_in_search.patch leaves the rounding leg on through the search. The
 logic bench counts 647 failures with it, every one from the check on integrations. The code stays
 within the tie of the design values (15 or 16), so no code or charge check sees it. The planted

@@ -559,3 +559,32 @@ program stopped, but the search never started: the logic stayed in RUN with READ
 next RECAL. At the period's end the engine cleared its RECAL flag and only then tested it to send
 the logic to START. Fix: the test comes before the flag is cleared. The bench now raises RECAL at
 every clock of a period and checks that READY returns and the program goes on where it was.
+
+## Programmed pulses stopped by the host pulses' EN events
+
+The first channel schedule with programmed pulses also wrote the host pulses' EN, SIGN and MAG
+events for them. EN fell 48 us after the first programmed pulse started, which stopped the program
+at the end of its period, and the next EN rise started it afresh, so the second pulse ran at code 1
+again, a clock late. The RTL run of the schedule in tests/test_channel_schedule.py showed it before
+any transistor run. Fix: the schedule writes host events for host pulses alone.
+
+## The logic's floorplan after the program registers
+
+The program mode holds three register sets (staged, committed and running) and its serial port and
+engine, 367 registers and 40,228 um2 of cells after synthesis against 49 and 4,699 um2 before. The
+flow's global placement stopped at once on the 100 by 100 um core, at 466% utilization. Fix: a 300
+by 300 um core in a 340 by 340 um die. A 250 um core routed as well but took more CPU (one more
+pass of the detailed router).
+
+## Program engine read through tasks in always_comb
+
+The first program engine compared a 16-bit clock count of the period against bounds computed from
+PHASE and GAP, and stepped the burst through tasks. Its logic took about 1,100 generic cells of
+Yosys beside 110 registers, and the flow's detailed router about 270 s of CPU. A rewrite with a
+segment counter and a period counter down to zero, and the burst's entry computed once, first
+failed 264 checks of the logic bench: the period after a COMMIT at rest ran with the old PERIOD.
+Icarus does not make always_comb sensitive to signals read inside a task, so the block did not run
+again when the running set changed alone. Fix: the block reads the set directly, and the one
+remaining function takes the set's values as arguments. Against the first engine, on 411,672
+clocks of random programs, commits, EN, PROG and RECAL changes and resets (5,623 pulses), the new
+one gave the same outputs at every clock, with about 380 fewer cells.
