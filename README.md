@@ -7,15 +7,19 @@ current-controlled current source (CCCS) with a current gain of 4. The sourcing 
 is built 4% weak and is trimmed up at power-up by a 5-bit SAR calibration, which compares source
 and sink charge on a 150 pF integrator. The analog blocks are sg13_hv devices on AVDD (3.0 to
 3.6 V). The calibration logic is SystemVerilog on sg13g2_stdcell at DVDD (1.2 V) and reaches the
-switches through level shifters.
+switches through level shifters. In host mode the host times every phase through EN, SIGN and MAG.
+In program mode it writes a stimulation program over a serial port, and the channel runs balanced
+biphasic pulses, amplitude ramps and bursts by itself (doc/datasheet.md, "Program mode").
 
 ```
-  SIGN,MAG[5:0] ─┐                                  AVDD 3.3 V domain
+  CSN,SCK,SDI ───┐
+  PROG ──────────┤
+  SIGN,MAG[5:0] ─┤                                  AVDD 3.3 V domain
   EN, RECAL ─────┤  ┌──────────┐  level   ┌─────┐ X ┌──────────────────────┐ OUT ┌───────┐ S_E
   BYPASS ────────┤  │  ctrl    ├─ up ────►│ dac ├──►│ cccs                 ├────►│ steer ├────► ELEC ── 10k ── 100n ── VMID
   TRIM_IN[4:0] ──┤  │ (1.2 V)  ├─ up ─ TRIM[4:0], ROUND ►│ input cell, loop amp │ │       ├─S_R─► VMID   (S_D: ELEC to VMID)
   CLK, RST_N ────┤  │ SAR FSM  ├─ up ───────────────────────────────────────────►│       ├─S_I─┐
-  READY, TRIM ◄──┘  └──────────┘◄─ CMP ──┌────────────┐◄── INT ─────────────────────────────────┤ integrator
+  READY,TRIM,ERR◄┘  └──────────┘◄─ CMP ──┌────────────┐◄── INT ─────────────────────────────────┤ integrator
                                          │ comparator │◄── VMID                    150 pF ──────┘ reset to VMID
   IBIAS 25 uA out of the pin ──► dac (PMOS reference, banks) ──► PG ──► bias copies ──► cccs, comparator
 ```
@@ -101,9 +105,10 @@ Records made outside CI name their own runs:
 | spice/level_up.spice | DVDD to AVDD level shifter with a hold footer and hold inputs that set its safe level |
 | spice/dvdd_good.spice | DVDD-good detector on AVDD: scaled replicas of the shifter pull-down for the trip and the release, hold latch and drivers |
 | spice/stimcal.spice | top level: the analog chain first, in the order the model's parameter sessions expand it, a kit sg13g2_buf_1 on every ctrl output, the level shifters, the DVDD-good detector and estimated wire loads of the nets between blocks |
-| rtl/stimcal_ctrl.sv | calibration and stimulation control |
+| rtl/stimcal_ctrl.sv | calibration, host-mode stimulation and the program engine |
+| rtl/stimcal_registers.sv | serial write port and the staged, committed and running program sets |
 | rtl/stimcal_ctrl_cosim.sv | one-vector wrapper for d_cosim |
-| model/stimcal_model.sv | real-number model of the channel around rtl/stimcal_ctrl.sv |
+| model/stimcal_model.sv | real-number model of the channel around rtl/stimcal_ctrl.sv and rtl/stimcal_registers.sv |
 
 ## Layout
 
@@ -257,7 +262,7 @@ tb/blocks/comparator.sp, decides within 19.5 ns at tt, the slowest at VMID less 
 
 | Bench | Files | What it runs |
 |---|---|---|
-| channel | scripts/channel.py around tb/channel.sp | whole channel with ctrl co-simulated (d_cosim, Icarus): reset release with BYPASS low, calibration, the pulse train, 50 us idle at code 0, then RECAL in bypass at trim 0 for the untrimmed pulse; then the model on block parameters of the same corner, for the trim code agreement |
+| channel | scripts/channel.py around tb/channel.sp | whole channel with ctrl co-simulated (d_cosim, Icarus): reset release with BYPASS low, calibration, the pulse train, 50 us idle at code 0, at tt two programmed pulses of a rising ramp (codes 1 and 2, PHASE 20, GAP 0, the shortest PERIOD of 52 clocks) whose five words are shifted in from the reset release through the search and the train, then RECAL in bypass at trim 0 for the untrimmed pulse; then the model on block parameters of the same corner, for the trim code agreement |
 | fullscale, transfer, trim_step | scripts/trim_bench.py | DAC and CCCS with OUT held at mid-rail and the switch gates at the AVDD rails through 500 ohm, in one ngspice session each: the channel's 5-step trim search decided at stops of the transient, then the full scales or the 127-code staircase; trim_step takes the full-scale balance at trims 0, 15, 16 and 31 |
 | compliance, settling, quiescent, loop_stability, steer_hold, startup, long_phase | tb/*.sp | plain ngspice decks; settling adds scripts/settling_post.py, long_phase scripts/long_phase_post.py |
 | power_sequence | tb/power_sequence.sp | AVDD, VMID and IBIAS from 0 V with the logic pins at reset levels, DVDD 100 us later, then a sourcing full-scale phase while DVDD falls at 1 V/ms; a second pass with DVDD up and the pins returned to reset at the trip |
@@ -602,7 +607,7 @@ off. While rows stand in signoff/pending, the verdict is SIGNOFF OPEN.
 
 | Command | What it does |
 |---|---|
-| `make test` | builds the RTL, runs the project's own tests, runs `signoff run` whole on every configuration in signoff/, prints signoff/pending |
+| `make test` | builds the RTL, the layouts and the extractions, starts `signoff run` whole on signoff/stimcal.toml, runs the project's own tests and `signoff run` on the other configurations beside it at a lower priority, prints stimcal's report once it ends, then signoff/pending |
 | `make layout` | draws the CCCS core, the DAC and the comparator into build/layout/ and renews doc/cccs_layout.png, doc/dac_layout.png and doc/comparator_layout.png |
 | `make extract` | Magic's extraction of the core, the DAC and the comparator through `signoff extract`, the core's and the DAC's parallel units merged for the benches |
 | `make crossings` | records, outside CI: each block's shortest bench once at every crossing of the ranges, tabled into doc/crossings.md |
