@@ -145,21 +145,21 @@ module stimcal_ctrl (
     armed_next      = 1'b0;
     mag_next        = '0;
 
-    running_next    = running;
+    running_next      = running;
     segment_next      = segment;
     segment_left_next = segment_left;
     period_left_next  = period_left;
-    fresh_next      = fresh;
-    resume_next     = resume;
-    halt_next       = halt;
-    recal_wait_next = recal_wait;
-    stage_next      = stage;
-    level_next      = level;
-    remaining_next  = remaining;
-    take            = 1'b0;
-    move            = HOLD;
-    target          = RISE;
-    reload          = '0;
+    fresh_next        = fresh;
+    resume_next       = resume;
+    halt_next         = halt;
+    recal_wait_next   = recal_wait;
+    stage_next        = stage;
+    level_next        = level;
+    remaining_next    = remaining;
+    take              = 1'b0;
+    move              = HOLD;
+    target            = RISE;
+    reload            = '0;
     boundary        = segment == SHORT && period_left == 0;
 
     // EN rose with READY high in program mode; kept through a search, so the program continues

@@ -54,6 +54,27 @@ def played(events, stop_us):
     return lines + [f"    #{round(stop_us * 1000) - now};"]
 
 
+def watchdog(limit):
+    """Lines that stop a bench at a count of clocks, with a line that no reader takes for a result."""
+    return ["  initial begin",
+            f"    repeat ({limit}) @(posedge clk);",
+            f'    $display("bench still running after {limit} clocks");',
+            "    $finish;",
+            "  end"]
+
+
+# The search's length and its trim code, printed as READY rises
+READY_LINES = [
+    "  always @(posedge rst_n) released_at = clocks;",
+    "",
+    "  always @(posedge ready) begin",
+    '    $display("ready_cycles = %0d", clocks - released_at);',
+    "    #500;",
+    '    $display("trim_code = %0d", trim);',
+    "  end",
+]
+
+
 def bench(events, stop_us):
     """An Icarus bench that plays the events into the model and prints the settled trim code and
     the net electrode charge of every pulse, counted from one clock before S_E closes to half a
@@ -81,13 +102,7 @@ def bench(events, stop_us):
         "    q_edge = dut.q_electrode;",
         "  end",
         "",
-        "  always @(posedge rst_n) released_at = clocks;",
-        "",
-        "  always @(posedge ready) begin",
-        '    $display("ready_cycles = %0d", clocks - released_at);',
-        "    #500;",
-        '    $display("trim_code = %0d", trim);',
-        "  end",
+        *READY_LINES,
         "",
         "  // S_E closes on a rising edge, after this clock's charge sample",
         "  always @(posedge dut.s_e) begin",
@@ -102,11 +117,7 @@ def bench(events, stop_us):
         '      $display("pulse_charge = %.9e", dut.q_electrode - q_start);',
         "    end",
         "",
-        "  initial begin",
-        f"    repeat ({limit}) @(posedge clk);",
-        f'    $display("bench still running after {limit} clocks");',
-        "    $finish;",
-        "  end",
+        *watchdog(limit),
         "",
         "  initial begin",
     ]
@@ -187,6 +198,12 @@ def run(params_path, folder, schedule="channel"):
     source = folder / f"model_{schedule}.sv"
     image = folder / f"model_{schedule}.vvp"
     source.write_text(bench(events, stop_us))
+    return read_output(simulate(source, image, params_path, folder / f"model_{schedule}.log"), pulses)
+
+
+def simulate(source, image, params_path, log):
+    """Builds a model bench and runs it on a parameter file; the bench's own lines, vvp's notice of
+    $finish left out."""
     built = subprocess.run(["iverilog", "-g2012", "-o", str(image), *map(str, SOURCES), str(source)],
                            capture_output=True, text=True)
     if built.returncode != 0:
@@ -194,12 +211,11 @@ def run(params_path, folder, schedule="channel"):
 
     # the bench bounds itself by a count of clocks
     done = subprocess.run(["vvp", "-n", str(image), f"+params={params_path}"], capture_output=True, text=True)
-    (folder / f"model_{schedule}.log").write_text(done.stdout + done.stderr)
+    Path(log).write_text(done.stdout + done.stderr)
     if done.returncode != 0:
         message = [line for line in (done.stdout + done.stderr).splitlines() if "stimcal_model" in line]
         raise ModelError(f"vvp exited {done.returncode}: {' '.join(message) or done.stderr.strip()}")
-    lines = [line for line in done.stdout.splitlines() if not re.search(r": \$finish called at \d+", line)]
-    return read_output(lines, pulses)
+    return [line for line in done.stdout.splitlines() if not re.search(r": \$finish called at \d+", line)]
 
 
 def main():

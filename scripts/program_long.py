@@ -5,7 +5,6 @@ import argparse
 import os
 import re
 import shutil
-import subprocess
 import sys
 import tempfile
 from pathlib import Path
@@ -150,13 +149,7 @@ def bench(events, stop_us, step_ns=STEP_NS, trace=None):
         "",
         "  always @(posedge clk) clocks++;",
         "",
-        "  always @(posedge rst_n) released_at = clocks;",
-        "",
-        "  always @(posedge ready) begin",
-        '    $display("ready_cycles = %0d", clocks - released_at);',
-        "    #500;",
-        '    $display("trim_code = %0d", trim);',
-        "  end",
+        *model_run.READY_LINES,
         "",
         "  // PULSES",
         "  always @(negedge dut.s_d)",
@@ -205,15 +198,7 @@ def bench(events, stop_us, step_ns=STEP_NS, trace=None):
             "    end",
             "",
         ]
-    lines += [
-        "  initial begin",
-        f"    repeat ({limit}) @(posedge clk);",
-        f'    $display("bench still running after {limit} clocks");',
-        "    $finish;",
-        "  end",
-        "",
-        "  initial begin",
-    ]
+    lines += [*model_run.watchdog(limit), "", "  initial begin"]
     lines += model_run.played(events, stop_us)
     lines += ['    $display("beyond_rail = %0d", dut.beyond_rail);',
               '    $display("code_0_current = %.9e", dut.i_static);', '    $display("end of schedule");',
@@ -370,18 +355,10 @@ def simulate(params_path, folder, sets=SETS, step_ns=STEP_NS, trace=False):
     source = folder / "program_long.sv"
     image = folder / "program_long.vvp"
     source.write_text(bench(events, stop_us, step_ns, window))
-    built = subprocess.run(["iverilog", "-g2012", "-o", str(image), *map(str, model_run.SOURCES), str(source)],
-                           capture_output=True, text=True)
-    if built.returncode != 0:
-        raise MeasureError(f"iverilog failed: {built.stderr.strip()}")
-
-    # the bench bounds itself by a count of clocks
-    done = subprocess.run(["vvp", "-n", str(image), f"+params={params_path}"], capture_output=True, text=True)
-    (folder / "program_long.log").write_text(done.stdout + done.stderr)
-    if done.returncode != 0:
-        message = [line for line in (done.stdout + done.stderr).splitlines() if "stimcal_model" in line]
-        raise MeasureError(f"vvp exited {done.returncode}: {' '.join(message) or done.stderr.strip()}")
-    lines = [line for line in done.stdout.splitlines() if not re.search(r": \$finish called at \d+", line)]
+    try:
+        lines = model_run.simulate(source, image, params_path, folder / "program_long.log")
+    except model_run.ModelError as error:
+        raise MeasureError(str(error)) from None
     return read_pulses(lines, segments)
 
 
