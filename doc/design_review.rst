@@ -5,12 +5,13 @@ The design review of the plan found ten faults (1 to 10), each worked as a concr
 reading and hand calculation. A second reading of the plan added three cases (11 to 13), and a
 reading of the first transistor channel's netlists and of its landed run added six more (14 to 19).
 The model's runs over the mismatch draws added two (20 and 21), and a reading of the built
-channel with one run of a draw outside the project's seeds added three (22 to 24).
+channel with one run of a draw outside the project's seeds added three (22 to 24), and a reading of
+the program mode's plan added four (25 to 28).
 We keep each with its failing case, its severity, the fix and the test or run that covers it. The
 status is that of the channel with the CCCS core, the DAC and the comparator drawn and extracted:
 every bench that holds one of them simulates its extracted netlist, and every other block is its
 schematic with estimated wire loads. The figures come from the clean-clone run of `.ci/run` at
-commit db0b644, the run that the README's results and the datasheet quote, unless a row names a
+commit 07caf8f, the run that the README's results and the datasheet quote, unless a row names a
 record of its own.
 
 .. list-table::
@@ -103,8 +104,8 @@ record of its own.
      - degrades margin
      - minutes = 45 on the channel bench; faults aimed at short benches
      - CI wall time and channel CPU time recorded with each landing
-     - recorded: the run at commit db0b644 took 25.0 minutes of wall time on 8 cores and
-       2.37 CPU-hours; the channel bench 21.1, 18.3 and 18.3 minutes at tt, slow_cold and fast_hot;
+     - recorded: the run at commit 07caf8f took 22.5 minutes of wall time on 8 cores and
+       2.37 CPU-hours; the channel bench 20.2, 16.5 and 16.7 minutes at tt, slow_cold and fast_hot;
        the model's fault reruns only its nominal row at three corners
    * - 11
      - EN falling while MAG is still non-zero keeps S_E and S_D closed together, driving direct
@@ -193,8 +194,9 @@ record of its own.
        parallel units merged; the channel bench takes its power-up in steps of at most 10 ns; the
        model's parameter sessions expand only the first blocks of the analog chain that they need
      - CI wall and CPU time in the README
-     - met in the run at commit db0b644, with the DAC and the comparator drawn and extracted: 25.0
-       minutes of wall time on 8 cores and 2.37 CPU-hours, the channel bench at XSPICE trtol 1
+     - met in the run at commit 07caf8f, with the DAC and the comparator drawn and extracted and
+       the program mode in: 22.5 minutes of wall time on 8 cores and 2.37 CPU-hours, the channel
+       bench with KLU at XSPICE trtol 1
    * - 20
      - Over 30 fixed-seed draws a corner, the model's pulses at code 1 missed 0.5% in draws 8 and
        14 of every corner (up to 0.75%): the code-0 current left at the searched trim, which follows
@@ -251,3 +253,53 @@ record of its own.
      - met: 0 mV difference over the 223 chain transistors in every session; make channel-mc at
        commit 5e74925: the model's code equals the transistors' in all 20 draws; model_agreement
        0 to 1 LSB at the three corners
+   * - 25
+     - A programmed pulse with S_E closed at code 0 through the whole interphase gap feeds the
+       code-0 current (about 0.2 uA in the worst draw) into the electrode: GAP 63 at code 1 adds
+       13.4 pC, 1.1% of full scale with the phases' own 9 pC.
+     - breaks the programmed-pulse balance
+     - Each phase is followed by the 4-clock tail at code 0 with S_E closed; the GAP clocks after it
+       run OUT into VMID through S_R with S_E and S_D open, as in host mode
+     - logic bench: GAP 63 at codes 1 and 63 with the model's code-0 current set to 0.2 uA, each
+       pulse within 0.02% of full scale of its phases and two tails; planted case
+       ctrl_se_through_gap.patch; long programs with GAP 63 (program_design, program_long)
+     - met: logic bench 0 failures at 07caf8f, each GAP 63 pulse within its
+       tolerance with 0.2 uA of code-0 current; ctrl_se_through_gap caught (224 failures); the
+       long programs' worst pulse 0.351% over the draws, 0.126% on design values
+   * - 26
+     - A change of AMPLITUDE 20, PHASE 60 to AMPLITUDE 60, PHASE 20 (both 1.9 nC a phase) needs two
+       serial words about 100 us apart; a pulse boundary between them runs one pulse at
+       AMPLITUDE 60, PHASE 60, 5.7 nC a phase.
+     - electrode safety in ordinary use
+     - Writes go to a staged set; a write to COMMIT checks it, copies it to a committed set, and the
+       engine takes that at the next pulse boundary. Words after a COMMIT stay staged.
+     - logic bench: the two-word change with a boundary between the words, then COMMIT, no pulse
+       at a mixture; COMMIT at every clock of a period; planted cases registers_copy_on_write.patch
+       and registers_commit_mid_pulse.patch
+     - met: logic bench 0 failures, no pulse at a mixture;
+       registers_copy_on_write and registers_commit_mid_pulse caught (314 and 57 failures)
+   * - 27
+     - At the plan's shortest PERIOD (2 PHASE + GAP + 10) S_D is closed for no clock between
+       pulses, so nothing discharges the electrode at high rates: about 0.8 V after 1 s at PHASE 1
+       and 83 kHz with 0.1 uA of code-0 current.
+     - electrode safety at a legal limit
+     - Shortest PERIOD 2 PHASE + GAP + 12, which leaves S_D closed for at least 2 clocks between
+       pulses; a shorter PERIOD is refused with ERR
+     - logic bench at exactly the shortest PERIOD and one clock below it; planted case
+       registers_refusal_short.patch; long programs at the shortest PERIOD, end voltage rows
+     - met: logic bench 0 failures, S_D closed at least 2 clocks before every
+       programmed pulse; registers_refusal_short caught (317 failures); every long program at its
+       shortest PERIOD ends within 9.29 mV of VMID over the draws, 4.95 mV on design values
+   * - 28
+     - A separate transistor bench for programmed pulses needs the channel's trim code (its own
+       249-clock search, about 13 CPU-minutes, or waiting on the 20-minute channel run) and about
+       384 us of serial words: 2.53 CPU-hours or a 29-minute critical path.
+     - breaks the CI budget
+     - The tt channel run shifts five words in from its reset release through the search and the
+       train, and runs two programmed pulses of a rising ramp after its idle window, at the
+       searched trim, 108 us more of that run
+     - channel bench at tt, project rows programmed_charge and programmed_codes; CI wall and CPU
+       time
+     - met: programmed pulses 0.168% of full scale, codes 1 then 2, at the
+       search's trim 16; the tt channel run took 20.2 minutes, the whole clean-clone run at commit
+       07caf8f 22.5 minutes and 2.37 CPU-hours

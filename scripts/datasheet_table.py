@@ -36,7 +36,8 @@ DRAWN = {"cccs": "core", "dac": "DAC", "comparator": "comparator"}
 
 # Benches that simulate nothing, and what their figure comes from
 NOT_SIMULATED = {"kit_rules": "drawn layout", "logic": "RTL with the model", "en_fall": "RTL",
-                 "mode_change": "RTL", "flow": "routed logic", "model_mc": "model"}
+                 "mode_change": "RTL", "flow": "routed logic", "model_mc": "model", "program_design": "model",
+                 "program_long": "model"}
 
 # Rows of the model_mc bench that its parameter sessions give, on transistors
 ROW_ORIGIN = {"model_cmp_offset": "comparator session, extracted comparator",
@@ -51,6 +52,10 @@ ROWS = [
     ("model_train_balance", "Charge mismatch at lower codes over draws", "codes 32, 16, 8 and 1, 20 us and 100 us phases, 30 draws a corner"),
     ("function_lower_codes", "Charge mismatch, lower codes", "codes 32, 16, 8 and 1, worst pulse"),
     ("programmed_charge", "Charge mismatch, programmed pulses", "first two pulses of a rising ramp in program mode, codes 1 and 2, 20 us a phase, shortest PERIOD"),
+    ("program_design_charge", "Programmed pulse balance, design values", "worst of 1782 pulses of six programs, ramps and bursts, GAP 0 and 63, shortest PERIOD"),
+    ("program_long_charge_nominal", "Programmed pulse balance, corners", "the same programs, parameters of each corner without mismatch"),
+    ("program_long_charge", "Programmed pulse balance over draws", "the same programs, 2 draws a corner"),
+    ("program_long_end_voltage", "Electrode voltage after a program", "against VMID as S_D closes after a program's last pulse, 2 draws a corner"),
     ("function_amplitude", "Phase current error", "code 63, either phase, against 100 uA"),
     ("sink_full_scale", "Sinking full scale", "code -63, trim 0, OUT at VMID, 30 draws a corner"),
     ("source_full_scale", "Sourcing full scale", "code +63, searched trim with rounding leg, 30 draws a corner"),

@@ -29,7 +29,7 @@ biphasic pulses, amplitude ramps and bursts by itself (doc/datasheet.md, "Progra
 Every figure of the channel is in its datasheet, doc/datasheet.md, with its least, typical and
 greatest value over the corners and draws and what was simulated for it. They come from one run of
 `.ci/run` (`make test`, which runs `signoff run` on each configuration in signoff/) in a clean clone
-at commit db0b644 on 2026-12-26, with an empty HOME. All four configurations (cccs, comparator,
+at commit 07caf8f on 2026-12-26, with an empty HOME. All four configurations (cccs, comparator,
 dac and stimcal) end SIGNOFF PASS, and signoff/pending is empty. In that run every bench that holds
 the CCCS core, the DAC or the comparator simulates its extracted netlist (Magic's extraction through
 `signoff extract`, the core's and the DAC's parallel units merged), and the other blocks are their
@@ -44,6 +44,9 @@ schematics with estimated wire loads.
 | model_cmp_offset, model_cmp_offset_sigma (project rows) | at most 4.5 mV, at most 1.2 mV | at most 2.02 mV, sigma 0.89 to 0.90 mV | 90 draws | comparator session on the channel's draw |
 | model_same_draw (project row) | at most 0.001 mV | 0 mV | 3 draws at tt | threshold shifts of the chain's transistors, sessions against the channel deck |
 | model_agreement | at most 1 LSB | 1 / 1 / 0 | tt / slow_cold / fast_hot | model against the whole channel |
+| programmed_charge, programmed_codes (project rows) | at most 0.5%, 0 pulses | 0.168%, 0 | tt | whole channel in program mode: two pulses of a rising ramp, codes 1 and 2, after the train |
+| program_design_charge, program_design_end_voltage (project rows) | at most 0.5%, 50 mV | 0.126%, 4.95 mV | design values | model over six programs of 1782 pulses through the serial port |
+| program_long_charge, program_long_end_voltage and their nominal rows (project rows) | at most 0.5%, 50 mV | 0.040 to 0.351%, 1.21 to 9.29 mV | 2 draws and the nominal at each corner | model with this draw's parameter sessions, the same programs |
 | sink_full_scale | 98 to 102 uA | 99.43 to 100.63 uA | 90 draws | extracted core and DAC, schematic bias |
 | source_full_scale | 98 to 102 uA | 98.88 to 99.72 uA | 90 draws | extracted core and DAC, schematic bias |
 | transfer_error | at most 1.5% of full scale | 0.015 to 0.079% | 90 draws | extracted core and DAC, schematic bias |
@@ -53,8 +56,8 @@ schematics with estimated wire loads.
 | quiescent_current | at most 300 uA | 228.5 uA | tt | whole channel |
 | function_amplitude, function_train | at most 2%, 0.5% | 0.80 to 0.84%, 0.163% at tt | | whole channel |
 | loop_phase_margin, bias_startup | at least 45 degrees, at most 20 us | 70.8 to 74.4 degrees, at most 5.01 us | three corners | extracted core; schematic bias, extracted DAC |
-| logic_bench, logic_reset | 0, 0 | 0 failures, 0 unknown outputs | RTL | logic bench around the model |
-| flow_setup_slack, flow_hold_slack, flow_violations | at least 0, at least 0, 0 | 19.64 ns, 0.124 ns, 0 | slow and fast Liberty, 5% derate | routed logic |
+| logic_bench, logic_reset | 0, 0 | 0 failures, 0 unknown outputs | RTL | logic bench around the model, host and program cases |
+| flow_setup_slack, flow_hold_slack, flow_violations | at least 0, at least 0, 0 | 19.63 ns, 0.101 ns, 0 | slow and fast Liberty, 5% derate | routed logic |
 
 The project rows (trim step, DVDD-good detection, power sequencing, idle charge, long phases, steer
 hold, the lower codes alone, the kit-rule counts of the core and the DAC and the directed logic
@@ -68,12 +71,15 @@ through the search (tests/faults/ctrl_round_leg_in_search.patch, logic_bench), a
 session's clock buffer placed ahead of the analog chain (tests/faults/session_clock_ahead_of_chain.patch,
 model_same_draw).
 
-That run took 25.0 minutes of wall time on 8 cores and 2.37 CPU-hours (8,461 s user and 83 s
-system, from `/usr/bin/time -v`). The channel bench, one ngspice thread a corner at XSPICE trtol 1,
-took 21.1, 18.3 and 18.3 minutes at tt, slow_cold and fast_hot, and the tt run is the critical path. Summed from the
-run folders' file times, the 93 model_mc runs took 26.3 minutes and the 90 transfer runs 17.1.
-The margin to 2.5 CPU-hours is thin, and earlier clean-clone runs of the same benches moved by 10 to
-25% with the machine's load; on a 2-core machine the run needs about 80 to 95 minutes.
+That run took 22.5 minutes of wall time on 8 cores and 2.37 CPU-hours (8,454 s user and 80 s
+system, from `/usr/bin/time -v`). The channel bench, one ngspice thread a corner with KLU at XSPICE
+trtol 1, took 20.2, 16.5 and 16.7 minutes at tt, slow_cold and fast_hot, and the tt run, which now
+carries the programmed pulses, is the critical path. `make test` starts stimcal's configuration
+first and runs the project's 317 tests and the three drawn blocks' configurations beside it at a
+lower priority. Summed from the run folders' file times, the 93 model_mc runs took 27.2 minutes,
+the 90 transfer runs 17.8, the 9 program_long runs 3.4 and the flow bench 3.4. The margin to
+2.5 CPU-hours is about 5%, and earlier clean-clone runs of the same benches moved by 10 to 25%
+with the machine's load; on a 2-core machine the run needs about 75 to 90 minutes by scaling.
 
 Records made outside CI name their own runs:
 
@@ -91,6 +97,11 @@ Records made outside CI name their own runs:
   splits the charge mismatch of the five worst draws of each corner into its terms by running the
   model of each draw again with one term at a time at its design value. All 90 draws meet the
   stretch figure of 0.3%.
+
+None of these was run again after the program mode. Since then the channel bench solves with KLU
+and its logic has four more input bridges. Its slow_cold search settles at trim 16 in the run
+above, where a trial run with KLU alone settled at 15 (0.035%); the search's balance point there
+lies near 15.1.
 
 ## Blocks
 
@@ -452,7 +463,8 @@ pulse at PHASE 10 is 0.104% of full scale, and code 1 is that run's worst pulse 
 Every row is met (at most 0.5% and 50 mV). The worst, 0.351% at slow_cold draw 1, is a code-8 pulse
 of 10-clock phases, the imbalance of the lower codes that model_train_balance also holds. The figures come from
 `signoff sim signoff/stimcal.toml program_design program_long --corner CORNER --samples 2 -j 2` at
-commit dabced7, one command a corner. A program_long run takes about 22 CPU-s, 16 s of parameter
+commit dabced7, one command a corner, and the clean-clone run at commit 07caf8f, with the program
+engine rewritten, gave the same figures to the digits shown. A program_long run takes about 22 CPU-s, 16 s of parameter
 sessions and 6 s of model, so both benches cost about 210 CPU-s in a whole run on this machine
 under load. Fewer clocks of program are the lever if CI needs it. The picture below, from the model on
 design values, was drawn from the tt command's run folder by `python3 scripts/plots.py SPEC doc RUN
@@ -530,7 +542,7 @@ cases in tests/cases/, each applied to a copy by tests/test_logic_bench.py, are 
 | ctrl_tail_3_clocks, ctrl_sd_on_en_low, ctrl_recal_cuts_tail, ctrl_en_level_arms, ctrl_recal_start_unheld, ctrl_restart_stale_trial | the directed benches' cases | 13, 32, 98, 731, 2 and 1 failures |
 | registers_copy_on_write | every word copies the staged set into the running set | a refused set running, every case after it (314) |
 | ctrl_se_through_gap | S_E closed through the gap | periods, charge of the GAP 63 pulses (224) |
-| registers_refusal_short | PERIOD refused only below 2 PHASE + GAP + 10 | ERR, pulses after a refused COMMIT, S_D closed 1 clock (39) |
+| registers_refusal_short | PERIOD refused only below 2 PHASE + GAP + 10 | ERR, pulses after a refused COMMIT, S_D closed 1 clock; the period that the short PERIOD cannot hold runs on past its end (317) |
 | ctrl_pulse_cut_on_en_fall | EN or PROG falling ends the period at once | EN and PROG at each clock (26) |
 | registers_short_word | a frame of 23 bits written | periods after the short frame (4) |
 | registers_commit_mid_pulse | a committed set taken on the next clock | COMMIT at each clock, the two-word change, refusals (57) |
@@ -538,30 +550,35 @@ cases in tests/cases/, each applied to a copy by tests/test_logic_bench.py, are 
 
 ## Logic implementation
 
-ctrl (rtl/stimcal_ctrl.sv) is synthesised and laid out on sg13g2_stdcell by the stock ORFS flow of
+ctrl (rtl/stimcal_ctrl.sv with rtl/stimcal_registers.sv) is synthesised and laid out on sg13g2_stdcell by the stock ORFS flow of
 the ihp-sg13g2 platform. scripts/flow.py runs it with flow/config.mk and flow/constraint.sdc and
 keeps the whole run (the flow's work tree, logs, results and reports) in its run folder: the
 folder that signoff gives the bench, or build/flow for `make flow`. Yosys reads the RTL through
 its slang front end.
 
-- Floorplan: a 100 by 100 um core 20 um inside a 140 by 140 um die, as the platform's power ring
+- Floorplan: a 300 by 300 um core 20 um inside a 340 by 340 um die, as the platform's power ring
   needs, with the routing tracks on the cells' grid (0.48 um across, 0.42 um up, Metal1 to Metal5)
   and a global-routing layer adjustment of 0.3.
 - Corners: the flow repairs at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners
   together, with a hold margin of 0.1 ns. The clock tree keeps to Liberty's fanout limit of 8
   (clusters of 8 at most, buffers every 100 um).
-- Constraints: CLK at 1 MHz (1000 ns). The host inputs arrive 0 to 200 ns after the rising edge,
+- Constraints: CLK at 1 MHz (1000 ns). The host inputs, PROG and the serial pins (which enter
+  two-flop synchronisers) arrive 0 to 200 ns after the rising edge,
   cmp 0 to 600 ns because it moves only after the strobe on the falling edge, and every output is
   budgeted 0 to 200 ns into 10 fF. Inputs are driven by sg13g2_buf_4. RST_N is asynchronous: it
   clears only the reset synchroniser, so it has a 20 ns bound and no hold check.
 - Derate: set_timing_derate -early 0.95 -late 1.05 is in the SDC, so the flow repairs with it, and
   is set again in the bench's own timing sessions.
 
-The netlist after synthesis holds 278 cells (4,699 um2), 49 of them sg13g2_dfrbpq_1 registers.
-After routing the logic holds 49 registers, 196 multi-input gates, 21 inverters, 9 clock buffers,
-8 clock inverters and 88 buffers from the repair steps (the logs list port buffers on 17 inputs
-and 25 outputs, 22 buffers for the fanout limit and 29 hold buffers), 5,637 um2 in all, which the
-flow reports as 60% of the core. Fill cells without decaps complete the rows.
+The netlist after synthesis holds 1,964 cells (35,693 um2), 53% of that area in its 385
+sg13g2_dfrbpq_1 registers: 228 of them are the three program sets (staged, committed and running),
+37 the serial port and its synchronisers, the rest the search, host-mode and program engine
+state. After routing the design takes 41,225 um2, which the flow reports as 47% of the core. The
+clock tree has 96 buffers and 48 dummy loads, and the hold repair inserted 62 buffers. Fill cells
+without decaps complete the rows. The program engine first compared a 16-bit clock count of the
+period against bounds computed from PHASE and GAP; counting each segment and the period down to
+zero took about 380 fewer cells and cut the detailed router's CPU from 271 s to 165 s
+(doc/failures.md).
 
 The bench times the routed design (6_final.odb with the flow's OpenRCX parasitics) in one OpenROAD
 session per Liberty corner, with the clock propagated and the derate set. Both timing corners use
@@ -571,30 +588,35 @@ report. Antenna violations are the nets that the route stage's last check_antenn
 
 ### Results
 
-From `signoff sim signoff/stimcal.toml flow --corner tt` in a clean clone at commit 7051b39, with
-an empty HOME. The figures come from the routed layout with extracted parasitics.
+From the flow bench of the clean-clone run of `.ci/run` at commit 07caf8f, with an empty HOME. The
+figures come from the routed layout with extracted parasitics.
 
 | Figure | slow | fast | Bench figure | Row |
 |---|---|---|---|---|
-| worst setup slack (ns) | 19.6425 | 19.8539 | setup_slack_ns = 19.6425 | flow_setup_slack, at least 0, met |
-| worst hold slack (ns) | 0.3699 | 0.1239 | hold_slack_ns = 0.1239 | flow_hold_slack, at least 0, met |
+| worst setup slack (ns) | 19.6258 | 19.8487 | setup_slack_ns = 19.6258 | flow_setup_slack, at least 0, met |
+| worst hold slack (ns) | 0.3172 | 0.1011 | hold_slack_ns = 0.1011 | flow_hold_slack, at least 0, met |
 | route DRC and antenna violations | | | violations = 0 (0 and 0) | flow_violations, at most 0, met |
 
 The worst setup slack at both corners is that of the 20 ns bound on RST_N. The worst clocked setup
-path is cmp_clk, launched on the falling edge, into its output budget, with 298.97 ns (slow) and
-299.45 ns (fast). The worst hold path is EN into the register `armed`.
+path is cmp_clk, launched on the falling edge, into its output budget, with 298.60 ns (slow) and
+299.27 ns (fast). The worst hold path at the fast corner is the CSN synchroniser's second flop into
+its third.
 
-The bench's power report at the typical Liberty (1.2 V, 25 C) gives 4.975 uW, that is a DVDD
-current of 4.146 uA at 1.2 V, with CLK at 1 MHz and OpenSTA's default switching activity on the
-inputs. The registers take 63% of it and the clock tree 16%. The same report at the slow and fast
-corners gives 4.208 and 6.233 uW.
+The bench's power report at the typical Liberty (1.2 V, 25 C) gives 47.80 uW, that is a DVDD
+current of 39.83 uA at 1.2 V, with CLK at 1 MHz and OpenSTA's default switching activity on the
+inputs. The registers take 47% of it and the clock tree 45%: every one of the 385 registers is
+clocked on every edge, written or not. Gating the clock of the three program sets, which change
+only on a write or a commit, would remove most of it; the design does not do that yet. The same
+report at the slow and fast corners gives 39.96 and 59.91 uW.
 
 | Supply | Block | Current | Conditions | Source |
 |---|---|---|---|---|
-| DVDD | ctrl logic | 4.146 uA | 1.2 V, typical Liberty, 1 MHz | routed layout, flow bench (`dvdd_current_ua`) |
+| DVDD | ctrl logic | 39.83 uA | 1.2 V, typical Liberty, 1 MHz | routed layout, flow bench (`dvdd_current_ua`) |
 
-The bench took 2 min 20 s of wall time and 166.8 s of CPU (146.4 s user, 20.4 s system, from
-`/usr/bin/time -v`) with NUM_CORES = 2. `make flow` runs the same script into build/flow.
+The bench took 3 min 23 s of wall time in that run, beside the other benches, with NUM_CORES = 2;
+run alone it took 4 min 23 s of user and 19 s of system CPU. With the first program engine it took
+6 min 26 s of user CPU, and with NUM_CORES = 1 the new one took 4 min 21 s, so the flow keeps 2.
+`make flow` runs the same script into build/flow.
 
 ## Building and testing
 
