@@ -54,6 +54,17 @@ def played(events, stop_us):
     return lines + [f"    #{round(stop_us * 1000) - now};"]
 
 
+# The model's pins at their levels out of reset, and the clock counts that the benches keep
+PINS = [
+    "  logic clk = 0, rst_n = 0, recal = 0, bypass = 0, en = 0, sign = 0;",
+    "  logic [4:0] trim_in = 0, trim;",
+    "  logic [5:0] mag = 0;",
+    "  logic prog = 0, csn = 1, sck = 0, sdi = 0, err;",
+    "  logic ready;",
+    "  int clocks = 0, released_at = 0;",
+]
+
+
 def watchdog(limit):
     """Lines that stop a bench at a count of clocks, with a line that no reader takes for a result."""
     return ["  initial begin",
@@ -83,12 +94,7 @@ def bench(events, stop_us):
     lines = [
         "`timescale 1ns/1ps",
         "module model_run_tb;",
-        "  logic clk = 0, rst_n = 0, recal = 0, bypass = 0, en = 0, sign = 0;",
-        "  logic [4:0] trim_in = 0, trim;",
-        "  logic [5:0] mag = 0;",
-        "  logic prog = 0, csn = 1, sck = 0, sdi = 0, err;",
-        "  logic ready;",
-        "  int clocks = 0, released_at = 0;",
+        *PINS,
         "  real q_edge = 0, q_edge_before = 0, q_start = 0;",
         "  bit closed = 0;",
         "",

@@ -133,12 +133,7 @@ def bench(events, stop_us, step_ns=STEP_NS, trace=None):
     lines = [
         "`timescale 1ns/1ps",
         "module program_long_tb;",
-        "  logic clk = 0, rst_n = 0, recal = 0, bypass = 0, en = 0, sign = 0;",
-        "  logic [4:0] trim_in = 0, trim;",
-        "  logic [5:0] mag = 0;",
-        "  logic prog = 0, csn = 1, sck = 0, sdi = 0, err;",
-        "  logic ready;",
-        "  int clocks = 0, released_at = 0;",
+        *model_run.PINS,
         "  int code = 0, polarity = -1;",
         "  real q_open = 0;",
         "  bit open = 0;",
