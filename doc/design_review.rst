@@ -5,8 +5,9 @@ The design review of the plan found ten faults (1 to 10), each worked as a concr
 reading and hand calculation. A second reading of the plan added three cases (11 to 13), and a
 reading of the first transistor channel's netlists and of its landed run added six more (14 to 19).
 The model's runs over the mismatch draws added two (20 and 21), and a reading of the built
-channel with one run of a draw outside the project's seeds added three (22 to 24), and a reading of
-the program mode's plan added four (25 to 28).
+channel with one run of a draw outside the project's seeds added three (22 to 24), a reading of
+the program mode's plan added four (25 to 28), and a reading of the datasheet added one (37). It is
+numbered after the fourth round's cases 29 to 36, which are not built yet.
 We keep each with its failing case, its severity, the fix and the test or run that covers it. The
 status is that of the channel with the CCCS core, the DAC and the comparator drawn and extracted:
 every bench that holds one of them simulates its extracted netlist, and every other block is its
@@ -303,3 +304,10 @@ record of its own.
      - met: programmed pulses 0.168% of full scale, codes 1 then 2, at the
        search's trim 16; the tt channel run took 20.2 minutes, the whole clean-clone run at commit
        07caf8f 22.5 minutes and 2.37 CPU-hours
+   * - 37
+     - The datasheet left out that SIGN and MAG register every clock, VMID's source impedance and the
+       transfer error's reference.
+     - misleads integrators
+     - stated in the datasheet and README
+     - RTL host pulse; tt channel bench with VMID at 500 ohm
+     - documented

@@ -63,7 +63,7 @@ ROWS = [
     ("trim_mean_step", "Trim step", "mean of codes 0 to 31, in balance terms"),
     ("trim_untrimmed_balance", "Untrimmed source shortfall", "trim 0, in balance terms"),
     ("trim_carry_step", "Trim carry step", "code 15 to 16"),
-    ("transfer_error", "Static transfer error", "all 127 codes, 30 draws a corner"),
+    ("transfer_error", "Static transfer error", "all 127 codes, against the line through code 0 and the full-scale code of the same sign (the gain error is in the phase current error row), 30 draws a corner"),
     ("compliance", "Output current change", "ELEC forced through S_E from 0.5 to 2.5 V at +-63, slow_cold"),
     ("compliance_corners", "Output current change, supply ends", "ELEC forced through S_E from 0.5 to 2.5 V at +-63, slow_cold at 3.0 V and fast_hot at 3.6 V"),
     ("compliance_wide", "Output current change, wide swing", "ELEC forced through S_E from 0.35 to 2.65 V at +-63, slow_cold at 3.0 V and fast_hot at 3.6 V"),

@@ -49,7 +49,7 @@ schematics with estimated wire loads.
 | program_long_charge, program_long_end_voltage and their nominal rows (project rows) | at most 0.5%, 50 mV | 0.040 to 0.351%, 1.21 to 9.29 mV | 2 draws and the nominal at each corner | model with this draw's parameter sessions, the same programs |
 | sink_full_scale | 98 to 102 uA | 99.43 to 100.63 uA | 90 draws | extracted core and DAC, schematic bias |
 | source_full_scale | 98 to 102 uA | 98.88 to 99.72 uA | 90 draws | extracted core and DAC, schematic bias |
-| transfer_error | at most 1.5% of full scale | 0.015 to 0.079% | 90 draws | extracted core and DAC, schematic bias |
+| transfer_error | at most 1.5% of full scale | 0.015 to 0.079% | all 127 codes, against the line through code 0 and the full-scale code of the same sign (the gain error is in the phase current error row, function_amplitude), 30 draws a corner | extracted core and DAC, schematic bias |
 | compliance | at most 2% | 0.066% | slow_cold, 3.0 V, -20 C | whole channel, ELEC forced through S_E |
 | settling_2pct, settling_0p1pct | at most 2%, 0.1% | 0.056 to 0.100%, 0.0015 to 0.0023% | three corners | extracted core |
 | ready_cycles | at most 260 clocks | 249 | three corners | whole channel |

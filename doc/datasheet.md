@@ -20,6 +20,7 @@ the switches through level shifters.
 | Temperature | -20 | 27 | 85 | C |
 | IBIAS, drawn out of the pin | | 25 | | uA |
 | VMID, electrode return | | AVDD/2 | | V |
+| VMID source resistance | | | 5 | ohm |
 | CLK | | 1 | | MHz |
 | Electrode | | 10 kohm + 100 nF | | |
 | Phase length | | | 100 | us |
@@ -27,20 +28,28 @@ the switches through level shifters.
 The process corners are tt at 3.3 V and 27 C, slow_cold (ss) at 3.0 V and -20 C, and fast_hot (ff)
 at 3.6 V and 85 C.
 
+VMID must come from a low-impedance source. The benches drive it through 5 ohm with 100 pF. The
+integrator is reset to VMID while the output's full-scale sink current flows into VMID through S_R,
+so the source resistance offsets every comparison of the search by that current times the
+resistance, and a divider of two 1 kohm resistors fails the charge-balance limit. With VMID behind
+500 ohm, the channel bench at tt settled at trim 20 with a charge mismatch of 1.25% of full scale
+(extracted core, DAC and comparator, schematic blocks, run outside CI at commit df0f7a4 with only the
+bench's VMID resistance changed from 5 to 500 ohm).
+
 ## Pins
 
 | Pin | Level | Function |
 |---|---|---|
 | AVDD, DVDD, VSS | 3.3 V, 1.2 V, 0 V | supplies |
 | IBIAS | current | 25 uA drawn out of the pin by the host |
-| VMID | AVDD/2 | electrode return, integrator reset level, comparator and loop reference |
+| VMID | AVDD/2 | electrode return, integrator reset level, comparator and loop reference, from a low-impedance source of at most 5 ohm (see Operating conditions) |
 | ELEC | 0.4 V to AVDD − 0.4 V | electrode drive |
 | CLK | DVDD | 1 MHz clock |
 | RST_N | DVDD | asynchronous reset; calibration starts on its synchronised release |
 | RECAL | DVDD | a high level sampled on CLK drops READY and restarts calibration once released |
 | BYPASS, TRIM_IN[4:0] | DVDD | high at release or RECAL: TRIM_IN is loaded and READY rises without a search |
 | EN | DVDD | brackets a pulse, which only an EN rise seen while READY is high arms; while low, ELEC is shorted to VMID through S_D |
-| SIGN, MAG[5:0] | DVDD | registered code, SIGN = 1 sources into ELEC, MAG 63 is full scale; ignored while PROG is high |
+| SIGN, MAG[5:0] | DVDD | code, SIGN = 1 sources into ELEC, MAG 63 is full scale, taken one clock after EN is seen high and then registered on every rising edge of CLK while the pulse runs; ignored while PROG is high |
 | READY, TRIM[4:0] | DVDD | trim code set, trim code in use |
 | PROG | DVDD | 0 host mode, 1 program mode |
 | CSN, SCK, SDI | DVDD | serial write port of the program registers |
@@ -55,10 +64,13 @@ sourcing half is still weaker than the sinking half. With BYPASS high at release
 logic loads TRIM_IN instead and raises READY at once.
 
 A host pulse is bracketed by EN. The code on SIGN and MAG is taken one clock after EN is seen high
-and S_E connects the output to ELEC. When EN falls, the code goes to 0 one clock later, S_E stays
-closed for a tail of four clocks so that the output's settling charge reaches the electrode, and S_D
-closes only after S_E has opened. RECAL during a pulse ends it in the same way before the search
-starts. An EN that was already high when READY rose arms nothing until it falls and rises again.
+and S_E connects the output to ELEC. While a pulse runs, SIGN and MAG are registered on every rising
+edge of CLK, so each phase lasts as long as the host holds its code. The benches raise EN, apply the
+code one clock later, flip SIGN 20 clocks after that and set MAG to 0 20 clocks later. A host that
+changes SIGN 20 clocks after raising EN gets a first phase one clock short. When EN falls, the code
+goes to 0 one clock later, S_E stays closed for a tail of four clocks so that the output's settling
+charge reaches the electrode, and S_D closes only after S_E has opened. RECAL during a pulse ends it
+in the same way before the search starts. An EN that was already high when READY rose arms nothing until it falls and rises again.
 
 In program mode the channel runs a stimulation program of its own, described below.
 
@@ -190,7 +202,7 @@ median at tt.
 | Trim step | mean of codes 0 to 31, in balance terms | 0.2498 | 0.251 | 0.2515 | % of full scale | at least 0.225 and at most 0.275 | extracted core and DAC, schematic blocks |
 | Untrimmed source shortfall | trim 0, in balance terms | 3.948 | 4.001 | 4.048 | % of full scale | at least 3 and at most 5 | extracted core and DAC, schematic blocks |
 | Trim carry step | code 15 to 16 | 0.2334 | 0.2382 | 0.2423 | % of full scale | printed | extracted core and DAC, schematic blocks |
-| Static transfer error | all 127 codes, 30 draws a corner | 0.01469 | 0.05005 | 0.07921 | % of full scale | at most 1.5 | extracted core and DAC, schematic blocks |
+| Static transfer error | all 127 codes, against the line through code 0 and the full-scale code of the same sign (the gain error is in the phase current error row), 30 draws a corner | 0.01469 | 0.05005 | 0.07921 | % of full scale | at most 1.5 | extracted core and DAC, schematic blocks |
 | Output current change | ELEC forced through S_E from 0.5 to 2.5 V at +-63, slow_cold | 0.06608 |  | 0.06608 | % | at most 2 | extracted core, DAC and comparator, schematic blocks |
 | Output current change, supply ends | ELEC forced through S_E from 0.5 to 2.5 V at +-63, slow_cold at 3.0 V and fast_hot at 3.6 V | 0.05023 |  | 0.06608 | % | printed | extracted core, DAC and comparator, schematic blocks |
 | Output current change, wide swing | ELEC forced through S_E from 0.35 to 2.65 V at +-63, slow_cold at 3.0 V and fast_hot at 3.6 V | 1.671 |  | 2.542 | % | printed | extracted core, DAC and comparator, schematic blocks |
