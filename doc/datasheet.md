@@ -42,14 +42,14 @@ bench's VMID resistance changed from 5 to 500 ohm).
 |---|---|---|
 | AVDD, DVDD, VSS | 3.3 V, 1.2 V, 0 V | supplies |
 | IBIAS | current | 25 uA drawn out of the pin by the host |
-| VMID | AVDD/2 | electrode return, integrator reset level, comparator and loop reference, from a low-impedance source of at most 5 ohm (see Operating conditions) |
+| VMID | AVDD/2 | electrode return, integrator reset level, comparator and loop reference, from a low-impedance source (see Operating conditions) |
 | ELEC | 0.4 V to AVDD − 0.4 V | electrode drive |
 | CLK | DVDD | 1 MHz clock |
 | RST_N | DVDD | asynchronous reset; calibration starts on its synchronised release |
 | RECAL | DVDD | a high level sampled on CLK drops READY and restarts calibration once released |
 | BYPASS, TRIM_IN[4:0] | DVDD | high at release or RECAL: TRIM_IN is loaded and READY rises without a search |
 | EN | DVDD | brackets a pulse, which only an EN rise seen while READY is high arms; while low, ELEC is shorted to VMID through S_D |
-| SIGN, MAG[5:0] | DVDD | code, SIGN = 1 sources into ELEC, MAG 63 is full scale, taken one clock after EN is seen high and then registered on every rising edge of CLK while the pulse runs; ignored while PROG is high |
+| SIGN, MAG[5:0] | DVDD | code, SIGN = 1 sources into ELEC, MAG 63 is full scale, registered on every rising edge of CLK while a pulse runs (see Operation); ignored while PROG is high |
 | READY, TRIM[4:0] | DVDD | trim code set, trim code in use |
 | PROG | DVDD | 0 host mode, 1 program mode |
 | CSN, SCK, SDI | DVDD | serial write port of the program registers |
@@ -70,7 +70,8 @@ code one clock later, flip SIGN 20 clocks after that and set MAG to 0 20 clocks 
 changes SIGN 20 clocks after raising EN gets a first phase one clock short. When EN falls, the code
 goes to 0 one clock later, S_E stays closed for a tail of four clocks so that the output's settling
 charge reaches the electrode, and S_D closes only after S_E has opened. RECAL during a pulse ends it
-in the same way before the search starts. An EN that was already high when READY rose arms nothing until it falls and rises again.
+in the same way before the search starts. An EN that was already high when READY rose arms nothing
+until it falls and rises again.
 
 In program mode the channel runs a stimulation program of its own, described below.
 
